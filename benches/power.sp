@@ -1,0 +1,87 @@
+* Ascrel supply power and power-down current
+* ---------------------------------------------------------------------------
+* power.sp   Active power and power-down supply current
+* ---------------------------------------------------------------------------
+
+.include ../spice/ascrel.sp
+.include ../spice/coarse_stage.sp
+.include ../spice/fine_stage.sp
+.include ../spice/bias_generator.sp
+.include ../spice/gain_decoder.sp
+.include ../spice/current_follower.sp
+.include ../spice/transconductor_p2.sp
+.include ../spice/transconductor_n2.sp
+.include ../spice/transconductor_p3.sp
+.include ../spice/transconductor_n3.sp
+.include ../spice/cmfb.sp
+.include ../spice/comp_array2.sp
+.include ../spice/comp_array3.sp
+.include fixture.sp
+
+.csparam supply = {vdd}
+
+* ---------------------------------------------------------------------------
+* Supply and fixture
+* ---------------------------------------------------------------------------
+vdd      vdd      0        dc {vdd}
+vss      vss      0        dc 0
+vhalf    half     0        dc {vdd/2}
+xmid     half     mid      bench_midpoint
+xsrc     inp      inn      mid      vss      source_fixture
+xload    outp     outn     mid      vss      load_fixture
+xref     iref     vss      reference_fixture
+
+* ---------------------------------------------------------------------------
+* Macro and pins
+* ---------------------------------------------------------------------------
+xdut     vdd vss inp inn outp outn iref coarse fine0 fine1 fine2
++        trim0 trim1 trim2 trim3 pd ascrel
+
+vcoarse  dcoarse  0        dc 0
+vfine0   dfine0   0        dc 0
+vfine1   dfine1   0        dc 0
+vfine2   dfine2   0        dc 0
+vtrim0   dtrim0   0        dc {vdd}
+vtrim1   dtrim1   0        dc {vdd}
+vtrim2   dtrim2   0        dc {vdd}
+vtrim3   dtrim3   0        dc {vdd}
+vpd      dpd      0        dc 0
+
+xpcoarse dcoarse  coarse   pin_driver
+xpfine0  dfine0   fine0    pin_driver
+xpfine1  dfine1   fine1    pin_driver
+xpfine2  dfine2   fine2    pin_driver
+xptrim0  dtrim0   trim0    pin_driver
+xptrim1  dtrim1   trim1    pin_driver
+xptrim2  dtrim2   trim2    pin_driver
+xptrim3  dtrim3   trim3    pin_driver
+xppd     dpd      pd       pin_driver
+
+* ---------------------------------------------------------------------------
+* Analysis
+* ---------------------------------------------------------------------------
+* The bench reference current is pushed into IREF from VSS, so it never
+* passes through the VDD source and is left out by construction.
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save vdd#branch
+
+* active, no signal
+tran 2n 5u
+meas tran active_current avg i(vdd) from=3u to=5u > power_meas.log
+let active_mw = -1e3 * supply * active_current
+echo "active_mw = $&active_mw"
+
+* power-down
+* Every node is tied to ground through 1 TOhm so that the operating point
+* converges with the circuit off. This adds a few pA a node at most.
+option rshunt=1e12
+alter vpd dc = $&supply
+tran 2n 5u
+meas tran pd_current avg i(vdd) from=3u to=5u >> power_meas.log
+let pd_current_ua = -1e6 * pd_current
+echo "pd_current_ua = $&pd_current_ua"
+.endc
+
+.end

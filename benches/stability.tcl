@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# stability.tcl   Phase margins from the stability bench probes
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    puts stderr "stability.tcl: SIGNOFF_DIR is not set"
+    exit 1
+}
+set run $env(SIGNOFF_DIR)
+
+# ---------------------------------------------------------------------------
+# Loops and the words that act on them
+# ---------------------------------------------------------------------------
+set groups {
+    coarse_loop {pc}      {0 1}
+    fine_loop   {pf}      {0 1 2 3 4 5 6}
+    coarse_cm   {pcc}     {0 1}
+    fine_cm     {pfc}     {0 1 2 3 4 5 6}
+    servo       {ps}      {0}
+}
+set trims {1 15 0 0}
+
+# ---------------------------------------------------------------------------
+# Margin of every run
+# ---------------------------------------------------------------------------
+set result [dict create]
+foreach {group probes words} $groups {
+    foreach {flag code} $trims {
+        set margins {}
+        set crossings {}
+        set gains {}
+        foreach probe $probes {
+            foreach word $words {
+                set base [file join $run loop_${probe}_w${word}_t${flag}]
+                set loop [measure::loop_margin ${base}_r1.txt ${base}_r2.txt]
+                lappend margins   [dict get $loop pm_deg]
+                lappend crossings [dict get $loop crossover_hz]
+                lappend gains     [dict get $loop low_gain_db]
+            }
+        }
+        lassign [measure::lowest $margins] margin index
+        dict set result $group $code pm        $margin
+        dict set result $group $code crossover [lindex $crossings $index]
+        dict set result $group $code gain      [lindex [measure::lowest $gains] 0]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+proc figure {name value} {
+    puts [format "%s = %.4g" $name $value]
+}
+
+foreach group {coarse_loop fine_loop coarse_cm fine_cm servo} {
+    foreach code {15 0} {
+        figure ${group}_pm_t${code}_deg [dict get $result $group $code pm]
+        figure ${group}_fx_t${code}_mhz \
+            [expr {[dict get $result $group $code crossover] / 1e6}]
+    }
+}
+foreach group {coarse_cm fine_cm} {
+    foreach code {15 0} {
+        figure ${group}_gain_t${code}_db [dict get $result $group $code gain]
+    }
+}
+
+set follower15 [list [dict get $result coarse_loop 15 pm] [dict get $result fine_loop 15 pm]]
+set follower0  [list [dict get $result coarse_loop 0 pm]  [dict get $result fine_loop 0 pm]]
+set common15   [list [dict get $result coarse_cm 15 pm]   [dict get $result fine_cm 15 pm]]
+set common0    [list [dict get $result coarse_cm 0 pm]    [dict get $result fine_cm 0 pm]]
+set cmgain     [list [dict get $result coarse_cm 15 gain] [dict get $result coarse_cm 0 gain] \
+                     [dict get $result fine_cm 15 gain]   [dict get $result fine_cm 0 gain]]
+set servo      [list [dict get $result servo 15 pm]       [dict get $result servo 0 pm]]
+
+figure loop_pm_deg        [lindex [measure::lowest $follower15] 0]
+figure loop_pm_trim0_deg  [lindex [measure::lowest $follower0] 0]
+figure cmfb_pm_deg        [lindex [measure::lowest $common15] 0]
+figure cmfb_pm_trim0_deg  [lindex [measure::lowest $common0] 0]
+figure cm_gain_min_db     [lindex [measure::lowest $cmgain] 0]
+figure servo_pm_deg       [lindex [measure::lowest $servo] 0]

@@ -1,0 +1,119 @@
+* ---------------------------------------------------------------------------
+* bias_generator.sp   Bias lines, class-AB replica servo and trim
+* ---------------------------------------------------------------------------
+* The 10 uA NMOS unit (4.4/2) mirrors the reference into every bias line.
+* The stacked CSC replicas each sit on a resistor ladder tap at the source
+* potential of the level they bias, so they carry that level's body effect.
+* The replica half sets the level-shifter current through the servo loop
+* servo_out to servo_in, which the top level closes.
+
+.subckt bias_generator vdd vss iref trim0 trim1 trim2 trim3 pd pdb
++ vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc ar servo_out servo_in
+
+* ---------------------------------------------------------------------------
+* Reference and power-down gating
+* ---------------------------------------------------------------------------
+xref  iref iref vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2 $ two 10 uA units; IREF keeps flowing in power-down
+xgate iref pdb  vbn  vss  sg13_hv_nmos w=1u   l=0.45u   $ passes the reference gate to the bias lines
+xoff  vbn  pd   vss  vss  sg13_hv_nmos w=1u   l=0.45u   $ turns every mirror off in power-down
+
+* ---------------------------------------------------------------------------
+* PMOS reference
+* ---------------------------------------------------------------------------
+xnpr  vbp  vbn  vss  vss  sg13_hv_nmos w=4.4u l=2u      $ one 10 uA unit
+xppr  vbp  vbp  vdd  vdd  sg13_hv_pmos w=16u  l=1u      $ 10 uA diode, the follower source density
+xpup  vbp  pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
+
+* ---------------------------------------------------------------------------
+* Cascode bias of the I_B sources
+* ---------------------------------------------------------------------------
+xrbc  vdd  tpc  vss  rppd w=0.5u l=68.6u b=0            $ 35 kOhm, 0.35 V across the I_B source at 10 uA
+xdpc  vbpc vbpc tpc  vdd  sg13_hv_pmos w=16u  l=0.4u    $ replica of one cascode finger
+xnpc  vbpc vbn  vss  vss  sg13_hv_nmos w=4.4u l=2u      $ one 10 uA unit
+xppc  vbpc pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
+
+* ---------------------------------------------------------------------------
+* Stacked P CSC replicas
+* ---------------------------------------------------------------------------
+* Each diode carries 5 uA at the CSC density at I_M, and the taps fall by
+* 0.3 V a level, so every level keeps 0.3 V across it up to I_M.
+xrp1  vdd  tp1  vss  rppd w=0.5u l=39u b=0              $ 20 kOhm at 15 uA
+xrp2  tp1  tp2  vss  rppd w=0.5u l=58.8u b=0            $ 30 kOhm at 10 uA
+xrp3  tp2  tp3  vss  rppd w=0.5u l=117.6u b=0           $ 60 kOhm at 5 uA
+xdp1  vbp1 vbp1 tp1  vdd  sg13_hv_pmos w=2u l=0.4u      $ 5 uA at 2.5 uA/um, the CSC density at I_M
+xdp2  vbp2 vbp2 tp2  vdd  sg13_hv_pmos w=2u l=0.4u      $ as xdp1
+xdp3  vbp3 vbp3 tp3  vdd  sg13_hv_pmos w=2u l=0.4u      $ as xdp1
+xsp1  vbp1 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
+xsp2  vbp2 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
+xsp3  vbp3 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
+xup1  vbp1 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
+xup2  vbp2 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
+xup3  vbp3 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
+
+* ---------------------------------------------------------------------------
+* Stacked N CSC replicas
+* ---------------------------------------------------------------------------
+xrn1  tn1  vss  vss  rppd w=0.5u l=39u b=0              $ 20 kOhm at 15 uA
+xrn2  tn2  tn1  vss  rppd w=0.5u l=58.8u b=0            $ 30 kOhm at 10 uA
+xrn3  tn3  tn2  vss  rppd w=0.5u l=117.6u b=0           $ 60 kOhm at 5 uA
+xdn1  vbn1 vbn1 tn1  vss  sg13_hv_nmos w=1u l=0.45u     $ 5 uA at 5 uA/um, the N CSC density at I_M
+xdn2  vbn2 vbn2 tn2  vss  sg13_hv_nmos w=1u l=0.45u     $ as xdn1
+xdn3  vbn3 vbn3 tn3  vss  sg13_hv_nmos w=1u l=0.45u     $ as xdn1
+xsn1  vbn1 vbp  vdd  vdd  sg13_hv_pmos w=8u l=1u        $ half a 10 uA unit
+xsn2  vbn2 vbp  vdd  vdd  sg13_hv_pmos w=8u l=1u        $ half a 10 uA unit
+xsn3  vbn3 vbp  vdd  vdd  sg13_hv_pmos w=8u l=1u        $ half a 10 uA unit
+xdo1  vbn1 pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
+xdo2  vbn2 pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
+xdo3  vbn3 pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
+
+* ---------------------------------------------------------------------------
+* Common-gate bias at VDD/2
+* ---------------------------------------------------------------------------
+* The replica's source sits on the divider tap, and the sink below returns
+* its 10 uA, so the tap stays at VDD/2 and vcg is VDD/2 plus one VGS.
+xpdt  vdd  pd   dtop vdd  sg13_hv_pmos w=4u l=0.4u      $ divider switch, off in power-down
+xrd1  dtop vmid vss  rppd w=0.5u l=294u b=0             $ 150 kOhm
+xrd2  vmid dbot vss  rppd w=0.5u l=294u b=0             $ 150 kOhm
+xndb  dbot pdb  vss  vss  sg13_hv_nmos w=1.2u l=0.45u   $ divider switch, the on-resistance of xpdt
+xm2r  vcg  vcg  vmid vss  sg13_hv_nmos w=12u l=0.45u ng=5 $ common-gate replica at 10 uA, the follower density
+xscg  vcg  vbp  vdd  vdd  sg13_hv_pmos w=16u l=1u       $ one 10 uA unit
+xrcg  vmid vbn  vss  vss  sg13_hv_nmos w=4.4u l=2u      $ one 10 uA unit, returns the replica current
+xdcg  vcg  pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
+
+* ---------------------------------------------------------------------------
+* Class-AB replica half at 1/4 scale
+* ---------------------------------------------------------------------------
+* P pair, its level-1 cascode, the N level-1 cascode and the N pair in series,
+* with the P pair diode-connected through its cascode, so the branch settles
+* at the current that the shifted gates give to a real half.
+xrpa  vrd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ quarter of the driven P pair
+xrpc  ar   vbp1 vrd  vdd  sg13_hv_pmos w=8u  l=0.4u ng=2  $ quarter of the P CSC level 1
+xrnc  ar   vbn1 vnd  vss  sg13_hv_nmos w=4u  l=0.45u      $ quarter of the N CSC level 1
+xrna  vnd  br   vss  vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ quarter of the driven N pair
+xr9   vdd  ar   n9r  vss  sg13_hv_nmos w=4u   l=0.45u     $ level-shifter follower, twin of the follower's
+xrr9  n9r  br   vss  rppd w=0.5u l=98u b=0                $ 50 kOhm, twin of the follower's
+xr10  br   servo_in vss vss sg13_hv_nmos w=4u l=2u        $ shifter sink, twin of the follower's
+xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up
+
+* ---------------------------------------------------------------------------
+* Servo: replica current against the trimmed reference
+* ---------------------------------------------------------------------------
+xmpa  vmd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ mirror of the replica P pair
+xmpc  servo_out vbp1 vmd vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ mirror of the replica cascode
+xcs   servo_out vss cap_cmim w=36.5u l=36.5u              $ 2 pF, the servo's dominant pole, 50 deg or more at trim 15
+xsoff servo_out pd  vss  vss sg13_hv_nmos w=0.5u l=1u     $ power-down pull-down
+
+* Trim DAC: (8 + T) units of 0.625 uA, a sixteenth of the bias unit each,
+* so the replica carries (8 + T)/16 of I_Q/4 with I_Q = 40 uA at T = 8.
+xdf   servo_out pdb   nf   vss sg13_hv_nmos w=2u l=0.45u      $ fixed eight units, on while powered
+xuf   nf   vbn  vss  vss  sg13_hv_nmos w=8.8u l=8u ng=8       $ eight units of 1.1/8
+xd0   servo_out trim0 nt0  vss sg13_hv_nmos w=2u l=0.45u      $ trim bit 0 switch
+xu0   nt0  vbn  vss  vss  sg13_hv_nmos w=1.1u l=8u ng=1       $ one unit
+xd1   servo_out trim1 nt1  vss sg13_hv_nmos w=2u l=0.45u      $ trim bit 1 switch
+xu1   nt1  vbn  vss  vss  sg13_hv_nmos w=2.2u l=8u ng=2       $ two units
+xd2   servo_out trim2 nt2  vss sg13_hv_nmos w=2u l=0.45u      $ trim bit 2 switch
+xu2   nt2  vbn  vss  vss  sg13_hv_nmos w=4.4u l=8u ng=4       $ four units
+xd3   servo_out trim3 nt3  vss sg13_hv_nmos w=2u l=0.45u      $ trim bit 3 switch
+xu3   nt3  vbn  vss  vss  sg13_hv_nmos w=8.8u l=8u ng=8       $ eight units
+
+.ends bias_generator

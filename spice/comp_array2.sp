@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+* comp_array2.sp   Coarse-stage switched compensation capacitor
+* ---------------------------------------------------------------------------
+
+.subckt comp_array2 a vss b
+
+* ---------------------------------------------------------------------------
+* Fixed part
+* ---------------------------------------------------------------------------
+
+* The parasitic of the rest of node a is taken as 0.15 pF until the node
+* is extracted, so this capacitor must be resized from the extracted value.
+Xfixed    a       vss                cap_cmim      w=17.265u l=17.265u        $ 0.45 pF: 0.6 pF less 0.15 pF node estimate
+
+* ---------------------------------------------------------------------------
+* Switched unit
+* ---------------------------------------------------------------------------
+
+* The 1.8 pF is built from the fine-stage 0.3 pF cell and switch slice, so
+* both arrays share one capacitor and one switch geometry.
+Xunit_a   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit_b   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit_c   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit_d   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit_e   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit_f   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xswitch   plate   b       vss  vss   sg13_hv_nmos  w=36u     l=0.45u  ng=12   $ 6x unit switch
+
+.ends comp_array2

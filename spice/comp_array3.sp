@@ -1,0 +1,35 @@
+* ---------------------------------------------------------------------------
+* comp_array3.sp   Fine-stage switched compensation capacitor
+* ---------------------------------------------------------------------------
+
+.subckt comp_array3 a vss b0 b1 b2
+
+* ---------------------------------------------------------------------------
+* Fixed part
+* ---------------------------------------------------------------------------
+
+* The parasitic of the rest of node a is taken as 0.15 pF until the node
+* is extracted, so this capacitor must be resized from the extracted value.
+Xfixed    a       vss                cap_cmim      w=9.945u  l=9.945u         $ 0.15 pF: 0.3 pF less 0.15 pF node estimate
+
+* ---------------------------------------------------------------------------
+* Binary units
+* ---------------------------------------------------------------------------
+
+* bit 0
+Xunit0    a       plate0             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xswitch0  plate0  b0      vss  vss   sg13_hv_nmos  w=6u      l=0.45u  ng=2    $ 6 um: 330 Ohm, pole 1.5 GHz at ss 85 C
+
+* bit 1
+Xunit1a   a       plate1             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit1b   a       plate1             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xswitch1  plate1  b1      vss  vss   sg13_hv_nmos  w=12u     l=0.45u  ng=4    $ 2x unit switch
+
+* bit 2
+Xunit2a   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit2b   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit2c   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xunit2d   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
+Xswitch2  plate2  b2      vss  vss   sg13_hv_nmos  w=24u     l=0.45u  ng=8    $ 4x unit switch
+
+.ends comp_array3

@@ -1,0 +1,35 @@
+* ---------------------------------------------------------------------------
+* current_follower.sp   Cascoded current-follower input and class-AB shifter
+* ---------------------------------------------------------------------------
+* The input current at X is held at a virtual ground by the common-gate
+* device and integrated on node A, which drives the P input pair directly
+* and the N input pair through the level shifter at B. branch counts the
+* 10 uA units of the input branch (fine stage 2, coarse stage 5), of which
+* one is trimmed by the common-mode loop.
+
+.subckt current_follower vdd vss x a b vcg vbn vbp vbpc vls cmi pd pdb branch=2
+
+* ---------------------------------------------------------------------------
+* Input branch
+* ---------------------------------------------------------------------------
+xm1   x    vbn  vss  vss  sg13_hv_nmos w={4.4u*branch} l=2u    ng={branch}   $ I_B sink, one 4.4/2 finger per 10 uA unit; long L for low noise
+xm2   a    vcg  x    vss  sg13_hv_nmos w={12u*branch}  l=0.45u ng={5*branch} $ common gate, 2.4 um fingers at the vcg replica density; gm sets the X pole
+xm6   a    vbpc n5   vdd  sg13_hv_pmos w={16u*branch}  l=0.4u  ng={branch}   $ cascode, at the cmfb load cascode density so both copy vbpc
+xm5   n5   vbp  vdd  vdd  sg13_hv_pmos w={16u*(branch-1)} l=1u ng={branch-1} $ fixed part of I_B, one 16/1 finger per 10 uA unit
+xm5c  n5   cmi  vdd  vdd  sg13_hv_pmos w=16u           l=1u    ng=1          $ one unit under common-mode control, so both stages see one loop gain
+
+* ---------------------------------------------------------------------------
+* Class-AB level shifter
+* ---------------------------------------------------------------------------
+xm9   vdd  a    n9   vss  sg13_hv_nmos w=4u   l=0.45u   $ source follower, small so node A stays light
+xr9   n9   b    vss  rppd w=0.5u l=98u b=0             $ 50 kOhm, so 5 to 25 uA of servoed current spans every corner's shift
+xc9   n9   b    cap_cmim w=16.3u l=16.3u                $ 0.4 pF bypass, so B follows A above a few MHz
+xm10  b    vls  vss  vss  sg13_hv_nmos w=4u   l=2u      $ shifter sink, the servo replica's twin
+
+* ---------------------------------------------------------------------------
+* Power-down clamps
+* ---------------------------------------------------------------------------
+xpa   a    pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ holds the P pair off, long L for leakage
+xpb   b    pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ holds the N pair off
+
+.ends current_follower

@@ -1,0 +1,693 @@
+# ---------------------------------------------------------------------------
+# measure.tcl   Measurements on ngspice wrdata results
+# ---------------------------------------------------------------------------
+
+package require Tcl 8.6
+package provide measure 1.0
+
+namespace eval measure {
+    namespace export read_wrdata bandwidth_3db tone_amplitude \
+        cycle_amplitudes settle_time ideal_gain_db worst_abs_error \
+        pick_trim spread_ratio im3_dbc loop_gain_tian phase_margin \
+        loop_margin lowest
+
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ---------------------------------------------------------------------------
+# Argument checks
+# ---------------------------------------------------------------------------
+
+proc measure::Fail {caller message} {
+    return -code error -errorcode [list MEASURE $caller] \
+        "measure::$caller: $message"
+}
+
+proc measure::Number {caller what value} {
+    if {![string is double -strict $value]} {
+        Fail $caller "$what is not a number: \"$value\""
+    }
+    set number [expr {double($value)}]
+    if {$number != $number || abs($number) == Inf} {
+        Fail $caller "$what is not finite: \"$value\""
+    }
+    return $number
+}
+
+proc measure::Numbers {caller what values} {
+    if {[catch {llength $values} count]} {
+        Fail $caller "$what is not a list"
+    }
+    if {$count == 0} {
+        Fail $caller "$what is empty"
+    }
+    set numbers {}
+    set index 0
+    foreach value $values {
+        lappend numbers [Number $caller "$what element $index" $value]
+        incr index
+    }
+    return $numbers
+}
+
+proc measure::SameLength {caller whatA listA whatB listB} {
+    if {[llength $listA] != [llength $listB]} {
+        Fail $caller "$whatA has [llength $listA] entries but $whatB has\
+            [llength $listB]"
+    }
+}
+
+proc measure::Integer {caller what value low high} {
+    if {![regexp {^[+-]?[0-9]{1,9}$} $value]} {
+        Fail $caller "$what is not an integer: \"$value\""
+    }
+    scan $value %d number
+    if {$number < $low || $number > $high} {
+        Fail $caller "$what $number lies outside $low to $high"
+    }
+    return $number
+}
+
+# Time values may repeat because wrdata prints eight significant digits,
+# so only a step backwards is refused.
+proc measure::Waveform {caller times values} {
+    set times  [Numbers $caller times $times]
+    set values [Numbers $caller values $values]
+    SameLength $caller times $times values $values
+    if {[llength $times] < 2} {
+        Fail $caller "a waveform needs at least 2 points"
+    }
+    set previous [lindex $times 0]
+    set index 0
+    foreach time $times {
+        if {$time < $previous} {
+            Fail $caller "time element $index ($time) lies before the one\
+                ahead of it"
+        }
+        set previous $time
+        incr index
+    }
+    if {[lindex $times end] <= [lindex $times 0]} {
+        Fail $caller "the waveform spans no time"
+    }
+    return [list $times $values]
+}
+
+proc measure::Frequencies {caller freqs} {
+    set freqs [Numbers $caller frequencies $freqs]
+    set previous 0.0
+    set index 0
+    foreach freq $freqs {
+        if {$freq <= 0.0} {
+            Fail $caller "frequency element $index is not positive: $freq"
+        }
+        if {$index > 0 && $freq <= $previous} {
+            Fail $caller "frequency element $index ($freq) does not rise"
+        }
+        set previous $freq
+        incr index
+    }
+    return $freqs
+}
+
+# ---------------------------------------------------------------------------
+# Complex arithmetic on {re im} pairs
+# ---------------------------------------------------------------------------
+
+proc measure::Complex {caller what value} {
+    if {[catch {llength $value} count] || $count != 2} {
+        Fail $caller "$what is not a complex pair {re im}: \"$value\""
+    }
+    lassign $value re im
+    return [list [Number $caller "$what real part" $re] \
+                 [Number $caller "$what imaginary part" $im]]
+}
+
+proc measure::Add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc measure::Sub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc measure::Mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+proc measure::Scale {factor a} {
+    lassign $a ar ai
+    list [expr {$factor*$ar}] [expr {$factor*$ai}]
+}
+
+proc measure::Div {caller a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br*$br + $bi*$bi}]
+    if {$norm == 0.0} {
+        Fail $caller "division by a complex zero"
+    }
+    list [expr {($ar*$br + $ai*$bi) / $norm}] \
+         [expr {($ai*$br - $ar*$bi) / $norm}]
+}
+
+proc measure::Magnitude {a} {
+    lassign $a re im
+    expr {hypot($re, $im)}
+}
+
+proc measure::PhaseDeg {a} {
+    variable pi
+    lassign $a re im
+    expr {atan2($im, $re) * 180.0 / $pi}
+}
+
+# ---------------------------------------------------------------------------
+# wrdata files
+# ---------------------------------------------------------------------------
+
+proc measure::read_wrdata {path} {
+    if {![file isfile $path]} {
+        Fail read_wrdata "no such file: $path"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set scale  {}
+    set width  0
+    set gap    0
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[string trim $line] eq ""} {
+            if {[llength $scale]} {
+                set gap $lineNumber
+            }
+            continue
+        }
+
+        # A blank line inside the data separates sweep segments, which
+        # would otherwise be merged into one scale without notice.
+        if {$gap} {
+            Fail read_wrdata "$path line $gap: blank line inside the data"
+        }
+
+        set fields [regexp -all -inline {\S+} $line]
+        set count  [llength $fields]
+        if {$count % 2} {
+            Fail read_wrdata "$path line $lineNumber: odd number of fields\
+                ($count), a complex vector must be written as real and imag"
+        }
+        if {$width == 0} {
+            set width $count
+        } elseif {$count != $width} {
+            Fail read_wrdata "$path line $lineNumber: $count fields where\
+                the first row has $width"
+        }
+
+        set numbers {}
+        set column 1
+        foreach field $fields {
+            lappend numbers [Number read_wrdata \
+                "$path line $lineNumber field $column" $field]
+            incr column
+        }
+
+        set x [lindex $numbers 0]
+        set vector 0
+        foreach {repeat y} $numbers {
+            if {abs($repeat - $x) > 1e-9 * max(abs($repeat), abs($x))} {
+                Fail read_wrdata "$path line $lineNumber: scale of vector\
+                    [expr {$vector + 1}] ($repeat) differs from $x"
+            }
+            lappend data($vector) $y
+            incr vector
+        }
+        lappend scale $x
+    }
+    if {![llength $scale]} {
+        Fail read_wrdata "no data in $path"
+    }
+
+    set columns {}
+    for {set vector 0} {$vector < $width / 2} {incr vector} {
+        lappend columns $data($vector)
+    }
+    return [dict create scale $scale columns $columns]
+}
+
+# ---------------------------------------------------------------------------
+# Frequency response
+# ---------------------------------------------------------------------------
+
+proc measure::bandwidth_3db {freqs mags} {
+    set freqs [Frequencies bandwidth_3db $freqs]
+    set mags  [Numbers bandwidth_3db magnitudes $mags]
+    SameLength bandwidth_3db frequencies $freqs magnitudes $mags
+    if {[llength $freqs] < 2} {
+        Fail bandwidth_3db "a response needs at least 2 points"
+    }
+    set index 0
+    foreach mag $mags {
+        if {$mag < 0.0} {
+            Fail bandwidth_3db "magnitude element $index is negative: $mag"
+        }
+        incr index
+    }
+
+    set reference [lindex $mags 0]
+    if {$reference == 0.0} {
+        Fail bandwidth_3db "the first magnitude is zero"
+    }
+    set limit [expr {$reference / sqrt(2.0)}]
+
+    for {set i 1} {$i < [llength $mags]} {incr i} {
+        set mag [lindex $mags $i]
+        if {$mag >= $limit} {
+            continue
+        }
+        if {$mag == 0.0} {
+            Fail bandwidth_3db "zero magnitude at [lindex $freqs $i] Hz\
+                cannot be interpolated in dB"
+        }
+
+        # log(f) against dB between the bracketing points
+        set f0  [expr {log([lindex $freqs $i-1])}]
+        set f1  [expr {log([lindex $freqs $i])}]
+        set db0 [expr {20.0 * log10([lindex $mags $i-1])}]
+        set db1 [expr {20.0 * log10($mag)}]
+        set db  [expr {20.0 * log10($limit)}]
+        return [expr {exp($f0 + ($db - $db0) * ($f1 - $f0) / ($db1 - $db0))}]
+    }
+    Fail bandwidth_3db "the magnitude never falls 3 dB below the first point"
+}
+
+# ---------------------------------------------------------------------------
+# Tones in transient results
+# ---------------------------------------------------------------------------
+
+# Index k with times(k) <= time < times(k+1), kept inside the list
+proc measure::Locate {times time} {
+    set low  0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc measure::ValueAt {times values index time} {
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 <= $t0} {
+        return $v1
+    }
+    expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
+}
+
+# Single-bin DFT over [start, stop] with the trapezoidal rule on the
+# simulator's own time points. The window is taken as given.
+proc measure::Amplitude {times values freq start stop} {
+    variable pi
+    set omega [expr {2.0 * $pi * $freq}]
+
+    set first [Locate $times $start]
+    set last  [Locate $times $stop]
+    set pointTimes  [list $start]
+    set pointValues [list [ValueAt $times $values $first $start]]
+    for {set k [expr {$first + 1}]} {$k <= $last} {incr k} {
+        set time [lindex $times $k]
+        if {$time > $start && $time < $stop} {
+            lappend pointTimes  $time
+            lappend pointValues [lindex $values $k]
+        }
+    }
+    lappend pointTimes  $stop
+    lappend pointValues [ValueAt $times $values $last $stop]
+
+    set inPhase    0.0
+    set quadrature 0.0
+    set previousTime  $start
+    set previousValue [lindex $pointValues 0]
+    set previousCos   1.0
+    set previousSin   0.0
+    foreach time [lrange $pointTimes 1 end] value [lrange $pointValues 1 end] {
+        set angle [expr {$omega * ($time - $start)}]
+        set c [expr {cos($angle)}]
+        set s [expr {sin($angle)}]
+        set half [expr {0.5 * ($time - $previousTime)}]
+        set inPhase    [expr {$inPhase + $half * ($previousValue*$previousCos + $value*$c)}]
+        set quadrature [expr {$quadrature + $half * ($previousValue*$previousSin + $value*$s)}]
+        set previousTime  $time
+        set previousValue $value
+        set previousCos   $c
+        set previousSin   $s
+    }
+    expr {2.0 * hypot($inPhase, $quadrature) / ($stop - $start)}
+}
+
+# Whole cycles from start, with the window ends pulled onto the data when
+# they overshoot it by rounding only
+proc measure::Cycles {caller times freq start stop} {
+    set period [expr {1.0 / $freq}]
+    set slack  [expr {1e-9 * $period}]
+    set count  [expr {int(floor(($stop - $start) / $period + 1e-9))}]
+    if {$count < 1} {
+        Fail $caller "the window from $start to $stop s holds less than one\
+            period ($period s)"
+    }
+    if {$start < [lindex $times 0] - $slack} {
+        Fail $caller "the window starts at $start s, before the data\
+            ([lindex $times 0] s)"
+    }
+    if {$start + $count * $period > [lindex $times end] + $slack} {
+        Fail $caller "the window ends at [expr {$start + $count * $period}] s,\
+            after the data ([lindex $times end] s)"
+    }
+    return $count
+}
+
+proc measure::Window {times time} {
+    expr {min(max($time, [lindex $times 0]), [lindex $times end])}
+}
+
+proc measure::tone_amplitude {times values freq t_start t_end} {
+    lassign [Waveform tone_amplitude $times $values] times values
+    set freq    [Number tone_amplitude frequency $freq]
+    set t_start [Number tone_amplitude t_start $t_start]
+    set t_end   [Number tone_amplitude t_end $t_end]
+    if {$freq <= 0.0} {
+        Fail tone_amplitude "frequency is not positive: $freq"
+    }
+
+    set count [Cycles tone_amplitude $times $freq $t_start $t_end]
+    set stop  [expr {$t_start + $count / $freq}]
+    Amplitude $times $values $freq [Window $times $t_start] [Window $times $stop]
+}
+
+proc measure::CycleList {caller times values freq t_start} {
+    set freq    [Number $caller frequency $freq]
+    set t_start [Number $caller t_start $t_start]
+    if {$freq <= 0.0} {
+        Fail $caller "frequency is not positive: $freq"
+    }
+
+    set count [Cycles $caller $times $freq $t_start [lindex $times end]]
+    set pairs {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set start [expr {$t_start + ($k - 1) / $freq}]
+        set stop  [expr {$t_start + $k / $freq}]
+        set amplitude [Amplitude $times $values $freq \
+            [Window $times $start] [Window $times $stop]]
+        lappend pairs [list $stop $amplitude]
+    }
+    return $pairs
+}
+
+proc measure::cycle_amplitudes {times values freq t_start} {
+    lassign [Waveform cycle_amplitudes $times $values] times values
+    CycleList cycle_amplitudes $times $values $freq $t_start
+}
+
+proc measure::settle_time {times values freq t_release tolerance_db final_cycles} {
+    lassign [Waveform settle_time $times $values] times values
+    set tolerance [Number settle_time tolerance_db $tolerance_db]
+    if {$tolerance <= 0.0} {
+        Fail settle_time "tolerance_db is not positive: $tolerance"
+    }
+    set final_cycles [Integer settle_time final_cycles $final_cycles 1 1000000]
+    set pairs [CycleList settle_time $times $values $freq $t_release]
+    set t_release [expr {double($t_release)}]
+    if {[llength $pairs] < $final_cycles + 1} {
+        Fail settle_time "[llength $pairs] whole cycles after release, at\
+            least [expr {$final_cycles + 1}] are needed"
+    }
+
+    # Final amplitude
+    set sum 0.0
+    foreach pair [lrange $pairs end-[expr {$final_cycles - 1}] end] {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    set final [expr {$sum / $final_cycles}]
+    if {$final == 0.0} {
+        Fail settle_time "the final amplitude is zero"
+    }
+
+    # Last cycle outside the band
+    set settled [expr {$t_release + 1.0 / double($freq)}]
+    set index 0
+    set firstFinal [expr {[llength $pairs] - $final_cycles}]
+    foreach pair $pairs {
+        lassign $pair stop amplitude
+        if {$amplitude == 0.0} {
+            set error Inf
+        } else {
+            set error [expr {abs(20.0 * log10($amplitude / $final))}]
+        }
+        if {$error > $tolerance} {
+            # A final cycle outside the band means the record ends before
+            # the amplitude has settled, so the reference itself is unsound.
+            if {$index >= $firstFinal} {
+                Fail settle_time "the cycle ending at $stop s lies $error dB\
+                    from the final amplitude, the record ends before settling"
+            }
+            set settled $stop
+        }
+        incr index
+    }
+    expr {$settled - $t_release}
+}
+
+# ---------------------------------------------------------------------------
+# Gain law and code searches
+# ---------------------------------------------------------------------------
+
+proc measure::ideal_gain_db {coarse fine} {
+    set coarse [Integer ideal_gain_db coarse $coarse 0 1]
+    set fine   [Integer ideal_gain_db fine $fine 0 7]
+    set xCoarse [expr {3.0 * $coarse / 4.0}]
+    set xFine   [expr {min($fine, 6) / 8.0}]
+    expr {20.0 * log10((1.0 + $xCoarse) / (1.0 - $xCoarse))
+        + 20.0 * log10((1.0 + $xFine) / (1.0 - $xFine))}
+}
+
+proc measure::worst_abs_error {measured ideal} {
+    set measured [Numbers worst_abs_error measured $measured]
+    set ideal    [Numbers worst_abs_error ideal $ideal]
+    SameLength worst_abs_error measured $measured ideal $ideal
+    set worst -1.0
+    set worstIndex -1
+    set index 0
+    foreach m $measured i $ideal {
+        set error [expr {abs($m - $i)}]
+        if {$error > $worst} {
+            set worst $error
+            set worstIndex $index
+        }
+        incr index
+    }
+    list $worst $worstIndex
+}
+
+proc measure::pick_trim {bandwidths target} {
+    set bandwidths [Numbers pick_trim bandwidths $bandwidths]
+    set target     [Number pick_trim target $target]
+    if {[llength $bandwidths] != 16} {
+        Fail pick_trim "[llength $bandwidths] bandwidths, one per trim code\
+            0 to 15 is needed"
+    }
+    set code 0
+    foreach bandwidth $bandwidths {
+        if {$bandwidth >= $target} {
+            return $code
+        }
+        incr code
+    }
+    return 15
+}
+
+proc measure::spread_ratio {values} {
+    set values [Numbers spread_ratio values $values]
+    set index 0
+    foreach value $values {
+        if {$value <= 0.0} {
+            Fail spread_ratio "element $index is not positive: $value"
+        }
+        incr index
+    }
+    expr {[tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values]}
+}
+
+# ---------------------------------------------------------------------------
+# Intermodulation
+# ---------------------------------------------------------------------------
+
+proc measure::im3_dbc {a_fund1 a_fund2 a_im_low a_im_high} {
+    set fund1 [Number im3_dbc a_fund1 $a_fund1]
+    set fund2 [Number im3_dbc a_fund2 $a_fund2]
+    set low   [Number im3_dbc a_im_low $a_im_low]
+    set high  [Number im3_dbc a_im_high $a_im_high]
+    if {$fund1 <= 0.0 || $fund2 <= 0.0} {
+        Fail im3_dbc "fundamentals must be positive: $fund1, $fund2"
+    }
+    if {$low < 0.0 || $high < 0.0} {
+        Fail im3_dbc "intermodulation amplitudes must not be negative:\
+            $low, $high"
+    }
+    if {$low == 0.0 && $high == 0.0} {
+        Fail im3_dbc "both intermodulation amplitudes are zero"
+    }
+    expr {20.0 * log10(max($low, $high) / min($fund1, $fund2))}
+}
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+# Probe wiring assumed by the formula. The loop is opened at node x, the
+# output that drives the loop input. A 0 V source Vprobe is placed from x
+# (+ terminal) to the loop input (- terminal), and a current source
+# Iprobe 0 x injects into x. Run 1 has ac 1 on Vprobe only, run 2 ac 1 on
+# Iprobe only. vx is v(x) and ip is i(Vprobe), the ngspice branch current
+# that flows into the + terminal. Injecting at the - terminal node instead
+# gives a wrong T without any error.
+# T is positive at low frequency for negative feedback, so the phase margin
+# is 180 deg plus its phase.
+proc measure::loop_gain_tian {vx1 ip1 vx2 ip2} {
+    set vx1 [Complex loop_gain_tian vx1 $vx1]
+    set ip1 [Complex loop_gain_tian ip1 $ip1]
+    set vx2 [Complex loop_gain_tian vx2 $vx2]
+    set ip2 [Complex loop_gain_tian ip2 $ip2]
+
+    set cross [Sub [Mul $ip1 $vx2] [Mul $vx1 $ip2]]
+    set tian  [Add [Add [Scale 2.0 $cross] $vx1] $ip2]
+    set inverse [Div loop_gain_tian {1.0 0.0} $tian]
+    set denominator [Sub {1.0 0.0} $inverse]
+    if {[Magnitude $denominator] == 0.0} {
+        Fail loop_gain_tian "the loop gain is infinite"
+    }
+    Scale -1.0 [Div loop_gain_tian {1.0 0.0} $denominator]
+}
+
+proc measure::phase_margin {freqs loop_gains} {
+    set freqs [Frequencies phase_margin $freqs]
+    if {[catch {llength $loop_gains}]} {
+        Fail phase_margin "loop gains are not a list"
+    }
+    SameLength phase_margin frequencies $freqs "loop gains" $loop_gains
+    if {[llength $freqs] < 2} {
+        Fail phase_margin "a loop gain needs at least 2 points"
+    }
+    set gains {}
+    set index 0
+    foreach gain $loop_gains {
+        lappend gains [Complex phase_margin "loop gain element $index" $gain]
+        incr index
+    }
+    if {[Magnitude [lindex $gains 0]] < 1.0} {
+        Fail phase_margin "|T| is below 1 at the first frequency"
+    }
+
+    set previousRaw [PhaseDeg [lindex $gains 0]]
+    set phase $previousRaw
+    for {set i 1} {$i < [llength $gains]} {incr i} {
+        set gain [lindex $gains $i]
+
+        # Unwrapped phase
+        set raw   [PhaseDeg $gain]
+        set step  [expr {$raw - $previousRaw}]
+        set step  [expr {$step - 360.0 * ceil(($step - 180.0) / 360.0)}]
+        set previousPhase $phase
+        set phase [expr {$phase + $step}]
+        set previousRaw $raw
+
+        set magnitude [Magnitude $gain]
+        if {$magnitude >= 1.0} {
+            continue
+        }
+        if {$magnitude == 0.0} {
+            Fail phase_margin "|T| is zero at [lindex $freqs $i] Hz"
+        }
+
+        # Crossover in log(f) against log|T|
+        set f0 [expr {log([lindex $freqs $i-1])}]
+        set f1 [expr {log([lindex $freqs $i])}]
+        set m0 [expr {log([Magnitude [lindex $gains $i-1]])}]
+        set m1 [expr {log($magnitude)}]
+        set fraction [expr {$m0 / ($m0 - $m1)}]
+        set crossing [expr {exp($f0 + $fraction * ($f1 - $f0))}]
+        set phaseAtCrossing [expr {$previousPhase
+            + $fraction * ($phase - $previousPhase)}]
+        return [list $crossing [expr {180.0 + $phaseAtCrossing}]]
+    }
+    Fail phase_margin "|T| never falls through 1"
+}
+
+# ---------------------------------------------------------------------------
+# Loop margin from a pair of probe runs
+# ---------------------------------------------------------------------------
+
+# Each file holds the four vectors vx_re vx_im ip_re ip_im of one run, run 1
+# with the probe voltage, run 2 with the probe current, on one frequency scale.
+proc measure::loop_margin {run1 run2} {
+    set first  [read_wrdata $run1]
+    set second [read_wrdata $run2]
+    set freqs [dict get $first scale]
+    if {[dict get $second scale] ne $freqs} {
+        Fail loop_margin "the two runs have different frequency scales"
+    }
+    foreach data [list $first $second] path [list $run1 $run2] {
+        if {[llength [dict get $data columns]] != 4} {
+            Fail loop_margin "$path does not hold exactly four vectors"
+        }
+    }
+    lassign [dict get $first columns]  vxr1 vxi1 ipr1 ipi1
+    lassign [dict get $second columns] vxr2 vxi2 ipr2 ipi2
+
+    set gains {}
+    for {set k 0} {$k < [llength $freqs]} {incr k} {
+        lappend gains [loop_gain_tian \
+            [list [lindex $vxr1 $k] [lindex $vxi1 $k]] \
+            [list [lindex $ipr1 $k] [lindex $ipi1 $k]] \
+            [list [lindex $vxr2 $k] [lindex $vxi2 $k]] \
+            [list [lindex $ipr2 $k] [lindex $ipi2 $k]]]
+    }
+    lassign [phase_margin $freqs $gains] crossing margin
+    set lowGain [expr {20.0 * log10([Magnitude [lindex $gains 0]])}]
+    dict create crossover_hz $crossing pm_deg $margin low_gain_db $lowGain
+}
+
+# ---------------------------------------------------------------------------
+# Lowest of a list
+# ---------------------------------------------------------------------------
+
+# Returns {value index}, the first index on ties.
+proc measure::lowest {values} {
+    set numbers [Numbers lowest values $values]
+    set index 0
+    set lowest [lindex $numbers 0]
+    for {set k 1} {$k < [llength $numbers]} {incr k} {
+        if {[lindex $numbers $k] < $lowest} {
+            set lowest [lindex $numbers $k]
+            set index $k
+        }
+    }
+    list $lowest $index
+}
