@@ -73,6 +73,14 @@ meas tran active_current avg i(vdd) from=3u to=5u > power_meas.log
 let active_mw = -1e3 * supply * active_current
 echo "active_mw = $&active_mw"
 
+* quiescent current of each half, at the same settled state
+op
+let iq_coarse_p = @n.xdut.xcoarse.xtpp.xm2a.nsg13_hv_pmos[ids] + @n.xdut.xcoarse.xtpp.xm2b.nsg13_hv_pmos[ids]
+let iq_coarse_n = @n.xdut.xcoarse.xtpn.xm2a.nsg13_hv_pmos[ids] + @n.xdut.xcoarse.xtpn.xm2b.nsg13_hv_pmos[ids]
+let iq_fine_p   = @n.xdut.xfine.xtpp.xm3a.nsg13_hv_pmos[ids] + @n.xdut.xfine.xtpp.xm3b.nsg13_hv_pmos[ids]
+let iq_fine_n   = @n.xdut.xfine.xtpn.xm3a.nsg13_hv_pmos[ids] + @n.xdut.xfine.xtpn.xm3b.nsg13_hv_pmos[ids]
+echo "$&iq_coarse_p $&iq_coarse_n $&iq_fine_p $&iq_fine_n" > quiescent.txt
+
 * power-down
 * Every node is tied to ground through 1 TOhm so that the operating point
 * converges with the circuit off. This adds a few pA a node at most.

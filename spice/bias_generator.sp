@@ -90,7 +90,8 @@ xrpa  vrd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ quarter of the drive
 xrpc  ar   vbp1 vrd  vdd  sg13_hv_pmos w=8u  l=0.4u ng=2  $ quarter of the P CSC level 1
 xrnc  ar   vbn1 vnd  vss  sg13_hv_nmos w=4u  l=0.45u      $ quarter of the N CSC level 1
 xrna  vnd  br   vss  vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ quarter of the driven N pair
-xr9   vdd  ar   n9r  vss  sg13_hv_nmos w=4u   l=0.45u     $ level-shifter follower, twin of the follower's
+xr9   d9r  ar   n9r  vss  sg13_hv_nmos w=4u   l=0.45u     $ level-shifter follower, twin of the follower's
+xr9s  d9r  pd   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u      $ power-down switch, twin of the follower's
 xrr9  n9r  br   vss  rppd w=0.5u l=98u b=0                $ 50 kOhm, twin of the follower's
 xr10  br   servo_in vss vss sg13_hv_nmos w=4u l=2u        $ shifter sink, twin of the follower's
 xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up

@@ -21,7 +21,8 @@ xm5c  n5   cmi  vdd  vdd  sg13_hv_pmos w=16u           l=1u    ng=1          $ o
 * ---------------------------------------------------------------------------
 * Class-AB level shifter
 * ---------------------------------------------------------------------------
-xm9   vdd  a    n9   vss  sg13_hv_nmos w=4u   l=0.45u   $ source follower, small so node A stays light
+xm9   d9   a    n9   vss  sg13_hv_nmos w=4u   l=0.45u   $ source follower, small so node A stays light
+xm9s  d9   pd   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u    $ cuts the follower in power-down, where A is pulled to VDD and B to VSS
 xr9   n9   b    vss  rppd w=0.5u l=98u b=0             $ 50 kOhm, so 5 to 25 uA of servoed current spans every corner's shift
 xc9   n9   b    cap_cmim w=16.3u l=16.3u                $ 0.4 pF bypass, so B follows A above a few MHz
 xm10  b    vls  vss  vss  sg13_hv_nmos w=4u   l=2u      $ shifter sink, the servo replica's twin
