@@ -66,6 +66,8 @@ isign    vss      inn      dc 0  ac 0.5 180
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
+* The division ratios are read in half P of each stage (instances xtpp and
+* xtnp), for its P and its N network.
 .control
 set num_threads=1
 save v.xload.vsensep#branch v.xload.vsensen#branch
@@ -96,6 +98,19 @@ foreach coarse 0 1
     set codes = ( $codes "$&code" )
     set gains = ( $gains "$&gain_db" )
   end
+end
+
+* O2/O3 of each network at maximum gain, from the device currents
+op
+foreach side p n
+  let o2 = @n.xdut.xcoarse.xt{$side}p.xma2.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xs1h.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xs0h.nsg13_hv_{$side}mos[ids]
+  let o3 = @n.xdut.xcoarse.xt{$side}p.xs1l.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xs0l.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xst.nsg13_hv_{$side}mos[ids]
+  let ratio = o2 / o3
+  echo "coarse_ratio_{$side} = $&ratio"
+  let o2 = @n.xdut.xfine.xt{$side}p.xma3.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs2h.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs1h.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs0h.nsg13_hv_{$side}mos[ids]
+  let o3 = @n.xdut.xfine.xt{$side}p.xs2l.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs1l.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs0l.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xst.nsg13_hv_{$side}mos[ids]
+  let ratio = o2 / o3
+  echo "fine_ratio_{$side} = $&ratio"
 end
 
 * word table for the gain law check

@@ -139,13 +139,13 @@ foreach trim 1 0
           alter @i{$loop}n[acmag] = $&iac
           alter @v{$loop}n[acphase] = 180
           alter @i{$loop}n[acphase] = 180
-          ac dec 20 1e3 3e9
+          ac dec 20 10 3e9
           let node  = (v(n{$loop}p) - v(n{$loop}n)) / 2
           let probe = (i(v{$loop}p) - i(v{$loop}n)) / 2
         else
           alter @v{$loop}[acmag] = $&vac
           alter @i{$loop}[acmag] = $&iac
-          ac dec 20 1e3 3e9
+          ac dec 20 10 3e9
           let node  = v(n{$loop})
           let probe = i(v{$loop})
         end

@@ -135,6 +135,8 @@ for {set code 0} {$code < 16} {incr code} {
     lappend search [bandwidth_mhz search_t$code.txt]
 }
 set picked [measure::pick_trim $search $target_mhz]
+set data [measure::read_wrdata [file join $run search_t$picked.txt]]
+set peaking [measure::peaking_db [lindex [dict get $data columns] 0]]
 
 # ---------------------------------------------------------------------------
 # Every word at the picked code and at code 8
@@ -170,6 +172,7 @@ proc figure {name value} {
 figure code $picked
 figure bw_min_mhz [lindex [measure::lowest $bandwidths($picked)] 0]
 figure bw_ratio   [measure::spread_ratio $bandwidths($picked)]
+figure peaking_db $peaking
 figure untrimmed_bw_min_mhz [lindex [measure::lowest $bandwidths($untrimmed)] 0]
 figure untrimmed_bw_ratio   [measure::spread_ratio $bandwidths($untrimmed)]
 for {set code 0} {$code < 16} {incr code} {

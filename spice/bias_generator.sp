@@ -35,14 +35,16 @@ xppc  vbpc pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
 * ---------------------------------------------------------------------------
 * Stacked P CSC replicas
 * ---------------------------------------------------------------------------
-* Each diode carries 5 uA at the CSC density at I_M, and the taps fall by
-* 0.3 V a level, so every level keeps 0.3 V across it up to I_M.
-xrp1  vdd  tp1  vss  rppd w=0.5u l=39u b=0              $ 20 kOhm at 15 uA
-xrp2  tp1  tp2  vss  rppd w=0.5u l=58.8u b=0            $ 30 kOhm at 10 uA
+* Each diode carries 5 uA at the density of the levels below the driven pair
+* at I_M, and the taps fall by about 0.3 V a level, so every level stays in
+* saturation up to I_M. The driven pair runs at twice the density of the
+* others and gets 0.33 V.
+xrp1  vdd  tp1  vss  rppd w=0.5u l=42.9u b=0            $ 22 kOhm at 15 uA, 0.33 V across the driven pair
+xrp2  tp1  tp2  vss  rppd w=0.5u l=52.9u b=0            $ 27 kOhm at 10 uA, 0.27 V across level 1 at half its density
 xrp3  tp2  tp3  vss  rppd w=0.5u l=117.6u b=0           $ 60 kOhm at 5 uA
-xdp1  vbp1 vbp1 tp1  vdd  sg13_hv_pmos w=2u l=0.4u      $ 5 uA at 2.5 uA/um, the CSC density at I_M
-xdp2  vbp2 vbp2 tp2  vdd  sg13_hv_pmos w=2u l=0.4u      $ as xdp1
-xdp3  vbp3 vbp3 tp3  vdd  sg13_hv_pmos w=2u l=0.4u      $ as xdp1
+xdp1  vbp1 vbp1 tp1  vdd  sg13_hv_pmos w=4u l=0.4u      $ 5 uA at 1.25 uA/um, the CSC density at I_M
+xdp2  vbp2 vbp2 tp2  vdd  sg13_hv_pmos w=4u l=0.4u      $ as xdp1
+xdp3  vbp3 vbp3 tp3  vdd  sg13_hv_pmos w=4u l=0.4u      $ as xdp1
 xsp1  vbp1 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
 xsp2  vbp2 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
 xsp3  vbp3 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
@@ -53,12 +55,12 @@ xup3  vbp3 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
 * ---------------------------------------------------------------------------
 * Stacked N CSC replicas
 * ---------------------------------------------------------------------------
-xrn1  tn1  vss  vss  rppd w=0.5u l=39u b=0              $ 20 kOhm at 15 uA
+xrn1  tn1  vss  vss  rppd w=0.5u l=39u b=0              $ 20 kOhm at 15 uA, N levels at a lower overdrive need less
 xrn2  tn2  tn1  vss  rppd w=0.5u l=58.8u b=0            $ 30 kOhm at 10 uA
 xrn3  tn3  tn2  vss  rppd w=0.5u l=117.6u b=0           $ 60 kOhm at 5 uA
-xdn1  vbn1 vbn1 tn1  vss  sg13_hv_nmos w=1u l=0.45u     $ 5 uA at 5 uA/um, the N CSC density at I_M
-xdn2  vbn2 vbn2 tn2  vss  sg13_hv_nmos w=1u l=0.45u     $ as xdn1
-xdn3  vbn3 vbn3 tn3  vss  sg13_hv_nmos w=1u l=0.45u     $ as xdn1
+xdn1  vbn1 vbn1 tn1  vss  sg13_hv_nmos w=2u l=0.45u     $ 5 uA at 2.5 uA/um, the N CSC density at I_M
+xdn2  vbn2 vbn2 tn2  vss  sg13_hv_nmos w=2u l=0.45u     $ as xdn1
+xdn3  vbn3 vbn3 tn3  vss  sg13_hv_nmos w=2u l=0.45u     $ as xdn1
 xsn1  vbn1 vbp  vdd  vdd  sg13_hv_pmos w=8u l=1u        $ half a 10 uA unit
 xsn2  vbn2 vbp  vdd  vdd  sg13_hv_pmos w=8u l=1u        $ half a 10 uA unit
 xsn3  vbn3 vbp  vdd  vdd  sg13_hv_pmos w=8u l=1u        $ half a 10 uA unit
@@ -70,15 +72,19 @@ xdo3  vbn3 pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
 * Common-gate bias at VDD/2
 * ---------------------------------------------------------------------------
 * The replica's source sits on the divider tap, and the sink below returns
-* its 10 uA, so the tap stays at VDD/2 and vcg is VDD/2 plus one VGS.
+* its 20 uA, so the tap stays at VDD/2 and vcg is VDD/2 plus one VGS. All
+* four common gates hang on vcg, so the line is decoupled: without it the
+* X nodes move it in common mode, and a start-up at ss_cold ended in a
+* rail-to-rail oscillation near 40 MHz.
 xpdt  vdd  pd   dtop vdd  sg13_hv_pmos w=4u l=0.4u      $ divider switch, off in power-down
 xrd1  dtop vmid vss  rppd w=0.5u l=294u b=0             $ 150 kOhm
 xrd2  vmid dbot vss  rppd w=0.5u l=294u b=0             $ 150 kOhm
 xndb  dbot pdb  vss  vss  sg13_hv_nmos w=1.2u l=0.45u   $ divider switch, the on-resistance of xpdt
-xm2r  vcg  vcg  vmid vss  sg13_hv_nmos w=12u l=0.45u ng=5 $ common-gate replica at 10 uA, the follower density
-xscg  vcg  vbp  vdd  vdd  sg13_hv_pmos w=16u l=1u       $ one 10 uA unit
-xrcg  vmid vbn  vss  vss  sg13_hv_nmos w=4.4u l=2u      $ one 10 uA unit, returns the replica current
+xm2r  vcg  vcg  vmid vss  sg13_hv_nmos w=24u l=0.45u ng=10 $ common-gate replica at 20 uA, the follower density
+xscg  vcg  vbp  vdd  vdd  sg13_hv_pmos w=32u l=1u ng=2  $ two 10 uA units, so the decoupled line wakes in about 0.1 us
+xrcg  vmid vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2 $ two 10 uA units, return the replica current
 xdcg  vcg  pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
+xccg  vcg  vss  cap_cmim w=25.8u l=25.8u                $ 1 pF, keeps the common gates still in common mode
 
 * ---------------------------------------------------------------------------
 * Class-AB replica half at 1/4 scale
@@ -87,8 +93,8 @@ xdcg  vcg  pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
 * with the P pair diode-connected through its cascode, so the branch settles
 * at the current that the shifted gates give to a real half.
 xrpa  vrd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ quarter of the driven P pair
-xrpc  ar   vbp1 vrd  vdd  sg13_hv_pmos w=8u  l=0.4u ng=2  $ quarter of the P CSC level 1
-xrnc  ar   vbn1 vnd  vss  sg13_hv_nmos w=4u  l=0.45u      $ quarter of the N CSC level 1
+xrpc  ar   vbp1 vrd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ quarter of the P CSC level 1
+xrnc  ar   vbn1 vnd  vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ quarter of the N CSC level 1
 xrna  vnd  br   vss  vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ quarter of the driven N pair
 xr9   d9r  ar   n9r  vss  sg13_hv_nmos w=4u   l=0.45u     $ level-shifter follower, twin of the follower's
 xr9s  d9r  pd   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u      $ power-down switch, twin of the follower's
@@ -100,7 +106,7 @@ xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up
 * Servo: replica current against the trimmed reference
 * ---------------------------------------------------------------------------
 xmpa  vmd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ mirror of the replica P pair
-xmpc  servo_out vbp1 vmd vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ mirror of the replica cascode
+xmpc  servo_out vbp1 vmd vdd sg13_hv_pmos w=16u l=0.4u ng=4 $ mirror of the replica cascode
 xcs   servo_out vss cap_cmim w=36.5u l=36.5u              $ 2 pF, the servo's dominant pole, 50 deg or more at trim 15
 xsoff servo_out pd  vss  vss sg13_hv_nmos w=0.5u l=1u     $ power-down pull-down
 

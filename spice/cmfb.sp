@@ -23,7 +23,7 @@ xm18  t2   vbn  vss  vss  sg13_hv_nmos w=4.4u l=2u      $ 10 uA tail, one bias u
 * ---------------------------------------------------------------------------
 xmp   p    vcas np   vss  sg13_hv_nmos w=32u  l=0.5u ng=4     $ twin of xmq, so both pair sides see one drain voltage
 xmq   cmo  vcas nq   vss  sg13_hv_nmos w=32u  l=0.5u ng=4     $ output cascode, raises the loop gain above 40 dB
-xdq   vcas vcas vdd  vdd  sg13_hv_pmos w=64u  l=1u  ng=8 $ 2 uA below threshold, so vcas sits about one VT below VDD
+xrq   vdd  vcas vss  rppd w=0.5u l=294u b=0             $ 150 kOhm at 2 uA, so vcas sits 0.3 V below VDD at every corner
 xsq   vcas vbn  vss  vss  sg13_hv_nmos w=0.88u l=2u     $ a fifth of a 10 uA unit
 
 * ---------------------------------------------------------------------------

@@ -10,26 +10,26 @@
 * ---------------------------------------------------------------------------
 * CSC2, driven pair and class-AB input device
 * ---------------------------------------------------------------------------
-xm2a  e2   g    vdd  vdd  sg13_hv_pmos w=32u l=0.4u ng=8  $ 20 uA at 0.13 V overdrive, gm 0.25 mS, gate load on node A kept near 0.1 pF
-xm2b  s1   g    vdd  vdd  sg13_hv_pmos w=32u l=0.4u ng=8  $ twin of xm2a
-xma2  o2   vbp1 e2   vdd  sg13_hv_pmos w=32u l=0.4u ng=8  $ MA(2) equalizer, the width of the CSC1 pair, so e2 sits at s1
+xm2a  e2   g    vdd  vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ 20 uA at 0.13 V overdrive, gm 0.25 mS, near 0.1 pF on node A
+xm2b  s1   g    vdd  vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ twin of xm2a
+xma2  o2   vbp1 e2   vdd  sg13_hv_pmos w=64u l=0.4u ng=16  $ MA(2) equalizer, the width of the CSC1 pair, so e2 sits at s1
 
 * ---------------------------------------------------------------------------
 * CSC1 and demultiplexer of d1
 * ---------------------------------------------------------------------------
-xm1a  e1a  vbp1 s1   vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ half of CSC2 width at half its current
-xm1b  s0   vbp1 s1   vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ twin of xm1a
-xq1   e1   vbp2 e1a  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ equalizer, the width of the CSC0 pair, so e1a sits at s0
-xs1h  o2   cb   e1   vdd  sg13_hv_pmos w=8u  l=0.4u ng=2  $ to O2 when the coarse bit is high
-xs1l  o3   c    e1   vdd  sg13_hv_pmos w=8u  l=0.4u ng=2  $ to O3 when the coarse bit is low
+xm1a  e1a  vbp1 s1   vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ CSC2 width at half its current, for saturation at I_M
+xm1b  s0   vbp1 s1   vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ twin of xm1a
+xq1   e1   vbp2 e1a  vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ equalizer, the width of the CSC0 pair, so e1a sits at s0
+xs1h  o2   cb   e1   vdd  sg13_hv_pmos w=16u l=0.4u ng=4   $ to O2 when the coarse bit is high
+xs1l  o3   c    e1   vdd  sg13_hv_pmos w=16u l=0.4u ng=4   $ to O3 when the coarse bit is low
 
 * ---------------------------------------------------------------------------
 * CSC0, demultiplexer of d0 and the tail share
 * ---------------------------------------------------------------------------
-xm0a  e0   vbp2 s0   vdd  sg13_hv_pmos w=8u  l=0.4u ng=2  $ half of CSC1 width
-xm0b  et   vbp2 s0   vdd  sg13_hv_pmos w=8u  l=0.4u ng=2  $ twin of xm0a, the share that always returns to O3
-xs0h  o2   cb   e0   vdd  sg13_hv_pmos w=4u  l=0.4u ng=1  $ half of the d1 switches
-xs0l  o3   c    e0   vdd  sg13_hv_pmos w=4u  l=0.4u ng=1  $ half of the d1 switches
-xst   o3   vss  et   vdd  sg13_hv_pmos w=4u  l=0.4u ng=1  $ always on, equalizes the tail with the d0 branch
+xm0a  e0   vbp2 s0   vdd  sg13_hv_pmos w=16u l=0.4u ng=4   $ half of CSC1 width
+xm0b  et   vbp2 s0   vdd  sg13_hv_pmos w=16u l=0.4u ng=4   $ twin of xm0a, the share that always returns to O3
+xs0h  o2   cb   e0   vdd  sg13_hv_pmos w=8u  l=0.4u ng=2   $ half of the d1 switches
+xs0l  o3   c    e0   vdd  sg13_hv_pmos w=8u  l=0.4u ng=2   $ half of the d1 switches
+xst   o3   vss  et   vdd  sg13_hv_pmos w=8u  l=0.4u ng=2   $ always on, equalizes the tail with the d0 branch
 
 .ends transconductor_p2

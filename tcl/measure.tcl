@@ -9,7 +9,7 @@ namespace eval measure {
     namespace export read_wrdata bandwidth_3db tone_amplitude \
         cycle_amplitudes settle_time ideal_gain_db worst_abs_error \
         pick_trim spread_ratio im3_dbc loop_gain_tian phase_margin \
-        loop_margin lowest
+        loop_margin lowest peaking_db
 
     variable pi [expr {acos(-1.0)}]
 }
@@ -690,4 +690,28 @@ proc measure::lowest {values} {
         }
     }
     list $lowest $index
+}
+
+# ---------------------------------------------------------------------------
+# Peaking of a response
+# ---------------------------------------------------------------------------
+
+# Highest magnitude over the first one, in dB; 0 for a response that only
+# falls.
+proc measure::peaking_db {mags} {
+    set numbers [Numbers peaking_db magnitudes $mags]
+    set first [lindex $numbers 0]
+    if {$first <= 0.0} {
+        Fail peaking_db "the first magnitude must be positive: $first"
+    }
+    set highest $first
+    foreach value $numbers {
+        if {$value < 0.0} {
+            Fail peaking_db "a magnitude is negative: $value"
+        }
+        if {$value > $highest} {
+            set highest $value
+        }
+    }
+    expr {20.0 * log10($highest / $first)}
 }

@@ -982,4 +982,39 @@ test lowest-2.2 {garbled value} -body {
     measure::lowest {40.5 4x 55.2}
 } -returnCodes error -match glob -result {*not a number*}
 
+# ---------------------------------------------------------------------------
+# peaking_db
+# ---------------------------------------------------------------------------
+
+test peaking_db-1.1 {resonance with Q = 2 peaks by 20log10(2 / sqrt(1 - 1/16))} -body {
+    set freqs [LogGrid 1e5 1e9 200]
+    set mags [lmap freq $freqs {
+        set u [expr {$freq / 30e6}]
+        expr {1.0 / sqrt((1.0 - $u * $u) ** 2 + ($u / 2.0) ** 2)}
+    }]
+    Within [measure::peaking_db $mags] [expr {20.0 * log10(2.0 / sqrt(1.0 - 1.0 / 16.0))}] 0.01
+} -result ok
+
+test peaking_db-1.2 {one pole does not peak} -body {
+    set mags [lmap freq [LogGrid 1e5 1e9 20] {expr {1.0 / hypot(1.0, $freq / 12.5e6)}}]
+    Within [measure::peaking_db $mags] 0.0 1e-12
+} -result ok
+
+test peaking_db-1.3 {highest point late and early give the same peak} -body {
+    list [Within [measure::peaking_db {1.0 1.1 1.3 0.5}] [expr {20.0 * log10(1.3)}] 1e-9] \
+        [Within [measure::peaking_db {1.0 1.3 1.1 0.5}] [expr {20.0 * log10(1.3)}] 1e-9]
+} -result {ok ok}
+
+test peaking_db-2.1 {empty list} -body {
+    measure::peaking_db {}
+} -returnCodes error -match glob -result {*empty*}
+
+test peaking_db-2.2 {garbled value} -body {
+    measure::peaking_db {1.0 x 0.5}
+} -returnCodes error -match glob -result {*not a number*}
+
+test peaking_db-2.3 {zero first magnitude} -body {
+    measure::peaking_db {0.0 1.0}
+} -returnCodes error -match glob -result {*must be positive*}
+
 cleanupTests
