@@ -45,7 +45,7 @@ vtrim0   dtrim0   0        dc {vdd}
 vtrim1   dtrim1   0        dc {vdd}
 vtrim2   dtrim2   0        dc {vdd}
 vtrim3   dtrim3   0        dc {vdd}
-vpd      dpd      0        dc 0
+vpd      dpd      0        dc 0 pwl(0 0 1 0)
 
 xpcoarse dcoarse  coarse   pin_driver
 xpfine0  dfine0   fine0    pin_driver
@@ -81,11 +81,11 @@ let iq_fine_p   = @n.xdut.xfine.xtpp.xm3a.nsg13_hv_pmos[ids] + @n.xdut.xfine.xtp
 let iq_fine_n   = @n.xdut.xfine.xtpn.xm3a.nsg13_hv_pmos[ids] + @n.xdut.xfine.xtpn.xm3b.nsg13_hv_pmos[ids]
 echo "$&iq_coarse_p $&iq_coarse_n $&iq_fine_p $&iq_fine_n" > quiescent.txt
 
-* power-down
-* Every node is tied to ground through 1 TOhm so that the operating point
-* converges with the circuit off. This adds a few pA a node at most.
-option rshunt=1e12
-alter vpd dc = $&supply
+* power-down, entered from the active state
+* PD rises at 1 us of a second transient whose operating point is solved
+* with PD low. An operating point solved with every bias line off does not
+* converge at every supply (tt at 3.0 V failed).
+alter vpd pwl = [ 0 0 1u 0 1.001u $&supply ]
 tran 2n 5u
 meas tran pd_current avg i(vdd) from=3u to=5u >> power_meas.log
 let pd_current_ua = -1e6 * pd_current

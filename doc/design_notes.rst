@@ -99,3 +99,13 @@ loops (both halves broken in phase) is not printed as a figure: its loop
 gain stays below 1 at low frequency, where the cmfb holds node A, so the
 phase-margin measurement does not apply, and a hand run at ss_cold and trim 0
 showed it above 1 only between about 5 and 25 MHz.
+
+9. Power-down operating point
+=============================
+
+The power bench solved the operating point of the powered-down circuit from
+scratch. At tt with the supply at 3.0 V every solver step failed, because
+every bias line is off and many inner nodes float. The bench now enters
+power-down during a transient that starts from the active circuit, which
+measured 1.5 nA at 3.0 V. The wakeup bench still solves its powered-down
+start with a 1 TOhm shunt on every node.

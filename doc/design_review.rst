@@ -48,7 +48,8 @@ severe first.
        carries (8 + T)/16 of I_Q/4.
      - power.iq_coarse_p_ua to power.iq_fine_n_ua and power.iq_error_pct
        (row iq_servo, at most 20 %), and the power bench run at tt with
-       vdd 3.0 and 3.6 V.
+       vdd 3.0 and 3.6 V (55.1 and 55.2 uA a half at trim 15, 57.5 uA
+       intended).
    * - R3
      - A separate input device above the CSC stack rests in triode at
        ss_cold, and body effect takes the lower levels out of saturation at

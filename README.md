@@ -1,0 +1,170 @@
+# Ascrel
+
+Ascrel is a fully differential, current-mode, digitally controlled variable
+gain amplifier, delivered as an analog hard macro on IHP SG13G2 (sg13_hv MOS,
+cap_cmim and rppd only, 3.0 to 3.6 V, -40 to 85 C). It covers 0 to 33.8 dB of
+current gain in fourteen pseudo-exponential words with a nearly constant
+bandwidth, for the automatic gain control loop of a receiver baseband.
+
+Two current-follower stages are cascaded. Each divides the class-AB
+quiescent current of its transconductor in the ratio (1+x)/(1-x), x = D/2^n,
+with stacked current-steering cells and demultiplexers, between the stage
+output and the follower's feedback path, so the gain depends on the word
+only through that ratio. The coarse stage (n = 2, both bits tied) gives 0 or
+16.9 dB and the fine stage (n = 3, codes 0 to 6, code 7 acting as 6) gives 0
+to 16.9 dB. A switched cap_cmim array at each follower node keeps the ratio
+of feedback transconductance to capacitance, and so the bandwidth, constant
+over the word. A bias generator with a 4-bit trim and power-down feeds both
+stages, and a static CMOS decoder clamps the fine word.
+
+## 1. Block diagram
+
+The macro is built from the cells below; every box is transistors.
+
+```
+          IREF   TRIM[3:0]   PD                   COARSE   FINE[2:0]
+            |        |        |                      |         |
+        +---v--------v--------v---+             +----v---------v----+
+        |      bias_generator     |             |    gain_decoder   |
+        +------------+------------+             +----+---------+----+
+                     | bias lines, replica node       | c, cb   | f, fb
+  INP   +------------v-----------+   +---------------v---------v---+   OUTP
+ ------>|      coarse_stage      |==>|          fine_stage         |------>
+  INN   |   n = 2, 0 / 16.9 dB   |   |     n = 3, 0 to 16.9 dB     |   OUTN
+ ------>+------------------------+   +-----------------------------+------>
+
+  each stage, each half:  current_follower -> transconductor_pN, transconductor_nN
+                          comp_array at node A, one cmfb for both halves
+```
+
+## 2. Results
+
+The figures below come from `signoff run signoff/ascrel.toml` on the
+schematic (sg13_hv transistors with kit junction areas and estimated wire
+loads, no extracted layout), over the four corners of the locked limits (tt;
+ss_cold: ss, 3.0 V, -40 C; ss_hot: ss, 3.0 V, 85 C; ff_hot: ff, 3.6 V, 85 C).
+Each value is the worst over the corners listed. Bandwidth rows are after
+the trim search at each corner.
+
+The rows of the specification come first, then the project's own rows from
+the design review.
+
+| Row | Figure | Limit | Value | Corners | Run |
+|---|---|---|---|---|---|
+| gain_error | gain.error_max_db | at most 1.5 dB | 0.0897 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| gain_max | gain.max_db | at least 32 dB | 33.79 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| fine_step | steps.fine_step_min_db | at least 1 dB | 1.862 dB | tt, 30 samples | sign-off, schematic |
+| bw_min | trim.bw_min_mhz | at least 10 MHz | 24.38 MHz | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| bw_ratio | trim.bw_ratio | at most 1.5 | 1.276 | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| bw_stretch | trim.bw_min_mhz | at least 20 MHz (stretch) | 24.38 MHz | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| im3 | im3.im3_dbc | at most -35 dBc | -56.66 dBc | tt | sign-off, schematic |
+| noise | noise.input_pa_rthz | at most 5 pA/rtHz (stretch) | 6.081 pA/rtHz | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| wakeup | wakeup.settle_us | at most 1 us | 0.4 us | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| active_power | power.active_mw | at most 4 mW | 2.003 mW | tt | sign-off, schematic |
+| pd_current | power.pd_current_ua | at most 1 uA | 0.008588 uA | ff_hot | sign-off, schematic |
+| function_sweep | sweep.gain_error_max_db | at most 1.5 dB | 0.0808 dB | tt | sign-off, schematic |
+| fine_clamp | sweep.clamp_error_db | at most 0.2 dB | 0 dB | tt | sign-off, schematic |
+| function_tone | tone.gain_error_max_db | at most 1.5 dB | 0.0711 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| output_cm | tone.out_cm_ua | at most 5 uA | 0.3102 uA | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| loop_pm | stability.loop_pm_deg | at least 45 deg | 69.85 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| cmfb_pm | stability.cmfb_pm_deg | at least 45 deg | 79 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| startup | startup.settle_us | at most 5 us | 0.1 us | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| model_gain | model.gain_error_max_db | at most 0.5 dB | not built | tt | pending |
+| iq_servo | power.iq_error_pct | at most 20 % | 9.057 % | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| csc_saturation | transconductor.sat_margin_min_mv | at least 50 mV | 59.17 mV | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| cm_loop_gain | stability.cm_gain_min_db | at least 40 dB | 53.06 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| cm_injection | tone.cm_inject_out_ua | at most 5 uA | 0.3102 uA | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| loop_pm_trim0 | stability.loop_pm_trim0_deg | at least 45 deg | 78.16 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| cmfb_pm_trim0 | stability.cmfb_pm_trim0_deg | at least 45 deg | 49.39 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| servo_pm | stability.servo_pm_deg | at least 45 deg | 68.82 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+
+Other figures of the same run are given in the following table. They carry
+no limit of the specification.
+
+| Figure                          | Value                                              | Corners |
+|---------------------------------|----------------------------------------------------|---------|
+| trim.code                       | 9 (tt), 8 (ss_cold), 13 (ss_hot), 10 (ff_hot)      | all     |
+| trim.untrimmed_bw_min_mhz       | 19.8 to 24.4 MHz at trim 8                         | all     |
+| trim.untrimmed_bw_ratio         | 1.15 to 1.26 at trim 8                             | all     |
+| trim.peaking_db                 | under 0.01 dB at maximum gain                      | all     |
+| steps.offset_ua, maximum gain   | mean 1.3 uA, sigma 47 uA, -66 to 154 uA            | tt, 30 samples |
+| power.iq_coarse_p_ua, trim 15   | 55.2 uA (57.5 uA intended)                         | tt      |
+| gain.fine_ratio_p, maximum gain | 7.00 (7 intended)                                  | tt      |
+
+The output offset at maximum gain is set by the division mismatch of the
+stages and is several times the signal of a 0.5 uA input, so the next stage
+must tolerate it or remove it. Start-up settles within the first 10 MHz cycle
+after the supply reaches 90 %, so 0.1 us is the resolution of that figure.
+The power bench was also run at tt with the supply at 3.0 and 3.6 V (`signoff
+sim signoff/ascrel.toml power --corner tt --at vdd=3.0,3.6`): I_Q is 55.1 and
+55.2 uA a half at trim 15.
+
+The model row is not met because the Verilog-A model is not built yet. The
+stretch noise row is missed. Both stand in signoff/pending with every other
+part not built yet (the model, the layout of the fine transconductors and
+its configurations, the layout fault, the fault that moves a model figure,
+and the datasheet).
+
+## 3. Pins
+
+The macro pins are listed in the following table. Output current is positive
+when it flows out of the pin into the load.
+
+| Pin         | Direction | Description                                                   |
+|-------------|-----------|---------------------------------------------------------------|
+| VDD         | supply    | 3.0 to 3.6 V                                                  |
+| VSS         | ground    | 0 V                                                           |
+| INP, INN    | input     | signal current into low-impedance nodes held near VDD/2       |
+| OUTP, OUTN  | output    | signal current into the next-stage input, 1.3 V to VDD - 1.3 V |
+| IREF        | input     | 20 uA sourced into the pin, sunk to VSS by a diode            |
+| COARSE      | input     | coarse gain bit                                               |
+| FINE[2:0]   | input     | fine gain word, code 7 acts as 6                              |
+| TRIM[3:0]   | input     | bias trim, quiescent current (8 + T)/16 of 40 uA a half       |
+| PD          | input     | power-down, active high                                       |
+
+The gain is I(OUTP) - I(OUTN) = G (I(INP) - I(INN)), with G in dB equal to
+20log((1+xc)/(1-xc)) + 20log((1+xf)/(1-xf)), xc = 3 COARSE/4 and
+xf = min(FINE, 6)/8.
+
+## 4. Set-up and use
+
+The kit, ngspice and signoff come with the machine. The project needs
+nothing else than Tcl and make, installed and checked by:
+
+    apt-get install -y tcl8.6 make
+    make build
+
+The test command is `make test`, which runs the tcltest suite of the
+project's own measurements (tests/all.tcl). `make sim` simulates the whole
+circuit at the typical corner and prints the gain and the bandwidth of every
+word. `make bench BENCH=stability CORNER=ss_cold` runs one bench at one
+corner. `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+
+## 5. Tools
+
+The following tools are needed.
+
+| Tool        | Use                                                          |
+|-------------|--------------------------------------------------------------|
+| signoff     | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| ngspice 45  | every simulation, with the kit's OSDI models                 |
+| IHP SG13G2  | the kit ihp-sg13g2 under $PDK_ROOT                           |
+| tclsh 8.6   | trim search, post scripts and tests (tcltest)                |
+| GNU make    | the targets above                                            |
+
+signoff is installed on the machine and is not part of the project. A run
+that ends in SIGNOFF OPEN has every failure on the pending list and is not
+signed off.
+
+## 6. Files
+
+The sources are laid out as follows.
+
+| Folder         | Contents                                                        |
+|----------------|-----------------------------------------------------------------|
+| spice/         | one hand-written subcircuit a leaf cell, the stage and top netlists |
+| benches/       | ngspice decks, the fixture, the trim search and Tcl post scripts |
+| tcl/           | the measurement library (bandwidth, settling, loop margin, trim pick) |
+| tests/         | tcltest suite, its inputs in tests/cases/, the planted fault in tests/faults/ |
+| signoff/       | sign-off configuration, the locked limits and the pending list  |
+| doc/           | review findings and design notes                                |
