@@ -47,7 +47,8 @@ Each value is the worst over the corners listed. Bandwidth rows are after
 the trim search at each corner.
 
 The rows of the specification come first, then the project's own rows from
-the design review.
+the design review, then stretch rows that run the typical-only benches at
+every corner.
 
 | Row | Figure | Limit | Value | Corners | Run |
 |---|---|---|---|---|---|
@@ -77,6 +78,10 @@ the design review.
 | loop_pm_trim0 | stability.loop_pm_trim0_deg | at least 45 deg | 78.16 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
 | cmfb_pm_trim0 | stability.cmfb_pm_trim0_deg | at least 45 deg | 49.39 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
 | servo_pm | stability.servo_pm_deg | at least 45 deg | 68.82 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| fine_step_corners | steps.fine_step_min_db | at least 1 dB (stretch) | 2.148 dB | tt, ss_cold, ss_hot, ff_hot, no mismatch | sign-off, schematic |
+| im3_corners | im3.im3_dbc | at most -35 dBc (stretch) | -55.5 dBc | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| function_sweep_corners | sweep.gain_error_max_db | at most 1.5 dB (stretch) | 0.0852 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
+| active_power_corners | power.active_mw | at most 4 mW (stretch) | 2.458 mW | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
 
 Other figures of the same run are given in the following table. They carry
 no limit of the specification.
