@@ -2,8 +2,9 @@
 * bias_generator.sp   Bias lines, class-AB replica servo and trim
 * ---------------------------------------------------------------------------
 * The 10 uA NMOS unit (4.4/2) mirrors the reference into every bias line.
-* The stacked CSC replicas each sit on a resistor ladder tap at the source
-* potential of the level they bias, so they carry that level's body effect.
+* The P CSC lines come from law-sized diodes on the rail. The N CSC replicas
+* each sit on a resistor ladder tap at the source potential of the level
+* they bias, so they carry that level's body effect.
 * The replica half sets the level-shifter current through the servo loop
 * servo_out to servo_in, which the top level closes.
 
@@ -33,21 +34,21 @@ xnpc  vbpc vbn  vss  vss  sg13_hv_nmos w=4.4u l=2u      $ one 10 uA unit
 xppc  vbpc pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
 
 * ---------------------------------------------------------------------------
-* Stacked P CSC replicas
+* Law-sized P diodes from the rail
 * ---------------------------------------------------------------------------
-* Each diode carries 5 uA at the density of the levels below the driven pair
-* at I_M, and the taps fall by about 0.3 V a level, so every level stays in
-* saturation up to I_M. The driven pair runs at twice the density of the
-* others and gets 0.33 V.
-xrp1  vdd  tp1  vss  rppd w=0.5u l=42.9u b=0            $ 22 kOhm at 15 uA, 0.33 V across the driven pair
-xrp2  tp1  tp2  vss  rppd w=0.5u l=52.9u b=0            $ 27 kOhm at 10 uA, 0.27 V across level 1 at half its density
-xrp3  tp2  tp3  vss  rppd w=0.5u l=117.6u b=0           $ 60 kOhm at 5 uA
-xdp1  vbp1 vbp1 tp1  vdd  sg13_hv_pmos w=4u l=0.4u      $ 5 uA at 1.25 uA/um, the CSC density at I_M
-xdp2  vbp2 vbp2 tp2  vdd  sg13_hv_pmos w=4u l=0.4u      $ as xdp1
-xdp3  vbp3 vbp3 tp3  vdd  sg13_hv_pmos w=4u l=0.4u      $ as xdp1
-xsp1  vbp1 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
-xsp2  vbp2 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
-xsp3  vbp3 vbn  vss  vss  sg13_hv_nmos w=2.2u l=2u      $ half a 10 uA unit
+* Diode i carries 20 uA and is sized (W/L)_i = 4a/(i+1)^2 with a = 4 at
+* L = 0.4 um, so its overdrive is (i+1) times that of a 6.4/0.4 unit at
+* 20 uA. That unit runs at 2.5 times the density of the P CSC levels at
+* I_M: at their own density the driven pair was left 44 mV short of
+* saturation at ss_cold, and at 3.5 times the lowest level ran out of room
+* at ss_hot. Each P level sits in a well tied to its own source, so the law
+* needs no body-effect term.
+xdp1  vbp1 vbp1 vdd  vdd  sg13_hv_pmos w=1.6u  l=0.4u   $ i = 1, (W/L) = a, two unit overdrives
+xdp2  vbp2 vbp2 vdd  vdd  sg13_hv_pmos w=0.71u l=0.4u   $ i = 2, (W/L) = 4a/9, three unit overdrives
+xdp3  vbp3 vbp3 vdd  vdd  sg13_hv_pmos w=0.4u  l=0.4u   $ i = 3, (W/L) = a/4, four unit overdrives
+xsp1  vbp1 vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2 $ two 10 uA units
+xsp2  vbp2 vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2 $ two 10 uA units
+xsp3  vbp3 vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2 $ two 10 uA units
 xup1  vbp1 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
 xup2  vbp2 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
 xup3  vbp3 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
@@ -93,7 +94,7 @@ xccg  vcg  vss  cap_cmim w=25.8u l=25.8u                $ 1 pF, keeps the common
 * with the P pair diode-connected through its cascode, so the branch settles
 * at the current that the shifted gates give to a real half.
 xrpa  vrd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ quarter of the driven P pair
-xrpc  ar   vbp1 vrd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ quarter of the P CSC level 1
+xrpc  ar   vbp1 vrd  vrd  sg13_hv_pmos w=16u l=0.4u ng=4  $ quarter of the P CSC level 1, body on its source like the level
 xrnc  ar   vbn1 vnd  vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ quarter of the N CSC level 1
 xrna  vnd  br   vss  vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ quarter of the driven N pair
 xr9   d9r  ar   n9r  vss  sg13_hv_nmos w=4u   l=0.45u     $ level-shifter follower, twin of the follower's
@@ -106,7 +107,7 @@ xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up
 * Servo: replica current against the trimmed reference
 * ---------------------------------------------------------------------------
 xmpa  vmd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ mirror of the replica P pair
-xmpc  servo_out vbp1 vmd vdd sg13_hv_pmos w=16u l=0.4u ng=4 $ mirror of the replica cascode
+xmpc  servo_out vbp1 vmd vmd sg13_hv_pmos w=16u l=0.4u ng=4 $ mirror of the replica cascode
 xcs   servo_out vss cap_cmim w=36.5u l=36.5u              $ 2 pF, the servo's dominant pole, 50 deg or more at trim 15
 xsoff servo_out pd  vss  vss sg13_hv_nmos w=0.5u l=1u     $ power-down pull-down
 

@@ -34,8 +34,8 @@ xs1l  o3   d1b  e1   vss  sg13_hv_nmos w=4u  l=0.45u ng=1  $ to O3 when d1 is lo
 * ---------------------------------------------------------------------------
 * CSC0, demultiplexer of d0 and the tail share
 * ---------------------------------------------------------------------------
-xm0a  e0   vbn3 s0   vss  sg13_hv_nmos w=4u  l=0.45u ng=1  $ half of CSC1 width
-xm0b  et   vbn3 s0   vss  sg13_hv_nmos w=4u  l=0.45u ng=1  $ twin of xm0a, the share that always returns to O3
+xm0a  e0   vbn3 s0   vss  sg13_hv_nmos w=4u  l=0.45u ng=2  $ half of CSC1 width, two fingers for an ABBA row
+xm0b  et   vbn3 s0   vss  sg13_hv_nmos w=4u  l=0.45u ng=2  $ twin of xm0a, the share that always returns to O3
 xs0h  o2   d0   e0   vss  sg13_hv_nmos w=2u  l=0.45u ng=1  $ to O2 when d0 is high, half of the d1 switches
 xs0l  o3   d0b  e0   vss  sg13_hv_nmos w=2u  l=0.45u ng=1  $ to O3 when d0 is low
 xst   o3   vdd  et   vss  sg13_hv_nmos w=2u  l=0.45u ng=1  $ always on, equalizes the tail with the d0 branch
