@@ -6,7 +6,7 @@ CONFIG  := signoff/ascrel.toml
 CORNER  ?= tt
 TOOLS   := tclsh ngspice signoff
 
-.PHONY: all build test sim bench signoff pending clean
+.PHONY: all build test sim bench signoff crossings pending clean
 
 all: build test
 
@@ -37,6 +37,27 @@ sim:
 # One bench at one corner, e.g. make bench BENCH=stability CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Crossings of the operating ranges, outside CI
+# ---------------------------------------------------------------------------
+# Each block's shortest bench once at every crossing corner of
+# benches/crossings.toml. Every run is logged, misses too, and the target
+# fails when a run fails.
+CROSSING_CORNERS := ss_cold ss_cold_hi ff_hot_lo ss_bcs ss_hot_bcs ff_wcs
+CROSSING_BENCHES := transconductor power gain tone startup wakeup trim
+
+crossings:
+	@mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	        grep -E "^(row|$$bench) " build/crossings/$$bench.$$corner.log; \
+	    done; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Sign-off

@@ -109,3 +109,19 @@ every bias line is off and many inner nodes float. The bench now enters
 power-down during a transient that starts from the active circuit, which
 measured 1.5 nA at 3.0 V. The wakeup bench still solves its powered-down
 start with a 1 TOhm shunt on every node.
+
+10. Law-sized P diodes
+======================
+
+The P division networks of both stages take their level biases from diodes
+on the rail sized (W/L)_i = 4a/(i+1)^2, with each P level in a well tied to
+its own common source. The first unit ran at the density of the lower CSC
+levels at I_M (a = 10 at L = 0.4 um, 20 uA a diode). The transconductor
+bench then gave -43.8 mV of saturation margin at ss_cold in the driven pair,
+with only 0.16 V from VDD to s2, because the stack sits in moderate
+inversion, where the overdrive grows more slowly than the square root of the
+density. A unit at 3.5 times that density (a = 3.5) gave 86 mV at ss_cold
+but -9.9 mV in the lowest level at ss_hot, where the levels spread to 0.32 V
+apiece and the last one met the output compliance edge. The unit now runs at
+2.5 times the density (a = 4), which gave 74.6 mV at tt, 74.8 mV at ss_cold,
+69.3 mV at ss_hot and 60.9 mV at ff_hot, the last set by the N network.
