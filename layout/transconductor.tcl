@@ -15,6 +15,7 @@ set rowGap      0.60
 set ringMargin  1.00
 set wellGap     2.40
 set outerMargin 1.40
+set wellGrow    0.39
 
 # ---------------------------------------------------------------------------
 # Devices of each network
@@ -154,7 +155,7 @@ proc unit_cell {unit} {
 
 proc draw_network {name devices rows ports} {
     global units pitch busHeight trackHeight trackStep railWidth railStep \
-        rowGap ringMargin wellGap outerMargin unitOffset innerNets
+        rowGap ringMargin wellGap outerMargin wellGrow unitOffset innerNets
 
     cellname create $name
     load $name
@@ -204,7 +205,7 @@ proc draw_network {name devices rows ports} {
         # Vertical place: a new well starts below the ring of the last one
         if {$rowWell ne $well && $well ne "" && $rowWell ne "vss"} {
             set slotTop [expr {$slotTop + $rowGap - $ringMargin \
-                - 2 * 0.77 - $wellGap - 0.6}]
+                - 2 * $wellGrow - $wellGap - 0.6}]
         }
         if {$rowWell ne $well} {
             dict set wells $rowWell top [expr {$slotTop + 0.6}]
@@ -306,22 +307,23 @@ proc draw_network {name devices rows ports} {
         set bottom [dict get $well bottom]
         if {$net ne "vss"} {
             box [um $left] [um $bottom] [um $right] [um $top]
-            sg13g2::hvnwell_draw
+            sg13g2::nwell_draw
             set tieY [dict get $well tie]
             square m1 $left $tieY 0.15
             via1 $left $tieY
-            set top [expr {$top + 0.77}]
-            set bottom [expr {$bottom - 0.77}]
+            set top [expr {$top + $wellGrow}]
+            set bottom [expr {$bottom - $wellGrow}]
         }
         set outerTop [expr {max($outerTop, $top + $outerMargin)}]
         set outerBottom [expr {min($outerBottom, $bottom - $outerMargin)}]
     }
-    set outerRight [expr {$right + ($name eq "transconductor_p3" ? 0.77 : 0.0) \
+    set outerRight [expr {$right + ($name eq "transconductor_p3" ? $wellGrow : 0.0) \
         + $outerMargin}]
     box [um -1.2] [um $outerBottom] [um $outerRight] [um $outerTop]
-    sg13g2::hvsubconn_guard_draw
+    sg13g2::subconn_guard_draw
     set vssX [dict get $railX vss]
-    square m1 $vssX $outerTop 0.15
+    square m1 $vssX $outerTop 0.20
+    square m2 $vssX $outerTop 0.20
     via1 $vssX $outerTop
     lappend pieces [list vss $outerTop]
     via2 $vssX $outerTop
@@ -343,7 +345,7 @@ proc draw_network {name devices rows ports} {
             via2 $x $y
         }
         set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $low + 0.60)}]
         set labelY [expr {($low + $high) / 2}]
         if {$net in $ports} {
             set high $cellTop
