@@ -6,7 +6,7 @@ CONFIG  := signoff/ascrel.toml
 CORNER  ?= tt
 TOOLS   := tclsh ngspice signoff
 
-.PHONY: all build test sim bench signoff pending clean
+.PHONY: all build test layout centroid pictures sim bench signoff pending clean
 
 all: build test
 
@@ -26,6 +26,29 @@ build:
 # ---------------------------------------------------------------------------
 test:
 	tclsh tests/all.tcl
+
+# ---------------------------------------------------------------------------
+# Layout of the fine division networks
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := transconductor_p3 transconductor_n3
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/transconductor.tcl > /dev/null
+	@for cell in $(DRAWN); do \
+	    test -s build/layout/$$cell.mag || { echo "missing build/layout/$$cell.mag"; exit 1; }; \
+	done
+
+centroid:
+	@for cell in $(DRAWN); do \
+	    tclsh tcl/centroid.tcl build/layout/$$cell.mag xm3 xm2 xm1 xm0 || exit 1; \
+	done
+
+pictures:
+	@for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+	$(PYTHON_EXE) layout/draw_pictures.py
 
 # ---------------------------------------------------------------------------
 # Whole circuit at one corner: gain and bandwidth of every word

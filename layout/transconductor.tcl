@@ -176,7 +176,6 @@ proc draw_network {name devices rows ports} {
     set counts {}
     set slotTop 0.0
     set well ""
-    set rightmost $firstFinger
 
     # -----------------------------------------------------------------------
     # Rows
@@ -211,6 +210,7 @@ proc draw_network {name devices rows ports} {
             dict set wells $rowWell top [expr {$slotTop + 0.6}]
             dict set wells $rowWell left [expr {$firstFinger - $column - 0.15}]
             set well $rowWell
+            set rightmost 0.0
         }
         set tracks [llength $gateNets]
         set top [expr {$slotTop - 0.90 - $trackStep * ($tracks - 1)}]
@@ -229,7 +229,7 @@ proc draw_network {name devices rows ports} {
                 [um $x] [um [expr {$center - $unitOffset}]]
             getcell $cell child 0 0 parent [um $x] [um [expr {$center - $unitOffset}]]
             identify ${finger}_[dict get $counts $finger]
-            set rightmost [expr {max($rightmost, $x + $column + 0.13)}]
+            set rightmost [expr {max($rightmost, $x + $column + 0.15)}]
 
             if {[llength $segments] && [lindex $segments end 0] eq $gate} {
                 lset segments end 2 $x
@@ -292,17 +292,19 @@ proc draw_network {name devices rows ports} {
         }
 
         dict set wells $rowWell bottom [expr {$bottom - $ringMargin}]
+        dict set wells $rowWell right [expr {$rightmost + $ringMargin}]
         set slotTop [expr {$bottom - $rowGap}]
     }
 
     # -----------------------------------------------------------------------
     # Wells and rings
     # -----------------------------------------------------------------------
-    set right [expr {$rightmost + $ringMargin}]
     set outerTop 0.0
     set outerBottom 0.0
+    set outerRight 0.0
     dict for {net well} $wells {
         set left [expr {[dict get $well left] - $ringMargin}]
+        set right [dict get $well right]
         set top [dict get $well top]
         set bottom [dict get $well bottom]
         if {$net ne "vss"} {
@@ -313,12 +315,12 @@ proc draw_network {name devices rows ports} {
             via1 $left $tieY
             set top [expr {$top + $wellGrow}]
             set bottom [expr {$bottom - $wellGrow}]
+            set right [expr {$right + $wellGrow}]
         }
         set outerTop [expr {max($outerTop, $top + $outerMargin)}]
         set outerBottom [expr {min($outerBottom, $bottom - $outerMargin)}]
+        set outerRight [expr {max($outerRight, $right + $outerMargin)}]
     }
-    set outerRight [expr {$right + ($name eq "transconductor_p3" ? $wellGrow : 0.0) \
-        + $outerMargin}]
     box [um -1.2] [um $outerBottom] [um $outerRight] [um $outerTop]
     sg13g2::subconn_guard_draw
     set vssX [dict get $railX vss]
