@@ -376,6 +376,7 @@ if {[catch {
     cd $output
     draw_network transconductor_p3 $p3Devices $p3Rows $p3Ports
     draw_network transconductor_n3 $n3Devices $n3Rows $n3Ports
+    cellname delete (UNNAMED)
     writeall force
 } message]} {
     puts stderr "transconductor.tcl: $message"
