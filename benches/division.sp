@@ -3,9 +3,9 @@
 * division.sp   O2/O3 ratio of both fine networks at I_Q and I_M
 * ---------------------------------------------------------------------------
 * Both networks sit between the same fixtures, so one deck serves the
-* configuration of either drawn cell; the other one is its schematic. Each
-* gate is swept, and the ratio is read where the total current crosses
-* I_Q = 57.5 uA and I_M = 172.5 uA (trim 15).
+* configuration of either drawn cell; the other one is its schematic. The
+* gates are swept, and each ratio is read where that network's total current
+* crosses I_Q = 57.5 uA and I_M = 172.5 uA (trim 15).
 
 .include ../spice/bias_generator.sp
 .include ../spice/transconductor_p3.sp
@@ -42,8 +42,11 @@ vd2b    d2b   0     {vdd}
 * ---------------------------------------------------------------------------
 * Networks, outputs held at VDD/2 through 1 kOhm
 * ---------------------------------------------------------------------------
-vsgp    vdd   gp    0
-vgsn    gn    0     0
+* One sweep drives both gates, from fully on down to near threshold, so the
+* first point of every sweep has no floating node.
+vsweep  sweep 0     2.2
+egp     vdd   gp    sweep 0  1
+egn     gn    0     sweep 0  1
 xp3     vdd 0 gp vbp1 vbp2 vbp3 o2p o3p d0 d0b d1 d1b d2 d2b transconductor_p3
 xn3     vdd 0 gn vbn1 vbn2 vbn3 o2n o3n d0 d0b d1 d1b d2 d2b transconductor_n3
 
@@ -82,32 +85,26 @@ foreach code 0 1 2 3 4 5 6
   let drive = supply - drive
   alter vd2b dc = $&drive
 
-  * P network, N network off
-  alter vgsn dc = 0
-  dc vsgp 0 2.2 0.002
-  let total = i(vo2p) + i(vo3p)
-  let ratio = i(vo2p) / i(vo3p)
-  meas dc p_q find ratio when total=57.5e-6
-  meas dc p_m find ratio when total=172.5e-6
+  * both networks, gate drive falling
+  dc vsweep 2.2 0.4 -0.002
+  let total_p = i(vo2p) + i(vo3p)
+  let ratio_p = i(vo2p) / i(vo3p)
+  let total_n = i(vo2n) + i(vo3n)
+  let ratio_n = i(vo2n) / i(vo3n)
+  meas dc p_q find ratio_p when total_p=57.5e-6
+  meas dc p_m find ratio_p when total_p=172.5e-6
+  meas dc n_q find ratio_n when total_n=57.5e-6
+  meas dc n_m find ratio_n when total_n=172.5e-6
   let p_q_db = db(p_q)
   let p_m_db = db(p_m)
-  echo "p3_q_d{$code}_db = $&p_q_db"
-  echo "p3_m_d{$code}_db = $&p_m_db"
-  set p3q = ( $p3q "$&p_q_db" )
-  set p3m = ( $p3m "$&p_m_db" )
-  destroy all
-
-  * N network, P network off
-  alter vsgp dc = 0
-  dc vgsn 0 2.2 0.002
-  let total = i(vo2n) + i(vo3n)
-  let ratio = i(vo2n) / i(vo3n)
-  meas dc n_q find ratio when total=57.5e-6
-  meas dc n_m find ratio when total=172.5e-6
   let n_q_db = db(n_q)
   let n_m_db = db(n_m)
+  echo "p3_q_d{$code}_db = $&p_q_db"
+  echo "p3_m_d{$code}_db = $&p_m_db"
   echo "n3_q_d{$code}_db = $&n_q_db"
   echo "n3_m_d{$code}_db = $&n_m_db"
+  set p3q = ( $p3q "$&p_q_db" )
+  set p3m = ( $p3m "$&p_m_db" )
   set n3q = ( $n3q "$&n_q_db" )
   set n3m = ( $n3m "$&n_m_db" )
   destroy all
