@@ -96,9 +96,15 @@ set n3Rows [list \
     [list vss 1 {xs0h xst xs0l}] \
 ]
 
-# Channel tracks from the left edge: ports, then inner nets
+# Ports in the schematic's order
 set p3Ports {vdd vss g vbp1 vbp2 vbp3 o2 o3 d0 d0b d1 d1b d2 d2b}
 set n3Ports {vdd vss g vbn1 vbn2 vbn3 o2 o3 d0 d0b d1 d1b d2 d2b}
+
+# Channel tracks from the left edge. The code bits sit far from the outputs,
+# and O2 and O3 lie between the two rails, so each output has one quiet
+# neighbour and the other output.
+set p3Tracks {d2 d2b d1 d1b d0 d0b vbp3 vbp2 vbp1 g vdd o2 o3 vss}
+set n3Tracks {d2 d2b d1 d1b d0 d0b vbn3 vbn2 vbn1 g vdd o2 o3 vss}
 set innerNets {e3 s2 e2a e2 s1 e1a e1 s0 e0 et}
 
 # ---------------------------------------------------------------------------
@@ -153,7 +159,7 @@ proc unit_cell {unit} {
 # left into the channel, where each net has its own Metal3 track. The list
 # pieces collects every Metal2 end as {net y} for the channel.
 
-proc draw_network {name devices rows ports} {
+proc draw_network {name devices rows ports tracks} {
     global units pitch busHeight trackHeight trackStep railWidth railStep \
         rowGap ringMargin wellGap outerMargin wellGrow unitOffset innerNets
 
@@ -161,7 +167,7 @@ proc draw_network {name devices rows ports} {
     load $name
     drc off
 
-    set nets [concat $ports $innerNets]
+    set nets [concat $tracks $innerNets]
     set railX {}
     set index 0
     foreach net $nets {
@@ -374,8 +380,8 @@ if {[catch {
     file mkdir $output
     file delete {*}[glob -nocomplain -directory $output *.mag]
     cd $output
-    draw_network transconductor_p3 $p3Devices $p3Rows $p3Ports
-    draw_network transconductor_n3 $n3Devices $n3Rows $n3Ports
+    draw_network transconductor_p3 $p3Devices $p3Rows $p3Ports $p3Tracks
+    draw_network transconductor_n3 $n3Devices $n3Rows $n3Ports $n3Tracks
     cellname delete (UNNAMED)
     writeall force
 } message]} {
