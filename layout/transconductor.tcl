@@ -231,8 +231,6 @@ proc draw_network {name devices rows ports tracks} {
             set cell [unit_cell $unit]
             set x [expr {$firstFinger + $position * $pitch}]
             dict incr counts $finger
-            box [um $x] [um [expr {$center - $unitOffset}]] \
-                [um $x] [um [expr {$center - $unitOffset}]]
             getcell $cell child 0 0 parent [um $x] [um [expr {$center - $unitOffset}]]
             identify ${finger}_[dict get $counts $finger]
             set rightmost [expr {max($rightmost, $x + $column + 0.15)}]
