@@ -13,7 +13,7 @@ source $script
 
 proc Case {name} {
     global caseDir
-    file join $caseDir centroid_$name.mag
+    file join $caseDir centroid_$name.txt
 }
 
 proc Within {value expected tolerance} {
@@ -55,12 +55,12 @@ test read-magscale {file units follow magscale} -setup {
     set text [read $channel]
     close $channel
     set path [makeFile [string map {"magscale 1 2" "magscale 1 1"} $text] \
-        centroid_unit.mag]
+        centroid_unit.txt]
 } -body {
     lassign [dict get [centroid::read_fingers $path] xm9b_2] cell x y
     list [Within $x 18.0 1e-9] [Within $y 20.5 1e-9]
 } -cleanup {
-    removeFile centroid_unit.mag
+    removeFile centroid_unit.txt
 } -result {ok ok}
 
 test read-missing-file {a file that is not there fails} -body {
@@ -140,11 +140,11 @@ test pair-bad-name {a pair name that is no identifier fails} -body {
 
 test command-pass {a good placement exits 0 and reports the pair} -body {
     exec [info nameofexecutable] $script [Case abba] xm9
-} -result {centroid_abba.mag: xm9, 2 fingers a side, centroid (8.000, 10.250) um}
+} -result {centroid_abba.txt: xm9, 2 fingers a side, centroid (8.000, 10.250) um}
 
 test command-fail {a slip prints the failure and exits non-zero} -body {
     list [catch {exec [info nameofexecutable] $script [Case aabb] xm9} output] \
-        [string match "*centroid check failed: centroid_aabb.mag:*centroids differ*" $output]
+        [string match "*centroid check failed: centroid_aabb.txt:*centroids differ*" $output]
 } -result {1 1}
 
 test command-missing-file {a missing layout exits non-zero} -body {
