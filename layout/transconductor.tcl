@@ -36,7 +36,7 @@ set p3Devices {
 
 set n3Devices {
     xm3a   {e3  g    vss n4}   xm3b   {s2  g    vss n4}   dummy3 {vss vss vss n4}
-    xma3   {o2  vbn1 e3  n4}
+    xma3   {c3  vbn1 e3  n4}   xmc3   {o2  vbn2 c3  n4}
     xm2a   {e2a vbn1 s2  n4}   xm2b   {s1  vbn1 s2  n4}   dummy2 {s2  s2  s2  n4}
     xq2    {e2  vbn2 e2a n4}   xs2h   {o2  d2   e2  n4}   xs2l   {o3  d2b  e2  n4}
     xm1a   {e1a vbn2 s1  n4}   xm1b   {s0  vbn2 s1  n4}   dummy1 {s1  s1  s1  n4}
@@ -88,6 +88,7 @@ set p3Rows [list \
 set n3Rows [list \
     [list vss 0 [pair dummy3 xm3a xm3b 4]] \
     [list vss 1 [repeat xma3 8]] \
+    [list vss 1 [repeat xmc3 8]] \
     [list vss 0 [pair dummy2 xm2a xm2b 4]] \
     [list vss 1 [concat [repeat xs2h 2] [repeat xq2 4] [repeat xs2l 2]]] \
     [list vss 0 [pair dummy1 xm1a xm1b 2]] \
@@ -105,7 +106,8 @@ set n3Ports {vdd vss g vbn1 vbn2 vbn3 o2 o3 d0 d0b d1 d1b d2 d2b}
 # neighbour and the other output.
 set p3Tracks {d2 d2b d1 d1b d0 d0b vbp3 vbp2 vbp1 g vdd o2 o3 vss}
 set n3Tracks {d2 d2b d1 d1b d0 d0b vbn3 vbn2 vbn1 g vdd o2 o3 vss}
-set innerNets {e3 s2 e2a e2 s1 e1a e1 s0 e0 et}
+set p3Inner {e3 s2 e2a e2 s1 e1a e1 s0 e0 et}
+set n3Inner {e3 c3 s2 e2a e2 s1 e1a e1 s0 e0 et}
 
 # ---------------------------------------------------------------------------
 # Drawing primitives
@@ -378,7 +380,9 @@ if {[catch {
     file mkdir $output
     file delete {*}[glob -nocomplain -directory $output *.mag]
     cd $output
+    set innerNets $p3Inner
     draw_network transconductor_p3 $p3Devices $p3Rows $p3Ports $p3Tracks
+    set innerNets $n3Inner
     draw_network transconductor_n3 $n3Devices $n3Rows $n3Ports $n3Tracks
     cellname delete (UNNAMED)
     writeall force

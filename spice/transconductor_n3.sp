@@ -11,7 +11,8 @@
 * ---------------------------------------------------------------------------
 xm3a  e3   g    vss  vss  sg13_hv_nmos w=16u l=0.45u ng=4  $ 20 uA at 0.1 V overdrive, gm 0.3 mS, driven from the level shifter
 xm3b  s2   g    vss  vss  sg13_hv_nmos w=16u l=0.45u ng=4  $ twin of xm3a
-xma3  o2   vbn1 e3   vss  sg13_hv_nmos w=32u l=0.45u ng=8  $ MA(3) equalizer, the width of the CSC2 pair, so e3 sits at s2
+xma3  c3   vbn1 e3   vss  sg13_hv_nmos w=32u l=0.45u ng=8  $ MA(3) equalizer, the width of the CSC2 pair, so e3 sits at s2
+xmc3  o2   vbn2 c3   vss  sg13_hv_nmos w=32u l=0.45u ng=8  $ MA(3) cascode at the CSC1 density, so xma3 sees the drain voltage of the CSC2 pair
 
 * ---------------------------------------------------------------------------
 * CSC2 and demultiplexer of d2
