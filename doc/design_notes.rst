@@ -125,3 +125,18 @@ but -9.9 mV in the lowest level at ss_hot, where the levels spread to 0.32 V
 apiece and the last one met the output compliance edge. The unit now runs at
 2.5 times the density (a = 4), which gave 74.6 mV at tt, 74.8 mV at ss_cold,
 69.3 mV at ss_hot and 60.9 mV at ff_hot, the last set by the N network.
+
+11. N division at ff_hot
+========================
+
+The division bench (benches/division.sp, extracted layout) gave 0.126 dB of
+ratio error in transconductor_n3 at ff_hot and I_M, against 0.1 dB, and
+already 0.116 dB at code 0, where O2/O3 must be exactly 1. At code 0 only
+the driven pair divides, so the error came from its two drains. The MA(3)
+equalizer xma3 ran with about 1.5 V across it, from e3 to the output, while
+the CSC2 pair that it copies has a few hundred millivolts, and drain-induced
+barrier lowering at L = 0.45 um then held e3 above s2. xma3 now drains into
+a cascode xmc3 gated from vbn2 at the CSC1 density, so its drain sits at s1
+like the CSC2 pair's. The error at code 0 fell to 0.002 dB and the worst
+over the corners to 0.080 dB (ss_cold). The P network, whose worst was
+0.028 dB, was left as it is.
