@@ -94,33 +94,50 @@ option reltol=1e-4
 * at once with opposite signs, so only the differential mode is excited and
 * the common-mode loop does not hold node A. Groups 3 and 4 are the coarse
 * and fine common-mode loops, group 5 the servo. The driving node of probe L
-* is nL.
+* is nL. Groups 6 and 7 probe the same follower loops in phase, the common
+* mode of the followers with the cmfb loop closed, and write their files as
+* loop pccm and pfcm.
 foreach trim 1 0
   alterparam trim_level = $trim
-  foreach group 1 2 3 4 5
+  foreach group 1 2 3 4 5 6 7
     if $group = 1
       set loop = pc
+      set tag = pc
       set words = ( 0 1 )
     end
     if $group = 2
       set loop = pf
+      set tag = pf
       set words = ( 0 1 2 3 4 5 6 )
     end
     if $group = 3
       set loop = pcc
+      set tag = pcc
       set words = ( 0 1 )
     end
     if $group = 4
       set loop = pfc
+      set tag = pfc
       set words = ( 0 1 2 3 4 5 6 )
     end
     if $group = 5
       set loop = ps
+      set tag = ps
       set words = ( 0 )
     end
+    if $group = 6
+      set loop = pc
+      set tag = pccm
+      set words = ( 0 1 )
+    end
+    if $group = 7
+      set loop = pf
+      set tag = pfcm
+      set words = ( 0 1 2 3 4 5 6 )
+    end
     foreach word $words
-      let coarse_bit = ($group = 1 | $group = 3) * $word
-      let fine_word  = ($group = 2 | $group = 4) * $word
+      let coarse_bit = ($group = 1 | $group = 3 | $group = 6) * $word
+      let fine_word  = ($group = 2 | $group = 4 | $group = 7) * $word
       let bit0 = fine_word % 2
       let bit1 = floor(fine_word / 2) % 2
       let bit2 = floor(fine_word / 4) % 2
@@ -142,7 +159,19 @@ foreach trim 1 0
           ac dec 20 10 3e9
           let node  = (v(n{$loop}p) - v(n{$loop}n)) / 2
           let probe = (i(v{$loop}p) - i(v{$loop}n)) / 2
-        else
+        end
+        if $group > 5
+          alter @v{$loop}p[acmag] = $&vac
+          alter @i{$loop}p[acmag] = $&iac
+          alter @v{$loop}n[acmag] = $&vac
+          alter @i{$loop}n[acmag] = $&iac
+          alter @v{$loop}n[acphase] = 0
+          alter @i{$loop}n[acphase] = 0
+          ac dec 20 10 3e9
+          let node  = (v(n{$loop}p) + v(n{$loop}n)) / 2
+          let probe = (i(v{$loop}p) + i(v{$loop}n)) / 2
+        end
+        if $group > 2 & $group < 6
           alter @v{$loop}[acmag] = $&vac
           alter @i{$loop}[acmag] = $&iac
           ac dec 20 10 3e9
@@ -153,10 +182,10 @@ foreach trim 1 0
         let vx_im = imag(node)
         let ip_re = real(probe)
         let ip_im = imag(probe)
-        wrdata loop_{$loop}_w{$word}_t{$trim}_r{$run}.txt vx_re vx_im ip_re ip_im
+        wrdata loop_{$tag}_w{$word}_t{$trim}_r{$run}.txt vx_re vx_im ip_re ip_im
         destroy
       end
-      if $group < 3
+      if $group < 3 | $group > 5
         alter @v{$loop}p[acmag] = 0
         alter @i{$loop}p[acmag] = 0
         alter @v{$loop}n[acmag] = 0

@@ -82,3 +82,50 @@ figure cmfb_pm_deg        [lindex [measure::lowest $common15] 0]
 figure cmfb_pm_trim0_deg  [lindex [measure::lowest $common0] 0]
 figure cm_gain_min_db     [lindex [measure::lowest $cmgain] 0]
 figure servo_pm_deg       [lindex [measure::lowest $servo] 0]
+
+# ---------------------------------------------------------------------------
+# Common mode of the follower loops
+# ---------------------------------------------------------------------------
+# Both halves are broken in phase. The loop gain is below 1 at low frequency
+# and may cross 1 several times, so every crossing is judged. A loop that
+# never reaches 1 loses no margin and counts as 180 deg; its peak gain is
+# printed beside it.
+set worst    {}
+set peak     -Inf
+set crossMax 0
+foreach {stage probe words} {coarse pccm {0 1} fine pfcm {0 1 2 3 4 5 6}} {
+    foreach {flag code} $trims {
+        set stageWorst {}
+        foreach word $words {
+            set base [file join $run loop_${probe}_w${word}_t${flag}]
+            set loop [measure::loop_crossings ${base}_r1.txt ${base}_r2.txt]
+            set crossings [dict get $loop crossings]
+            set peak [expr {max($peak, [dict get $loop peak_db])}]
+            set crossMax [expr {max($crossMax, [llength $crossings])}]
+            if {![llength $crossings]} {
+                continue
+            }
+            set candidate [measure::worst_crossing $crossings]
+            if {$stageWorst eq "" || [lindex $candidate 1] < [lindex $stageWorst 1]} {
+                set stageWorst $candidate
+            }
+        }
+        if {$stageWorst eq ""} {
+            figure ${stage}_follower_cm_pm_t${code}_deg 180
+            continue
+        }
+        figure ${stage}_follower_cm_pm_t${code}_deg [lindex $stageWorst 1]
+        figure ${stage}_follower_cm_fx_t${code}_mhz [expr {[lindex $stageWorst 0] / 1e6}]
+        if {$worst eq "" || [lindex $stageWorst 1] < [lindex $worst 1]} {
+            set worst $stageWorst
+        }
+    }
+}
+if {$worst eq ""} {
+    figure follower_cm_pm_deg 180
+} else {
+    figure follower_cm_pm_deg [lindex $worst 1]
+    figure follower_cm_fx_mhz [expr {[lindex $worst 0] / 1e6}]
+}
+figure follower_cm_peak_db   $peak
+figure follower_cm_crossings $crossMax

@@ -715,3 +715,252 @@ proc measure::peaking_db {mags} {
     }
     expr {20.0 * log10($highest / $first)}
 }
+
+# ---------------------------------------------------------------------------
+# Common mode: unity crossings, step lobes, compliance time
+# ---------------------------------------------------------------------------
+
+namespace eval measure {
+    namespace export crossing_margins worst_crossing loop_crossings \
+        step_lobes time_outside
+}
+
+# Every unity crossing of a loop gain, in either direction, as a list of
+# {freq_hz margin_deg}. The margin is the distance of the phase from -180 deg
+# modulo 360, so it lies between 0 and 180 whatever the sign convention of
+# the low-frequency phase. A loop gain that never reaches 1 gives an empty
+# list.
+proc measure::crossing_margins {freqs loop_gains} {
+    set freqs [Frequencies crossing_margins $freqs]
+    if {[catch {llength $loop_gains}]} {
+        Fail crossing_margins "loop gains are not a list"
+    }
+    SameLength crossing_margins frequencies $freqs "loop gains" $loop_gains
+    if {[llength $freqs] < 2} {
+        Fail crossing_margins "a loop gain needs at least 2 points"
+    }
+    set gains {}
+    set index 0
+    foreach gain $loop_gains {
+        set gain [Complex crossing_margins "loop gain element $index" $gain]
+        if {[Magnitude $gain] == 0.0} {
+            Fail crossing_margins "|T| is zero at [lindex $freqs $index] Hz"
+        }
+        lappend gains $gain
+        incr index
+    }
+
+    set crossings {}
+    for {set i 1} {$i < [llength $gains]} {incr i} {
+        set before [lindex $gains $i-1]
+        set after  [lindex $gains $i]
+        set m0 [expr {log([Magnitude $before])}]
+        set m1 [expr {log([Magnitude $after])}]
+        if {($m0 >= 0.0) == ($m1 >= 0.0)} {
+            continue
+        }
+
+        # log(f) against log|T|, phase along the shorter arc
+        set fraction [expr {$m0 / ($m0 - $m1)}]
+        set f0 [expr {log([lindex $freqs $i-1])}]
+        set f1 [expr {log([lindex $freqs $i])}]
+        set crossing [expr {exp($f0 + $fraction * ($f1 - $f0))}]
+        set p0   [PhaseDeg $before]
+        set step [expr {[PhaseDeg $after] - $p0}]
+        set step [expr {$step - 360.0 * round($step / 360.0)}]
+        set phase [expr {$p0 + $fraction * $step}]
+        set wrapped [expr {$phase - 360.0 * round($phase / 360.0)}]
+        lappend crossings [list $crossing [expr {180.0 - abs($wrapped)}]]
+    }
+    return $crossings
+}
+
+# The crossing of lowest margin, {freq_hz margin_deg}, the first on ties
+proc measure::worst_crossing {crossings} {
+    if {[catch {llength $crossings} count] || $count == 0} {
+        Fail worst_crossing "no crossings"
+    }
+    set worst {}
+    set index 0
+    foreach crossing $crossings {
+        lassign [Complex worst_crossing "crossing $index" $crossing] freq margin
+        if {$freq <= 0.0} {
+            Fail worst_crossing "crossing $index has no positive frequency: $freq"
+        }
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $freq $margin]
+        }
+        incr index
+    }
+    return $worst
+}
+
+# Crossings and the highest |T| in dB of one pair of Tian probe runs, files
+# as for loop_margin
+proc measure::loop_crossings {run1 run2} {
+    set first  [read_wrdata $run1]
+    set second [read_wrdata $run2]
+    set freqs [dict get $first scale]
+    if {[dict get $second scale] ne $freqs} {
+        Fail loop_crossings "the two runs have different frequency scales"
+    }
+    foreach data [list $first $second] path [list $run1 $run2] {
+        if {[llength [dict get $data columns]] != 4} {
+            Fail loop_crossings "$path does not hold exactly four vectors"
+        }
+    }
+    lassign [dict get $first columns]  vxr1 vxi1 ipr1 ipi1
+    lassign [dict get $second columns] vxr2 vxi2 ipr2 ipi2
+
+    set gains {}
+    set highest 0.0
+    for {set k 0} {$k < [llength $freqs]} {incr k} {
+        set gain [loop_gain_tian \
+            [list [lindex $vxr1 $k] [lindex $vxi1 $k]] \
+            [list [lindex $ipr1 $k] [lindex $ipi1 $k]] \
+            [list [lindex $vxr2 $k] [lindex $vxi2 $k]] \
+            [list [lindex $ipr2 $k] [lindex $ipi2 $k]]]
+        set highest [expr {max($highest, [Magnitude $gain])}]
+        lappend gains $gain
+    }
+    dict create crossings [crossing_margins $freqs $gains] \
+        peak_db [expr {20.0 * log10($highest)}]
+}
+
+# Excursion of a waveform from its value at t_step. Returns {peak lobes}:
+# the signed excursion of largest magnitude after t_step, and the number of
+# alternating lobes whose magnitude exceeds fraction of that peak. A lobe is
+# a run of samples of one sign; neighbouring large lobes of one sign, split
+# only by a small one, count once.
+proc measure::step_lobes {times values t_step fraction} {
+    lassign [Waveform step_lobes $times $values] times values
+    set t_step   [Number step_lobes t_step $t_step]
+    set fraction [Number step_lobes fraction $fraction]
+    if {$fraction <= 0.0 || $fraction >= 1.0} {
+        Fail step_lobes "fraction must lie between 0 and 1: $fraction"
+    }
+    if {$t_step < [lindex $times 0] || $t_step >= [lindex $times end]} {
+        Fail step_lobes "t_step $t_step s lies outside the data"
+    }
+    set index [Locate $times $t_step]
+    set base  [ValueAt $times $values $index $t_step]
+
+    # Lobes after the step
+    set lobes {}
+    set sign 0
+    set size 0.0
+    foreach time $times value $values {
+        if {$time <= $t_step} {
+            continue
+        }
+        set excursion [expr {$value - $base}]
+        set valueSign [expr {$excursion > 0.0 ? 1 : ($excursion < 0.0 ? -1 : 0)}]
+        if {$valueSign == 0} {
+            continue
+        }
+        if {$valueSign != $sign} {
+            if {$sign != 0} {
+                lappend lobes [expr {$sign * $size}]
+            }
+            set sign $valueSign
+            set size 0.0
+        }
+        set size [expr {max($size, abs($excursion))}]
+    }
+    if {$sign != 0} {
+        lappend lobes [expr {$sign * $size}]
+    }
+    if {![llength $lobes]} {
+        Fail step_lobes "the waveform never leaves its value at t_step"
+    }
+
+    set peak 0.0
+    foreach lobe $lobes {
+        if {abs($lobe) > abs($peak)} {
+            set peak $lobe
+        }
+    }
+    set limit [expr {$fraction * abs($peak)}]
+    set count 0
+    set lastSign 0
+    foreach lobe $lobes {
+        if {abs($lobe) <= $limit} {
+            continue
+        }
+        set lobeSign [expr {$lobe > 0.0 ? 1 : -1}]
+        if {$lobeSign != $lastSign} {
+            incr count
+            set lastSign $lobeSign
+        }
+    }
+    list $peak $count
+}
+
+# Time after t_start during which any of the waveforms lies outside low to
+# high, with the edges found by linear interpolation. waveforms is a list of
+# value lists on the one time scale.
+proc measure::time_outside {times waveforms low high t_start} {
+    if {[catch {llength $waveforms} count] || $count == 0} {
+        Fail time_outside "no waveforms"
+    }
+    set checked {}
+    foreach values $waveforms {
+        lassign [Waveform time_outside $times $values] scale values
+        lappend checked $values
+    }
+    set times   $scale
+    set low     [Number time_outside low $low]
+    set high    [Number time_outside high $high]
+    set t_start [Number time_outside t_start $t_start]
+    if {$low >= $high} {
+        Fail time_outside "low $low is not below high $high"
+    }
+    if {$t_start < [lindex $times 0] || $t_start >= [lindex $times end]} {
+        Fail time_outside "t_start $t_start s lies outside the data"
+    }
+
+    set total 0.0
+    for {set k 0} {$k < [llength $times] - 1} {incr k} {
+        set ta [lindex $times $k]
+        set tb [lindex $times $k+1]
+        if {$tb <= $t_start || $tb <= $ta} {
+            continue
+        }
+
+        # Outside parts of this segment, for every waveform
+        set parts {}
+        foreach values $checked {
+            set va [lindex $values $k]
+            set vb [lindex $values $k+1]
+            foreach bound [list $low $high] side {-1 1} {
+                set da [expr {$side * ($va - $bound)}]
+                set db [expr {$side * ($vb - $bound)}]
+                if {$da <= 0.0 && $db <= 0.0} {
+                    continue
+                }
+                if {$da > 0.0 && $db > 0.0} {
+                    lappend parts [list $ta $tb]
+                    continue
+                }
+                set edge [expr {$ta + ($tb - $ta) * $da / ($da - $db)}]
+                if {$da > 0.0} {
+                    lappend parts [list $ta $edge]
+                } else {
+                    lappend parts [list $edge $tb]
+                }
+            }
+        }
+
+        # Union of the parts after t_start
+        set reach [expr {max($ta, $t_start)}]
+        foreach part [lsort -real -index 0 $parts] {
+            lassign $part from to
+            set from [expr {max($from, $reach)}]
+            if {$to > $from} {
+                set total [expr {$total + $to - $from}]
+                set reach $to
+            }
+        }
+    }
+    return $total
+}
