@@ -1,6 +1,6 @@
 * Ascrel wake-up from power-down
 * ---------------------------------------------------------------------------
-* wakeup.sp   Gain settling after power-down release
+* wakeup.sp   Gain and output common mode after power-down release
 * ---------------------------------------------------------------------------
 
 .include ../spice/ascrel.sp
@@ -71,10 +71,12 @@ option method=gear reltol=1e-4
 * Every node is tied to ground through 1 TOhm so that the power-down
 * operating point converges with the circuit off.
 option rshunt=1e12
-save v.xload.vsensep#branch v.xload.vsensen#branch
+save v.xload.vsensep#branch v.xload.vsensen#branch outp outn vdd
 tran 1n 6u 0 1n
 let out_diff = i(v.xload.vsensep) - i(v.xload.vsensen)
+let out_cm   = 0.5 * (i(v.xload.vsensep) + i(v.xload.vsensen))
 wrdata wakeup_out.txt out_diff
+wrdata wakeup_cm.txt out_cm v(outp) v(outn) v(vdd)
 .endc
 
 .end

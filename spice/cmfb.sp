@@ -37,7 +37,8 @@ xm20c cmo  vbpc n20  vdd  sg13_hv_pmos w=16u  l=0.4u      $ cascode, twin of xm1
 * ---------------------------------------------------------------------------
 * Dominant pole and power-down
 * ---------------------------------------------------------------------------
-xcc   cmo  vdd  cap_cmim w=36.5u l=36.5u                  $ 2 pF to VDD, since cmo is read as a PMOS gate-source voltage
+xcc   nz   vdd  cap_cmim w=36.5u l=36.5u                  $ 2 pF to VDD, since cmo is read as a PMOS gate-source voltage
+xrz   cmo  nz   vss  rppd w=0.5u l=7.8u b=0              $ 4 kOhm, a zero near 20 MHz that lifts the trim 0 margin
 xpd   cmo  pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ holds the I_B sources off
 
 .ends cmfb
