@@ -140,3 +140,24 @@ a cascode xmc3 gated from vbn2 at the CSC1 density, so its drain sits at s1
 like the CSC2 pair's. The error at code 0 fell to 0.002 dB and the worst
 over the corners to 0.080 dB (ss_cold). The P network, whose worst was
 0.028 dB, was left as it is.
+
+12. Follower loops in common mode
+=================================
+
+The stability bench now breaks both halves of each follower loop in phase.
+Before any change the loop gain of this mode crossed unity twice at
+ss_cold, rising between 1.3 and 8 MHz with about 90 deg of margin and
+falling between 21 and 43 MHz. The lowest margin was 62.9 deg at 26.6 MHz
+(fine word 6, trim 0), with a peak loop gain of 36.3 dB. The decoupling of
+vcg (note 8) had already damped this mode, so the follower was not changed.
+
+13. Third lobe of a common-mode step
+====================================
+
+A 2 uA common-mode step into both inputs (cmstep bench, tt) gave a peak
+output common-mode current of 74.0 uA at trim 15. At trim 0 it rang for
+three lobes of 45.6, -35.3 and 5.0 uA, the last at 11 % of the peak. The
+cause was the cmfb's own loop at trim 0, with 55.1 deg of margin at tt and
+57.4 deg at ss_cold near 10.8 MHz. A 4 kOhm rppd in series with the 2 pF
+cmo capacitor puts a zero near 20 MHz. cmfb_pm_trim0 rose to 80.7 deg at
+tt, the peak fell to 53.9 uA and the lobes to two.
