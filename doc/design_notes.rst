@@ -161,3 +161,16 @@ cause was the cmfb's own loop at trim 0, with 55.1 deg of margin at tt and
 57.4 deg at ss_cold near 10.8 MHz. A 4 kOhm rppd in series with the 2 pF
 cmo capacitor puts a zero near 20 MHz. cmfb_pm_trim0 rose to 80.7 deg at
 tt, the peak fell to 53.9 uA and the lobes to two.
+
+14. N ladder with fast resistors
+================================
+
+The crossings run (`make crossings`) found the driven N pair at 40.3 mV of
+saturation margin with ss transistors, 85 C, 3.0 V and bcs passives, against
+50 mV. The N level biases sit on a resistor ladder fed by mirrored currents,
+so fast resistors lower every tap, and the driven pair's drain with them.
+The other levels had 97 to 262 mV there. The first segment was raised from
+20 to 22 kOhm and the last lowered from 60 to 54 kOhm, which moves 30 mV
+from level 1 to the driven pair and leaves level 0 where it was. The
+transconductor bench then gave 69.3 to 74.8 mV at the locked corners and
+57.3 mV (ff_wcs) to 77.6 mV (ss_cold_hi) at the crossings.

@@ -56,9 +56,9 @@ xup3  vbp3 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
 * ---------------------------------------------------------------------------
 * Stacked N CSC replicas
 * ---------------------------------------------------------------------------
-xrn1  tn1  vss  vss  rppd w=0.5u l=39u b=0              $ 20 kOhm at 15 uA, N levels at a lower overdrive need less
+xrn1  tn1  vss  vss  rppd w=0.5u l=42.9u b=0            $ 22 kOhm at 15 uA, so the driven N pair keeps 50 mV with fast resistors at ss_hot
 xrn2  tn2  tn1  vss  rppd w=0.5u l=58.8u b=0            $ 30 kOhm at 10 uA
-xrn3  tn3  tn2  vss  rppd w=0.5u l=117.6u b=0           $ 60 kOhm at 5 uA
+xrn3  tn3  tn2  vss  rppd w=0.5u l=105.8u b=0           $ 54 kOhm at 5 uA, gives back the 30 mV that xrn1 took from level 0
 xdn1  vbn1 vbn1 tn1  vss  sg13_hv_nmos w=2u l=0.45u     $ 5 uA at 2.5 uA/um, the N CSC density at I_M
 xdn2  vbn2 vbn2 tn2  vss  sg13_hv_nmos w=2u l=0.45u     $ as xdn1
 xdn3  vbn3 vbn3 tn3  vss  sg13_hv_nmos w=2u l=0.45u     $ as xdn1
