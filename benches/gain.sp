@@ -17,6 +17,7 @@
 .include ../spice/comp_array2.sp
 .include ../spice/comp_array3.sp
 .include fixture.sp
+.include sensed.sp
 
 .csparam supply = {vdd}
 
@@ -35,7 +36,7 @@ xref     iref     vss      reference_fixture
 * Macro and pins
 * ---------------------------------------------------------------------------
 xdut     vdd vss inp inn outp outn iref coarse fine0 fine1 fine2
-+        trim0 trim1 trim2 trim3 pd ascrel
++        trim0 trim1 trim2 trim3 pd ascrel_sensed
 
 vcoarse  dcoarse  0        dc 0
 vfine0   dfine0   0        dc 0
@@ -67,10 +68,14 @@ isign    vss      inn      dc 0  ac 0.5 180
 * Analysis
 * ---------------------------------------------------------------------------
 * The division ratios are read in half P of each stage (instances xtpp and
-* xtnp), for its P and its N network.
+* xtnp), for its P and its N network. The fine networks are drawn, so their
+* ratios come from the sense sources of ascrel_sensed. The coarse networks
+* stay schematic and are read from their devices.
 .control
 set num_threads=1
 save v.xload.vsensep#branch v.xload.vsensen#branch
++    v.xdut.xfine.vtpp2#branch v.xdut.xfine.vtpp3#branch
++    v.xdut.xfine.vtnp2#branch v.xdut.xfine.vtnp3#branch
 
 set codes = ( )
 set gains = ( )
@@ -100,16 +105,14 @@ foreach coarse 0 1
   end
 end
 
-* O2/O3 of each network at maximum gain, from the device currents
+* O2/O3 of each network at maximum gain
 op
 foreach side p n
   let o2 = @n.xdut.xcoarse.xt{$side}p.xma2.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xs1h.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xs0h.nsg13_hv_{$side}mos[ids]
   let o3 = @n.xdut.xcoarse.xt{$side}p.xs1l.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xs0l.nsg13_hv_{$side}mos[ids] + @n.xdut.xcoarse.xt{$side}p.xst.nsg13_hv_{$side}mos[ids]
   let ratio = o2 / o3
   echo "coarse_ratio_{$side} = $&ratio"
-  let o2 = @n.xdut.xfine.xt{$side}p.xma3.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs2h.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs1h.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs0h.nsg13_hv_{$side}mos[ids]
-  let o3 = @n.xdut.xfine.xt{$side}p.xs2l.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs1l.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xs0l.nsg13_hv_{$side}mos[ids] + @n.xdut.xfine.xt{$side}p.xst.nsg13_hv_{$side}mos[ids]
-  let ratio = o2 / o3
+  let ratio = i(v.xdut.xfine.vt{$side}p2) / i(v.xdut.xfine.vt{$side}p3)
   echo "fine_ratio_{$side} = $&ratio"
 end
 

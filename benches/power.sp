@@ -17,6 +17,7 @@
 .include ../spice/comp_array2.sp
 .include ../spice/comp_array3.sp
 .include fixture.sp
+.include sensed.sp
 
 .csparam supply = {vdd}
 
@@ -35,7 +36,7 @@ xref     iref     vss      reference_fixture
 * Macro and pins
 * ---------------------------------------------------------------------------
 xdut     vdd vss inp inn outp outn iref coarse fine0 fine1 fine2
-+        trim0 trim1 trim2 trim3 pd ascrel
++        trim0 trim1 trim2 trim3 pd ascrel_sensed
 
 vcoarse  dcoarse  0        dc 0
 vfine0   dfine0   0        dc 0
@@ -65,7 +66,8 @@ xppd     dpd      pd       pin_driver
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vdd#branch
+save vdd#branch v.xdut.xfine.vtpp2#branch v.xdut.xfine.vtpp3#branch
+save v.xdut.xfine.vtpn2#branch v.xdut.xfine.vtpn3#branch
 
 * active, no signal
 tran 2n 5u
@@ -74,11 +76,13 @@ let active_mw = -1e3 * supply * active_current
 echo "active_mw = $&active_mw"
 
 * quiescent current of each half, at the same settled state
+* The fine halves are read at the sense sources, because their networks are
+* drawn and keep no device names.
 op
 let iq_coarse_p = @n.xdut.xcoarse.xtpp.xm2a.nsg13_hv_pmos[ids] + @n.xdut.xcoarse.xtpp.xm2b.nsg13_hv_pmos[ids]
 let iq_coarse_n = @n.xdut.xcoarse.xtpn.xm2a.nsg13_hv_pmos[ids] + @n.xdut.xcoarse.xtpn.xm2b.nsg13_hv_pmos[ids]
-let iq_fine_p   = @n.xdut.xfine.xtpp.xm3a.nsg13_hv_pmos[ids] + @n.xdut.xfine.xtpp.xm3b.nsg13_hv_pmos[ids]
-let iq_fine_n   = @n.xdut.xfine.xtpn.xm3a.nsg13_hv_pmos[ids] + @n.xdut.xfine.xtpn.xm3b.nsg13_hv_pmos[ids]
+let iq_fine_p   = i(v.xdut.xfine.vtpp2) + i(v.xdut.xfine.vtpp3)
+let iq_fine_n   = i(v.xdut.xfine.vtpn2) + i(v.xdut.xfine.vtpn3)
 echo "$&iq_coarse_p $&iq_coarse_n $&iq_fine_p $&iq_fine_n" > quiescent.txt
 
 * power-down, entered from the active state
