@@ -715,3 +715,97 @@ proc measure::peaking_db {mags} {
     }
     expr {20.0 * log10($highest / $first)}
 }
+
+# ---------------------------------------------------------------------------
+# Charge of a transient after an edge
+# ---------------------------------------------------------------------------
+
+namespace eval measure {
+    namespace export edge_charge
+}
+
+# Mean of a waveform over [start, stop], by the trapezoidal rule
+proc measure::Mean {times values start stop} {
+    set first [Locate $times $start]
+    set last  [Locate $times $stop]
+    set previousTime  $start
+    set previousValue [ValueAt $times $values $first $start]
+    set area 0.0
+    for {set k [expr {$first + 1}]} {$k <= $last} {incr k} {
+        set time [lindex $times $k]
+        if {$time <= $start || $time >= $stop} {
+            continue
+        }
+        set value [lindex $values $k]
+        set area [expr {$area + 0.5 * ($time - $previousTime) * ($value + $previousValue)}]
+        set previousTime  $time
+        set previousValue $value
+    }
+    set value [ValueAt $times $values $last $stop]
+    set area [expr {$area + 0.5 * ($stop - $previousTime) * ($value + $previousValue)}]
+    expr {$area / ($stop - $start)}
+}
+
+# The charge is the running integral of the waveform less its steady value
+# from the edge on, taken where its magnitude is largest in the window, so a
+# pulse that swings both ways still counts its larger lobe. The steady value
+# is the mean over [steady_start, steady_stop]. Returns {charge peak}, both
+# signed, the peak being the largest deviation from the steady value.
+proc measure::edge_charge {times values edge window steady_start steady_stop} {
+    lassign [Waveform edge_charge $times $values] times values
+    set edge         [Number edge_charge edge $edge]
+    set window       [Number edge_charge window $window]
+    set steady_start [Number edge_charge steady_start $steady_start]
+    set steady_stop  [Number edge_charge steady_stop $steady_stop]
+    if {$window <= 0.0} {
+        Fail edge_charge "window is not positive: $window"
+    }
+    if {$steady_stop <= $steady_start} {
+        Fail edge_charge "the steady window from $steady_start to\
+            $steady_stop s spans no time"
+    }
+    set first [lindex $times 0]
+    set end   [lindex $times end]
+    foreach {what time} [list edge $edge "window end" [expr {$edge + $window}] \
+            "steady start" $steady_start "steady stop" $steady_stop] {
+        if {$time < $first || $time > $end} {
+            Fail edge_charge "$what ($time s) lies outside the data\
+                ($first to $end s)"
+        }
+    }
+
+    set steady [Mean $times $values $steady_start $steady_stop]
+    set stop   [expr {$edge + $window}]
+    set index  [Locate $times $edge]
+    set previousTime  $edge
+    set previousValue [expr {[ValueAt $times $values $index $edge] - $steady}]
+    set running 0.0
+    set charge  0.0
+    set peak    $previousValue
+    for {set k [expr {$index + 1}]} {$k < [llength $times]} {incr k} {
+        set time [lindex $times $k]
+        if {$time <= $edge} {
+            continue
+        }
+        if {$time >= $stop} {
+            set time  $stop
+            set value [expr {[ValueAt $times $values [expr {$k - 1}] $stop] - $steady}]
+        } else {
+            set value [expr {[lindex $values $k] - $steady}]
+        }
+        set running [expr {$running
+            + 0.5 * ($time - $previousTime) * ($value + $previousValue)}]
+        if {abs($running) > abs($charge)} {
+            set charge $running
+        }
+        if {abs($value) > abs($peak)} {
+            set peak $value
+        }
+        if {$time >= $stop} {
+            break
+        }
+        set previousTime  $time
+        set previousValue $value
+    }
+    list $charge $peak
+}
