@@ -24,6 +24,6 @@ Xunit_c   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 
 Xunit_d   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
 Xunit_e   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
 Xunit_f   a       plate              cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
-Xswitch   plate   b       vss  vss   sg13_hv_nmos  w=36u     l=0.45u  ng=12   $ 6x unit switch
+Xswitch   plate   b       vss  vss   sg13_hv_nmos  w=9u      l=0.45u  ng=3    $ 6x the comp_array3 unit switch
 
 .ends comp_array2

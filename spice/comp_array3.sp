@@ -16,20 +16,24 @@ Xfixed    a       vss                cap_cmim      w=9.945u  l=9.945u         $ 
 * Binary units
 * ---------------------------------------------------------------------------
 
+* The switches are sized for little channel charge, not for the lowest
+* resistance. Their charge reaches node A of both halves at each word change
+* as a common-mode step, and the pole still lies ten times above the crossover.
+
 * bit 0
 Xunit0    a       plate0             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
-Xswitch0  plate0  b0      vss  vss   sg13_hv_nmos  w=6u      l=0.45u  ng=2    $ 6 um: 330 Ohm, pole 1.5 GHz at ss 85 C
+Xswitch0  plate0  b0      vss  vss   sg13_hv_nmos  w=1.5u    l=0.45u  ng=1    $ 1.5 um: 1.3 kOhm, pole 400 MHz at ss 85 C, small for little charge
 
 * bit 1
 Xunit1a   a       plate1             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
 Xunit1b   a       plate1             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
-Xswitch1  plate1  b1      vss  vss   sg13_hv_nmos  w=12u     l=0.45u  ng=4    $ 2x unit switch
+Xswitch1  plate1  b1      vss  vss   sg13_hv_nmos  w=3u      l=0.45u  ng=1    $ 2x unit switch
 
 * bit 2
 Xunit2a   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
 Xunit2b   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
 Xunit2c   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
 Xunit2d   a       plate2             cap_cmim      w=14.09u  l=14.09u         $ 0.3 pF unit cell
-Xswitch2  plate2  b2      vss  vss   sg13_hv_nmos  w=24u     l=0.45u  ng=8    $ 4x unit switch
+Xswitch2  plate2  b2      vss  vss   sg13_hv_nmos  w=6u      l=0.45u  ng=2    $ 4x unit switch
 
 .ends comp_array3
