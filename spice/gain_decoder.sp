@@ -68,23 +68,24 @@ Xfine2_gp   fine2_d   vss       fine2_n  vdd  sg13_hv_pmos  w=1.8u l=0.40u  ng=1
 * ---------------------------------------------------------------------------
 
 * word lines
-* Every edge is slowed to about 3 ns at tt with long-channel drivers, which
-* cuts the spike of the switch gates into the outputs.
-Xc_n        c         coarse_d   vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+* Long-channel drivers slow every edge to 1 to 2.6 ns at tt (10 to 90 %,
+* by the load of the line), which cuts the spike of the switch gates into
+* the outputs.
+Xc_n        c         coarse_d   vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xc_p        c         coarse_d   vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
-Xcb_n       cb        coarse_t   vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+Xcb_n       cb        coarse_t   vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xcb_p       cb        coarse_t   vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
-Xf0_n       f0        fine0_d    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+Xf0_n       f0        fine0_d    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xf0_p       f0        fine0_d    vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
-Xf0b_n      f0b       fine0_t    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+Xf0b_n      f0b       fine0_t    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xf0b_p      f0b       fine0_t    vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
-Xf1_n       f1        fine1_d    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+Xf1_n       f1        fine1_d    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xf1_p       f1        fine1_d    vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
-Xf1b_n      f1b       fine1_t    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+Xf1b_n      f1b       fine1_t    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xf1b_p      f1b       fine1_t    vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
-Xf2_n       f2        fine2_d    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+Xf2_n       f2        fine2_d    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xf2_p       f2        fine2_d    vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
-Xf2b_n      f2b       fine2_t    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: 3 ns edges
+Xf2b_n      f2b       fine2_t    vss      vss  sg13_hv_nmos  w=1u   l=1.8u   ng=1  $ long channel: slow edges
 Xf2b_p      f2b       fine2_t    vdd      vdd  sg13_hv_pmos  w=3.6u l=1.6u   ng=1  $ rise matched to the fall
 
 * 0.5 pF loads
