@@ -27,8 +27,8 @@ proc measure::Number {caller what value} {
     if {![string is double -strict $value]} {
         Fail $caller "$what is not a number: \"$value\""
     }
-    set number [expr {double($value)}]
-    if {$number != $number || abs($number) == Inf} {
+    # expr stops on a NaN operand with a message of its own, so catch it here
+    if {[catch {expr {double($value)}} number] || abs($number) == Inf} {
         Fail $caller "$what is not finite: \"$value\""
     }
     return $number
