@@ -31,16 +31,8 @@ xcapn an  vss f0b f1b f2b comp_array3
 xcm   vdd vss ap an ar cmo vbn vbpc pdb cmfb
 
 * wire loads
-cwap  ap   vss 20f
-cwan  an   vss 20f
-cwbp  bp   vss 10f
-cwbn  bn   vss 10f
 cwxp  inp  vss 20f
 cwxn  inn  vss 20f
-cwfp  fbp  vss 20f
-cwfn  fbn  vss 20f
-cwop  outp vss 30f
-cwon  outn vss 30f
 cwcm  cmi  vss 10f
 
 * sense sources

@@ -93,6 +93,7 @@ ecnb2   cn_vbn2  0  vbn2     0  1
 ecnb3   cn_vbn3  0  vbn3     0  1
 ecno2   cn_o2    0  o2n      0  1
 ecne3   cn_e3    0  xtn.e3   0  1
+ecnc3   cn_c3    0  xtn.c3   0  1
 ecns2   cn_s2    0  xtn.s2   0  1
 ecne2a  cn_e2a   0  xtn.e2a  0  1
 ecne2   cn_e2    0  xtn.e2   0  1
@@ -106,7 +107,8 @@ ecnet   cn_et    0  xtn.et   0  1
 * N replicas
 xrnm3a  cn_e3   cn_g     0       0       sg13_hv_nmos w=16u l=0.45u ng=4
 xrnm3b  cn_s2   cn_g     0       0       sg13_hv_nmos w=16u l=0.45u ng=4
-xrnma3  cn_o2   cn_vbn1  cn_e3   0       sg13_hv_nmos w=32u l=0.45u ng=8
+xrnma3  cn_c3   cn_vbn1  cn_e3   0       sg13_hv_nmos w=32u l=0.45u ng=8
+xrnmc3  cn_o2   cn_vbn2  cn_c3   0       sg13_hv_nmos w=32u l=0.45u ng=8
 xrnm2a  cn_e2a  cn_vbn1  cn_s2   0       sg13_hv_nmos w=16u l=0.45u ng=4
 xrnm2b  cn_s1   cn_vbn1  cn_s2   0       sg13_hv_nmos w=16u l=0.45u ng=4
 xrnq2   cn_e2   cn_vbn2  cn_e2a  0       sg13_hv_nmos w=16u l=0.45u ng=4
@@ -151,6 +153,10 @@ foreach dev m3a m3b ma3 m2a m2b q2 m1a m1b q1 m0a m0b
     let margin = mn
   end
 end
+let mn = @n.xrnmc3.nsg13_hv_nmos[vds] - @n.xrnmc3.nsg13_hv_nmos[vdss]
+if mn < margin
+  let margin = mn
+end
 let itp_ua = 1e6 * (i(vo2p) + i(vo3p))
 let itn_ua = -1e6 * (i(vo2n) + i(vo3n))
 
@@ -188,6 +194,11 @@ foreach side p n
   if maximum(sums) > deviation
     let deviation = maximum(sums)
   end
+end
+let mc3 = @n.xrnmc3.nsg13_hv_nmos[ids]
+let ma3 = @n.xrnma3.nsg13_hv_nmos[ids]
+if abs(mc3 - ma3) / ma3 > deviation
+  let deviation = abs(mc3 - ma3) / ma3
 end
 let replica_error_pct = 100 * deviation
 echo "replica_error_pct = $&replica_error_pct"

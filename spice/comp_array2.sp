@@ -8,9 +8,9 @@
 * Fixed part
 * ---------------------------------------------------------------------------
 
-* The parasitic of the rest of node a is taken as 0.15 pF until the node
-* is extracted, so this capacitor must be resized from the extracted value.
-Xfixed    a       vss                cap_cmim      w=17.265u l=17.265u        $ 0.45 pF: 0.6 pF less 0.15 pF node estimate
+* The rest of node a holds 0.23 pF at tt, measured at 0.6 to 1.2 GHz on the
+* schematic with its wire estimate and the array removed.
+Xfixed    a       vss                cap_cmim      w=15.61u  l=15.61u         $ 0.37 pF: 0.6 pF less 0.23 pF of node a
 
 * ---------------------------------------------------------------------------
 * Switched unit

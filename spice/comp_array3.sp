@@ -8,9 +8,11 @@
 * Fixed part
 * ---------------------------------------------------------------------------
 
-* The parasitic of the rest of node a is taken as 0.15 pF until the node
-* is extracted, so this capacitor must be resized from the extracted value.
-Xfixed    a       vss                cap_cmim      w=9.945u  l=9.945u         $ 0.15 pF: 0.3 pF less 0.15 pF node estimate
+* The rest of node a holds 0.16 pF at tt, measured at 0.6 to 1.2 GHz with
+* the drawn P network extracted and the array removed: 17 fF of its wiring,
+* the rest device capacitance of the schematic blocks. Rerun that
+* measurement when a block on node a changes.
+Xfixed    a       vss                cap_cmim      w=9.61u   l=9.61u          $ 0.14 pF: 0.3 pF less 0.16 pF of node a
 
 * ---------------------------------------------------------------------------
 * Binary units

@@ -5,7 +5,8 @@
 * non-inverting. The loops are open at the ports: inp against fbp, inn against
 * fbn, and cmo against cmi. The level above joins each pair.
 * Wire loads: 0.2 fF/um of Metal2 over the lengths of a 200 x 150 um floor
-* plan sketch of one stage (node A and X 100 um, outputs 150 um).
+* plan sketch of one stage (X 100 um). Nodes A and B and the outputs carry
+* the extracted wiring of the drawn transconductors in place of an estimate.
 
 .subckt fine_stage vdd vss inp inn outp outn fbp fbn cmo cmi f0 f0b f1 f1b f2 f2b pd pdb
 + vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar
@@ -34,16 +35,8 @@ xcm   vdd vss ap an ar cmo vbn vbpc pdb cmfb
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-cwap  ap   vss 20f
-cwan  an   vss 20f
-cwbp  bp   vss 10f
-cwbn  bn   vss 10f
 cwxp  inp  vss 20f
 cwxn  inn  vss 20f
-cwfp  fbp  vss 20f
-cwfn  fbn  vss 20f
-cwop  outp vss 30f
-cwon  outn vss 30f
 cwcm  cmi  vss 10f
 
 .ends fine_stage
