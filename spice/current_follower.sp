@@ -33,4 +33,28 @@ xm10  b    vls  vss  vss  sg13_hv_nmos w=4u   l=2u      $ shifter sink, the serv
 xpa   a    pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ holds the P pair off, long L for leakage
 xpb   b    pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ holds the N pair off
 
+* ---------------------------------------------------------------------------
+* Wake-up hold timer
+* ---------------------------------------------------------------------------
+xtr   rc   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ resets the timer in power-down
+xtc   rc   vdd  cap_cmim w=16.3u l=16.3u                $ 0.4 pF to VDD, so a supply ramp also starts a hold
+xts   rc   vbn  vss  vss  sg13_hv_nmos w=1.1u l=2u      $ quarter unit, 0.26 us from bias to release
+xti1  holdb rc  vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xti2  holdb rc  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u
+xti3  hold holdb vss vss  sg13_hv_nmos w=0.5u l=0.45u
+xti4  hold holdb vdd vdd  sg13_hv_pmos w=0.5u l=0.4u
+
+* ---------------------------------------------------------------------------
+* Wake-up presets of A and B
+* ---------------------------------------------------------------------------
+* Each level comes from a diode and a current source in series, joined to
+* its node by one switch. Two switches per node let the first to open pass
+* the other's full 20 uA, which threw B up by 0.2 V at release.
+xqa1  ma   ma   vdd  vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ twice the replica P pair, 20 uA sets A at ar
+xqa2  ma   vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2    $ two units
+xqa3  a    holdb ma  vdd  sg13_hv_pmos w=2u  l=0.4u        $ small, to keep its charge off node A
+xqb1  mb   mb   vss  vss  sg13_hv_nmos w=16u l=0.45u ng=4  $ twice the replica N pair, 20 uA sets B at br
+xqb2  mb   vbp  vdd  vdd  sg13_hv_pmos w=32u l=1u ng=2     $ two units
+xqb3  b    hold mb   vss  sg13_hv_nmos w=2u  l=0.45u       $ small, to keep its charge off node B
+
 .ends current_follower
