@@ -30,8 +30,13 @@ xm10  b    vls  vss  vss  sg13_hv_nmos w=4u   l=2u      $ shifter sink, the serv
 * ---------------------------------------------------------------------------
 * Power-down clamps
 * ---------------------------------------------------------------------------
-xpa   a    pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ holds the P pair off, long L for leakage
+xpa   a    pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ holds A low, see below
 xpb   b    pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ holds the N pair off
+
+* Node A is held at VSS, not VDD, so that it rises at wake-up. Falling from
+* VDD, it pulled the floating plates of the unselected array units below
+* VSS, and their leakage then moved the gain by 2 % over several us. The P
+* pairs draw no current in power-down because their cascode lines are high.
 
 * ---------------------------------------------------------------------------
 * Wake-up hold timer
@@ -48,13 +53,17 @@ xti4  hold holdb vdd vdd  sg13_hv_pmos w=0.5u l=0.4u
 * Wake-up presets of A and B
 * ---------------------------------------------------------------------------
 * Each level comes from a diode and a current source in series, joined to
-* its node by one switch. Two switches per node let the first to open pass
-* the other's full 20 uA, which threw B up by 0.2 V at release.
-xqa1  ma   ma   vdd  vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ twice the replica P pair, 20 uA sets A at ar
-xqa2  ma   vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2    $ two units
-xqa3  a    holdb ma  vdd  sg13_hv_pmos w=2u  l=0.4u        $ small, to keep its charge off node A
-xqb1  mb   mb   vss  vss  sg13_hv_nmos w=16u l=0.45u ng=4  $ twice the replica N pair, 20 uA sets B at br
-xqb2  mb   vbp  vdd  vdd  sg13_hv_pmos w=32u l=1u ng=2     $ two units
-xqb3  b    hold mb   vss  sg13_hv_nmos w=2u  l=0.45u       $ small, to keep its charge off node B
+* its node by one switch. With a switch at each device, the first to open
+* passed the other's full 20 uA and threw B up by 0.2 V at release. The
+* node switch opens before the diode's own switch, whose source sits lower.
+xqa1  ka   holdb vdd vdd  sg13_hv_pmos w=16u l=0.4u ng=4   $ cuts the branch after the hold, 2 mV at 20 uA
+xqa2  ma   ma   ka   vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ twice the replica P pair, 20 uA sets A at ar
+xqa3  ma   vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2    $ two units
+xqa4  a    pd   qa   vdd  sg13_hv_pmos w=2u  l=0.4u        $ open in power-down, where A is low
+xqa5  qa   holdb ma  vdd  sg13_hv_pmos w=2u  l=0.4u        $ small, to keep its charge off node A
+xqb1  mb   vbp  vdd  vdd  sg13_hv_pmos w=32u l=1u ng=2     $ two units
+xqb2  mb   mb   kb   vss  sg13_hv_nmos w=16u l=0.45u ng=4  $ twice the replica N pair, 20 uA sets B at br
+xqb3  kb   hold vss  vss  sg13_hv_nmos w=8u  l=0.45u ng=2  $ cuts the branch after the hold, 2 mV at 20 uA
+xqb4  b    hold mb   vss  sg13_hv_nmos w=2u  l=0.45u       $ small, to keep its charge off node B
 
 .ends current_follower
