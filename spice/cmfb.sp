@@ -44,19 +44,15 @@ xpd   cmo  pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ holds the I_B source
 * ---------------------------------------------------------------------------
 * Wake-up hold
 * ---------------------------------------------------------------------------
+* While the followers preset node A, cmo is tied to the load diode, which
+* carries both tails over two devices and so sits at the vbp level. Left
+* free, cmo ran to a rail during the hold and the pins left compliance for
+* 17 ns at ss_cold after release.
 xtr   rc   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ resets the timer in power-down
-xtc   rc   vdd  cap_cmim w=16.3u l=16.3u                  $ 0.4 pF, the followers' timer
-xts   rc   vbn  vss  vss  sg13_hv_nmos w=1.1u l=2u        $ quarter unit, the followers' timer
-xti1  h1b  rc   vss  vss  sg13_hv_nmos w=0.5u l=0.45u     $ the followers' first inverter, so h1b ends their presets
-xti2  h1b  rc   vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u
-xti3  h1   h1b  vss  vss  sg13_hv_nmos w=0.5u l=0.45u
-xti4  h1   h1b  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u
-xti5  h2b  rc   vss  vss  sg13_hv_nmos w=4u   l=0.45u     $ low threshold, so h2b rises about 0.1 us after h1b
-xti6  h2b  rc   vdd  vdd  sg13_hv_pmos w=0.5u l=4u
-xqc   cmo  h2b  p    vdd  sg13_hv_pmos w=4u l=0.4u         $ ties cmo to the load diode, one unit per load device
-xqp1  ap   h1   qp   vdd  sg13_hv_pmos w=2u l=0.4u         $ A+ to ar between h1b and h2b
-xqp2  qp   h2b  ar   vdd  sg13_hv_pmos w=2u l=0.4u
-xqn1  an   h1   qn   vdd  sg13_hv_pmos w=2u l=0.4u         $ A- to ar between h1b and h2b
-xqn2  qn   h2b  ar   vdd  sg13_hv_pmos w=2u l=0.4u
+xtc   rc   vdd  cap_cmim w=16.3u l=16.3u                  $ 0.4 pF, twin of the followers' timer
+xts   rc   vbn  vss  vss  sg13_hv_nmos w=1.1u l=2u        $ quarter unit, twin of the followers' timer
+xti1  holdb rc  vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xti2  holdb rc  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u
+xqc   cmo  holdb p   vdd  sg13_hv_pmos w=4u  l=0.4u        $ ties cmo to the load diode until release
 
 .ends cmfb

@@ -57,12 +57,12 @@ xti4  hold holdb vdd vdd  sg13_hv_pmos w=0.5u l=0.4u
 * passed the other's full 20 uA and threw B up by 0.2 V at release. The
 * node switch opens before the diode's own switch, whose source sits lower.
 xqa1  ka   holdb vdd vdd  sg13_hv_pmos w=16u l=0.4u ng=4   $ cuts the branch after the hold, 2 mV at 20 uA
-xqa2  ma   ma   ka   vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ twice the replica P pair, 20 uA sets A at ar
+xqa2  ma   ma   ka   vdd  sg13_hv_pmos w=32u l=0.4u ng=8   $ twice the replica P pair, so A sits at ar at trim 8
 xqa3  ma   vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2    $ two units
 xqa4  a    pd   qa   vdd  sg13_hv_pmos w=2u  l=0.4u        $ open in power-down, where A is low
 xqa5  qa   holdb ma  vdd  sg13_hv_pmos w=2u  l=0.4u        $ small, to keep its charge off node A
 xqb1  mb   vbp  vdd  vdd  sg13_hv_pmos w=32u l=1u ng=2     $ two units
-xqb2  mb   mb   kb   vss  sg13_hv_nmos w=16u l=0.45u ng=4  $ twice the replica N pair, 20 uA sets B at br
+xqb2  mb   mb   kb   vss  sg13_hv_nmos w=16u l=0.45u ng=4  $ twice the replica N pair, so B sits at br at trim 8
 xqb3  kb   hold vss  vss  sg13_hv_nmos w=8u  l=0.45u ng=2  $ cuts the branch after the hold, 2 mV at 20 uA
 xqb4  b    hold mb   vss  sg13_hv_nmos w=2u  l=0.45u       $ small, to keep its charge off node B
 
