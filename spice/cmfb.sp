@@ -41,4 +41,18 @@ xcc   nz   vdd  cap_cmim w=36.5u l=36.5u                  $ 2 pF to VDD, since c
 xrz   cmo  nz   vss  rppd w=0.5u l=7.8u b=0              $ 4 kOhm, a zero near 20 MHz that lifts the trim 0 margin
 xpd   cmo  pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ holds the I_B sources off
 
+* ---------------------------------------------------------------------------
+* Wake-up hold
+* ---------------------------------------------------------------------------
+* While the followers preset node A, cmo is tied to the load diode, which
+* carries both tails over two devices and so sits at the vbp level. Left
+* free, cmo ran to a rail during the hold and the pins left compliance for
+* 17 ns at ss_cold after release.
+xtr   rc   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ resets the timer in power-down
+xtc   rc   vdd  cap_cmim w=16.3u l=16.3u                  $ 0.4 pF, twin of the followers' timer
+xts   rc   vbn  vss  vss  sg13_hv_nmos w=1.1u l=2u        $ quarter unit, twin of the followers' timer
+xti1  holdb rc  vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xti2  holdb rc  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u
+xqc   cmo  holdb p   vdd  sg13_hv_pmos w=4u  l=0.4u        $ ties cmo to the load diode until release
+
 .ends cmfb
