@@ -8,9 +8,9 @@
 * Fixed part
 * ---------------------------------------------------------------------------
 
-* The rest of node a holds 0.23 pF at tt, measured at 0.6 to 1.2 GHz on the
+* The rest of node a holds 0.24 pF at tt, measured at 0.6 to 1.2 GHz on the
 * schematic with its wire estimate and the array removed.
-Xfixed    a       vss                cap_cmim      w=15.61u  l=15.61u         $ 0.37 pF: 0.6 pF less 0.23 pF of node a
+Xfixed    a       vss                cap_cmim      w=15.44u  l=15.44u         $ 0.36 pF: 0.6 pF less 0.24 pF of node a
 
 * ---------------------------------------------------------------------------
 * Switched unit

@@ -8,11 +8,11 @@
 * Fixed part
 * ---------------------------------------------------------------------------
 
-* The rest of node a holds 0.16 pF at tt, measured at 0.6 to 1.2 GHz with
+* The rest of node a holds 0.167 pF at tt, measured at 0.6 to 1.2 GHz with
 * the drawn P network extracted and the array removed: 17 fF of its wiring,
 * the rest device capacitance of the schematic blocks. Rerun that
 * measurement when a block on node a changes.
-Xfixed    a       vss                cap_cmim      w=9.61u   l=9.61u          $ 0.14 pF: 0.3 pF less 0.16 pF of node a
+Xfixed    a       vss                cap_cmim      w=9.365u  l=9.365u         $ 0.133 pF: 0.3 pF less 0.167 pF of node a
 
 * ---------------------------------------------------------------------------
 * Binary units
