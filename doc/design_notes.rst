@@ -174,3 +174,64 @@ The other levels had 97 to 262 mV there. The first segment was raised from
 from level 1 to the driven pair and leaves level 0 where it was. The
 transconductor bench then gave 69.3 to 74.8 mV at the locked corners and
 57.3 mV (ff_wcs) to 77.6 mV (ss_cold_hi) at the crossings.
+
+15. Word-line skew
+==================
+
+The word-change bench (benches/wordchange.sp) first showed common-mode
+spikes of up to 287 uA at tt and a worst charge of 134 fC a change, with
+similar figures at every corner. The complement lines also drive the
+compensation-array switches, so they carried about twice the load of the
+true lines, and the complement path has one inverter more. In the circuit
+the true lines rose in about 0.2 ns and the complement lines took 0.5 to
+2 ns. With ideal matched edges in their place the spikes fell to about
+25 uA. The true path now runs through an always-on pass gate, the
+complement inverters were resized, the drivers have long channels (1 to
+2.6 ns edges at tt), and each true line carries a twin of the array
+switches. The skew of each pair is now 15 to 105 ps.
+
+16. Compensation-array charge
+=============================
+
+With matched edges the change from word 0 to word 14 still rang near 25 MHz
+(-62 uA at 9 ns, tt), and holding both arrays static removed the ringing.
+With a slow matched decoder, full, half and quarter switch widths gave
+322, 211 and 124 fC on this change. The array switches are now a quarter of
+their first width, which keeps their pole near 400 MHz at ss_hot, about ten
+times the loop crossover. The worst charge fell from 134 to 44 fC at tt and
+from 401 to 129 fC at ss_cold. The rest comes from the channel charge of
+the array switches on the 0 to 14 jump. Half-size dummy switches on each
+plate, driven by the true bit, would remove it, but they need a true-bit
+port on both arrays and were not built.
+
+17. Wake-up burst
+=================
+
+Power-down release threw -927 uA of output common mode at tt (938 uA at
+ss_cold) and held the pins outside 1.3 V to VDD - 1.3 V for 0.244 us
+(0.298 us). vbn came up before vcg, so the input sinks pulled X to about
+0 V, and vcg then drained node A to about 0.05 V. Node B rose to about
+2.4 V at the same time, because the shifter conducted before the servo had
+set vls. Each follower now holds A and B at their replica levels for about
+0.26 us after the bias comes up. The hold comes from a timer (a 0.4 pF
+cap_cmim to VDD discharged by a quarter bias unit and reset by pdb), and
+each level from a diode and a current source in series that joins its node
+through one switch and is cut after the hold. The first version had a
+switch at each preset device. The two switches opened a few ns apart, so B
+kept charging after its diode was cut and rose 0.2 V in 10 ns (429 uA,
+0.010 us outside at tt). The cmfb holds cmo at its load diode during the
+same time, because without it cmo ran to a rail while A was held (239 uA
+and 0.017 us outside at ss_cold).
+
+18. Gain creep after wake-up
+============================
+
+With A preset from VDD, the wake-up settled in 0.9 us at ss_cold, and the
+10 MHz amplitude crept by about 2 % over 4 us at tt and ss_cold. When A
+fell from VDD to its preset, the floating plates of the unselected array
+units were pulled to -0.43 V, and they leaked back slowly (still -0.27 V at
+5.8 us). Node A is now clamped to VSS in power-down, so it rises at
+wake-up and the plates stay above VSS. The P pairs draw nothing there,
+because their cascode lines are pulled high. Wake-up then settled in
+0.4 us at every corner, and power-down current at ff_hot rose from 0.0085
+to 0.0176 uA.
