@@ -44,10 +44,10 @@ xpb   b    pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ holds the N pair off
 xtr   rc   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ resets the timer in power-down
 xtc   rc   vdd  cap_cmim w=16.3u l=16.3u                $ 0.4 pF to VDD, so a supply ramp also starts a hold
 xts   rc   vbn  vss  vss  sg13_hv_nmos w=1.1u l=2u      $ quarter unit, 0.26 us from bias to release
-xti1  holdb rc  vss  vss  sg13_hv_nmos w=0.5u l=0.45u   $ minimum inverter, drives one switch gate
-xti2  holdb rc  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u   $ minimum inverter, drives one switch gate
-xti3  hold holdb vss vss  sg13_hv_nmos w=0.5u l=0.45u   $ minimum inverter, drives one switch gate
-xti4  hold holdb vdd vdd  sg13_hv_pmos w=0.5u l=0.4u   $ minimum inverter, drives one switch gate
+xti1  holdb rc  vss  vss  sg13_hv_nmos w=0.5u l=0.45u   $ minimum inverter, drives the small hold switches
+xti2  holdb rc  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u   $ minimum inverter, drives the small hold switches
+xti3  hold holdb vss vss  sg13_hv_nmos w=0.5u l=0.45u   $ minimum inverter, drives the small hold switches
+xti4  hold holdb vdd vdd  sg13_hv_pmos w=0.5u l=0.4u   $ minimum inverter, drives the small hold switches
 
 * ---------------------------------------------------------------------------
 * Wake-up presets of A and B
