@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# stability.tcl   Phase margins from the stability bench probes
+# stability.tcl   Phase margins of one stability run
 # ---------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -11,6 +11,14 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set run $env(SIGNOFF_DIR)
 
+# Trim code of the run: 15 (stability.sp) or 0 (stability_trim0.sp)
+if {$argc != 1 || [lindex $argv 0] ni {15 0}} {
+    puts stderr "usage: stability.tcl 15|0"
+    exit 1
+}
+set code [lindex $argv 0]
+set flag [expr {$code == 15 ? 1 : 0}]
+
 # ---------------------------------------------------------------------------
 # Loops and the words that act on them
 # ---------------------------------------------------------------------------
@@ -21,31 +29,28 @@ set groups {
     fine_cm     {pfc}     {0 1 2 3 4 5 6}
     servo       {ps}      {0}
 }
-set trims {1 15 0 0}
 
 # ---------------------------------------------------------------------------
 # Margin of every run
 # ---------------------------------------------------------------------------
 set result [dict create]
 foreach {group probes words} $groups {
-    foreach {flag code} $trims {
-        set margins {}
-        set crossings {}
-        set gains {}
-        foreach probe $probes {
-            foreach word $words {
-                set base [file join $run loop_${probe}_w${word}_t${flag}]
-                set loop [measure::loop_margin ${base}_r1.txt ${base}_r2.txt]
-                lappend margins   [dict get $loop pm_deg]
-                lappend crossings [dict get $loop crossover_hz]
-                lappend gains     [dict get $loop low_gain_db]
-            }
+    set margins {}
+    set crossings {}
+    set gains {}
+    foreach probe $probes {
+        foreach word $words {
+            set base [file join $run loop_${probe}_w${word}_t${flag}]
+            set loop [measure::loop_margin ${base}_r1.txt ${base}_r2.txt]
+            lappend margins   [dict get $loop pm_deg]
+            lappend crossings [dict get $loop crossover_hz]
+            lappend gains     [dict get $loop low_gain_db]
         }
-        lassign [measure::lowest $margins] margin index
-        dict set result $group $code pm        $margin
-        dict set result $group $code crossover [lindex $crossings $index]
-        dict set result $group $code gain      [lindex [measure::lowest $gains] 0]
     }
+    lassign [measure::lowest $margins] margin index
+    dict set result $group pm        $margin
+    dict set result $group crossover [lindex $crossings $index]
+    dict set result $group gain      [lindex [measure::lowest $gains] 0]
 }
 
 # ---------------------------------------------------------------------------
@@ -56,32 +61,21 @@ proc figure {name value} {
 }
 
 foreach group {coarse_loop fine_loop coarse_cm fine_cm servo} {
-    foreach code {15 0} {
-        figure ${group}_pm_t${code}_deg [dict get $result $group $code pm]
-        figure ${group}_fx_t${code}_mhz \
-            [expr {[dict get $result $group $code crossover] / 1e6}]
-    }
+    figure ${group}_pm_deg [dict get $result $group pm]
+    figure ${group}_fx_mhz [expr {[dict get $result $group crossover] / 1e6}]
 }
 foreach group {coarse_cm fine_cm} {
-    foreach code {15 0} {
-        figure ${group}_gain_t${code}_db [dict get $result $group $code gain]
-    }
+    figure ${group}_gain_db [dict get $result $group gain]
 }
 
-set follower15 [list [dict get $result coarse_loop 15 pm] [dict get $result fine_loop 15 pm]]
-set follower0  [list [dict get $result coarse_loop 0 pm]  [dict get $result fine_loop 0 pm]]
-set common15   [list [dict get $result coarse_cm 15 pm]   [dict get $result fine_cm 15 pm]]
-set common0    [list [dict get $result coarse_cm 0 pm]    [dict get $result fine_cm 0 pm]]
-set cmgain     [list [dict get $result coarse_cm 15 gain] [dict get $result coarse_cm 0 gain] \
-                     [dict get $result fine_cm 15 gain]   [dict get $result fine_cm 0 gain]]
-set servo      [list [dict get $result servo 15 pm]       [dict get $result servo 0 pm]]
+set follower [list [dict get $result coarse_loop pm] [dict get $result fine_loop pm]]
+set common   [list [dict get $result coarse_cm pm]   [dict get $result fine_cm pm]]
+set cmgain   [list [dict get $result coarse_cm gain] [dict get $result fine_cm gain]]
 
-figure loop_pm_deg        [lindex [measure::lowest $follower15] 0]
-figure loop_pm_trim0_deg  [lindex [measure::lowest $follower0] 0]
-figure cmfb_pm_deg        [lindex [measure::lowest $common15] 0]
-figure cmfb_pm_trim0_deg  [lindex [measure::lowest $common0] 0]
-figure cm_gain_min_db     [lindex [measure::lowest $cmgain] 0]
-figure servo_pm_deg       [lindex [measure::lowest $servo] 0]
+figure loop_pm_deg     [lindex [measure::lowest $follower] 0]
+figure cmfb_pm_deg     [lindex [measure::lowest $common] 0]
+figure cm_gain_min_db  [lindex [measure::lowest $cmgain] 0]
+figure servo_pm_deg    [dict get $result servo pm]
 
 # ---------------------------------------------------------------------------
 # Common mode of the follower loops
@@ -94,31 +88,29 @@ set worst    {}
 set peak     -Inf
 set crossMax 0
 foreach {stage probe words} {coarse pccm {0 1} fine pfcm {0 1 2 3 4 5 6}} {
-    foreach {flag code} $trims {
-        set stageWorst {}
-        foreach word $words {
-            set base [file join $run loop_${probe}_w${word}_t${flag}]
-            set loop [measure::loop_crossings ${base}_r1.txt ${base}_r2.txt]
-            set crossings [dict get $loop crossings]
-            set peak [expr {max($peak, [dict get $loop peak_db])}]
-            set crossMax [expr {max($crossMax, [llength $crossings])}]
-            if {![llength $crossings]} {
-                continue
-            }
-            set candidate [measure::worst_crossing $crossings]
-            if {$stageWorst eq "" || [lindex $candidate 1] < [lindex $stageWorst 1]} {
-                set stageWorst $candidate
-            }
-        }
-        if {$stageWorst eq ""} {
-            figure ${stage}_follower_cm_pm_t${code}_deg 180
+    set stageWorst {}
+    foreach word $words {
+        set base [file join $run loop_${probe}_w${word}_t${flag}]
+        set loop [measure::loop_crossings ${base}_r1.txt ${base}_r2.txt]
+        set crossings [dict get $loop crossings]
+        set peak [expr {max($peak, [dict get $loop peak_db])}]
+        set crossMax [expr {max($crossMax, [llength $crossings])}]
+        if {![llength $crossings]} {
             continue
         }
-        figure ${stage}_follower_cm_pm_t${code}_deg [lindex $stageWorst 1]
-        figure ${stage}_follower_cm_fx_t${code}_mhz [expr {[lindex $stageWorst 0] / 1e6}]
-        if {$worst eq "" || [lindex $stageWorst 1] < [lindex $worst 1]} {
-            set worst $stageWorst
+        set candidate [measure::worst_crossing $crossings]
+        if {$stageWorst eq "" || [lindex $candidate 1] < [lindex $stageWorst 1]} {
+            set stageWorst $candidate
         }
+    }
+    if {$stageWorst eq ""} {
+        figure ${stage}_follower_cm_pm_deg 180
+        continue
+    }
+    figure ${stage}_follower_cm_pm_deg [lindex $stageWorst 1]
+    figure ${stage}_follower_cm_fx_mhz [expr {[lindex $stageWorst 0] / 1e6}]
+    if {$worst eq "" || [lindex $stageWorst 1] < [lindex $worst 1]} {
+        set worst $stageWorst
     }
 }
 if {$worst eq ""} {

@@ -235,3 +235,18 @@ wake-up and the plates stay above VSS. The P pairs draw nothing there,
 because their cascode lines are pulled high. Wake-up then settled in
 0.4 us at every corner, and power-down current at ff_hot rose from 0.0085
 to 0.0176 uA.
+
+19. Stability run time at ss_cold
+=================================
+
+With the fine networks extracted, the stability bench timed out at ss_cold
+after 20 minutes of the sign-off. Each of its 184 runs recomputes the
+operating point, and at ss_cold that took about 11 s: Newton from zero
+failed after its full iteration count and dynamic gmin stepping then
+converged. The sign-off now starts every operating point with gmin stepping
+(`[spice] options = "noopiter"` in signoff/ascrel.toml), which took one
+point from 11.3 to 6.6 s at ss_cold and from 4.1 to 3.8 s at tt with the
+same solution. The bench is also split by trim code into stability.sp and
+stability_trim0.sp, which share benches/stability_loops.sp and run side by
+side. `signoff sim signoff/ascrel.toml stability stability_trim0 --corner
+ss_cold` took 6.9 minutes for both.

@@ -142,3 +142,127 @@ were run on the first-cut circuit.
        servo_in) that the top level joins, and its capacitor is 2 pF.
      - stability.servo_pm_deg at trim 0 and 15, loaded by all four level
        shifters (row servo_pm, at least 45 deg).
+
+3. Findings of the review of the first cut
+==========================================
+
+The review of the first cut and of the plan for layout and model ran the
+landed circuit through the sequences of an automatic gain control loop and
+read each netlist against the layout to come. Its findings R9 to R14 are
+listed in the following table with the repair that was made. R15 and R16
+concern the stage models and are covered with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The common mode of the follower loops had loop gain above 1 between
+       5 and 25 MHz with no margin printed. A supply step during a tone
+       rang for three lobes of about 130 uA of output common-mode current.
+     - high
+     - Both halves of each follower loop are broken in phase and every unity
+       crossing is judged. A 4 kOhm rppd zero in series with each cmfb
+       compensation capacitor damps the loop (design notes, sections 12 and
+       13).
+     - stability.follower_cm_pm_deg and stability_trim0.follower_cm_pm_deg
+       over every word (rows follower_cm_pm and follower_cm_pm_trim0, at
+       least 45 deg). The cmstep bench steps 2 uA of common mode into each
+       input at maximum gain and prints cmstep.peak_ua and cmstep.lobes
+       (rows cmstep_peak, at most 100 uA, and cmstep_lobes, at most 2).
+   * - R10
+     - Power-down release threw about 1 mA of output common-mode current
+       into the next stage and took the output pins out of 1.3 V to
+       VDD - 1.3 V for up to 0.5 us.
+     - high
+     - Each follower holds nodes A and B at preset voltages, and each cmfb
+       holds its output, for a hold time after release, set by a current
+       into a small capacitor, so that the bias lines settle before the
+       loops close (design notes, section 17).
+     - wakeup.outside_compliance_us, edges interpolated between time points
+       (row wakeup_compliance, 0 us), and wakeup.settle_us (row wakeup,
+       at most 1 us), at every corner.
+   * - R11
+     - gain.sp, power.sp and transconductor.sp read devices inside the fine
+       division networks by name, which voids every run once the networks
+       are extracted.
+     - high
+     - benches/sensed.sp builds bench copies of the fine stage and of the
+       macro with 0 V sense sources in the leads of transconductor_p3 and
+       transconductor_n3. The transconductor bench reads bench replicas of
+       its inner nodes.
+     - Every bench at every corner of the sign-off with the layout key set,
+       and tests/sensed.test, which keeps the bench copies in step with
+       spice/fine_stage.sp and spice/ascrel.sp.
+   * - R12
+     - The bias stack used equal diodes on resistor-ladder taps, so the
+       specification's law (W/L)_i = 2^(n-1) a / (i+1)^2 was absent.
+     - medium
+     - The P networks of both stages are biased from law-sized P diodes on
+       the rail, 20 uA each, with every CSC level in its own NWell tied to
+       that level's common source (design notes, section 10). The N
+       networks keep the body-tracking ladder taps, since the law-only
+       variant missed 50 mV at every unit size tried (table below).
+     - transconductor.sat_margin_min_mv at every corner (row
+       csc_saturation, at least 50 mV), and at the crossing corners of
+       signoff/crossings.toml (row csc_saturation_crossing).
+   * - R13
+     - Each word change injected 35 to 110 fC of common-mode charge, 75 to
+       240 uA for about 1 ns.
+     - medium
+     - The decoder's true and complement lines have matched, slowed edges,
+       and the capacitor-array switches are a quarter of their former width
+       (design notes, sections 15 and 16).
+     - wordchange.cm_charge_max_fc and wordchange.cm_peak_max_ua, printed
+       figures with no row. Worst 44 fC at tt and 129 fC at ss_cold on the
+       schematic, against 134 and 401 fC before the repair. The bench is
+       not run in the sign-off, as no row uses it.
+   * - R14
+     - An AABB slip passes DRC, LVS and the division bench. xm0a and xm0b of
+       transconductor_n3 had one finger each.
+     - medium
+     - layout/transconductor.tcl draws every steering pair ABBA with a dummy
+       finger at each end. tcl/centroid.tcl reads the finger positions back
+       from the layout and requires the centroids of each pair to coincide.
+       xm0a and xm0b have two fingers.
+     - tests/centroid.test (a placement with a known answer, ABBA against
+       AABB, a missing finger) and the layout fault
+       tests/faults/centroid_slip.patch, with build = "make layout", in
+       signoff/transconductor_p3.toml.
+
+The law-only variant of the N stack was run once on the transconductor
+bench at ss_cold and ss_hot, with each law-sized diode at 20 uA and the unit
+width W1 of the law at L = 0.45 um. Its smallest saturation margins are
+listed in the following table, against a limit of at least 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit width W1 (um)
+     - ss_cold (mV)
+     - ss_hot (mV)
+   * - 0.6
+     - -64
+     - -143
+   * - 0.8
+     - +13
+     - -42
+   * - 1.0
+     - -17
+     - -15
+   * - 1.3
+     - -59
+     - -56
+   * - 2.0
+     - -125
+     - -137
+
+No unit size serves both ends: a narrow unit leaves the lower levels too
+little headroom at ss_hot, a wide one starves the top level at ss_cold. The
+N networks therefore keep the ladder taps, whose margins are those of row
+csc_saturation.
