@@ -37,8 +37,8 @@ severe first.
      - high
      - dC2 = 2 dC3 = 0.6 pF, so both stages cross near 36 MHz. The coarse
        input branch carries 50 uA in a wide common-gate device.
-     - stability.coarse_loop_pm_t15_deg and coarse_loop_fx_t15_mhz apart
-       from the fine loop's (row loop_pm), and trim.peaking_db at maximum
+     - stability.coarse_loop_pm_deg and coarse_loop_fx_mhz apart from the
+       fine loop's (row loop_pm), and trim.peaking_db at maximum
        gain.
    * - R2
      - A level shifter referenced to the threshold alone moves I_Q from 3 to
@@ -67,8 +67,9 @@ severe first.
      - high
      - Each cmfb senses A+ and A- of its own stage against the replica node
        ar and trims one unit of the input branch. Its output is cascoded.
-     - stability.coarse_cm_pm_*, fine_cm_pm_*, the crossovers and
-       stability.cm_gain_min_db (row cm_loop_gain, at least 40 dB),
+     - stability.coarse_cm_pm_deg, fine_cm_pm_deg, the crossovers and
+       stability.cm_gain_min_db at trim 15 and 0 (rows cm_loop_gain and
+       cm_loop_gain_trim0, at least 40 dB),
        tone.out_cm_ua (row output_cm), and tone.cm_inject_out_ua with 1 uA
        of common mode pushed into each input (row cm_injection, at most
        5 uA).
@@ -130,8 +131,8 @@ were run on the first-cut circuit.
      - One controlled unit in each input branch and a cascoded cmfb output
        (design notes, section 1). The loop is now run at trim 0 and 15 over
        every word.
-     - stability.cmfb_pm_trim0_deg (row cmfb_pm_trim0, at least 45 deg) beside
-       stability.cmfb_pm_deg, and stability.loop_pm_trim0_deg (row
+     - stability_trim0.cmfb_pm_deg (row cmfb_pm_trim0, at least 45 deg)
+       beside stability.cmfb_pm_deg, and stability_trim0.loop_pm_deg (row
        loop_pm_trim0).
    * - S2
      - The class-AB replica servo is a feedback amplifier whose stability was
@@ -140,8 +141,9 @@ were run on the first-cut circuit.
      - medium
      - The servo loop is a port pair of bias_generator (servo_out against
        servo_in) that the top level joins, and its capacitor is 2 pF.
-     - stability.servo_pm_deg at trim 0 and 15, loaded by all four level
-       shifters (row servo_pm, at least 45 deg).
+     - stability.servo_pm_deg and stability_trim0.servo_pm_deg, loaded by
+       all four level shifters (rows servo_pm and servo_pm_trim0, at least
+       45 deg).
 
 3. Findings of the review of the first cut
 ==========================================
