@@ -131,21 +131,47 @@ The gain is I(OUTP) - I(OUTN) = G (I(INP) - I(INN)), with G in dB equal to
 20log((1+xc)/(1-xc)) + 20log((1+xf)/(1-xf)), xc = 3 COARSE/4 and
 xf = min(FINE, 6)/8.
 
-## 4. Set-up and use
+## 4. Bias stack
 
-The kit, ngspice and signoff come with the machine. The project needs
-nothing else than Tcl and make, installed and checked by:
+Each CSC level is biased at its own source potential. The P networks of both
+stages follow the specification's law (W/L)_i = 2^(n-1) a / (i+1)^2: their
+bias lines come from law-sized P diodes on the rail, 20 uA each at
+L = 0.4 um, and every P level sits in its own NWell tied to that level's
+common source. The N networks keep diode replicas on body-tracking resistor
+ladder taps, because their bodies are on the substrate and the law-only
+variant missed the 50 mV saturation margin at ss_cold or ss_hot at every unit
+size tried (design review, section 3).
+
+## 5. Set-up and use
+
+The kit, ngspice, OpenVAF, Magic, netgen, KLayout and signoff come with the
+machine. The project needs Tcl and make besides, installed and checked by:
 
     apt-get install -y tcl8.6 make
     make build
 
 The test command is `make test`, which runs the tcltest suite of the
-project's own measurements (tests/all.tcl). `make sim` simulates the whole
-circuit at the typical corner and prints the gain and the bandwidth of every
-word. `make bench BENCH=stability CORNER=ss_cold` runs one bench at one
-corner. `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+project's own measurements (tests/all.tcl). The other targets are listed in
+the following table.
 
-## 5. Tools
+| Target          | Action                                                              |
+|-----------------|---------------------------------------------------------------------|
+| make model      | compiles the two Verilog-A stage models into build/model/           |
+| make layout     | draws transconductor_p3 and transconductor_n3 into build/layout/    |
+| make centroid   | checks the common centroid of every steering pair of both layouts   |
+| make pictures   | extracts both layouts and draws doc/transconductor_p3.png and _n3.png |
+| make sim        | gain and bandwidth of every word at CORNER (default tt)             |
+| make bench      | one bench at one corner, e.g. `make bench BENCH=stability CORNER=ss_cold` |
+| make signoff    | the whole sign-off of signoff/ascrel.toml                           |
+| make crossings  | the crossing corners of benches/crossings.toml, outside CI          |
+| make records    | the long records on the models, written to doc/records/             |
+
+`.ci/run` installs the packages, runs make build, make model, make test, make
+layout and make centroid, and then `signoff run` on every configuration in
+signoff/. Only a last line of SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has every failure on the pending list (signoff/pending).
+
+## 6. Tools
 
 The following tools are needed.
 
@@ -154,22 +180,38 @@ The following tools are needed.
 | signoff     | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45  | every simulation, with the kit's OSDI models                 |
 | IHP SG13G2  | the kit ihp-sg13g2 under $PDK_ROOT                           |
-| tclsh 8.6   | trim search, post scripts and tests (tcltest)                |
+| OpenVAF     | compiles the Verilog-A stage models                          |
+| Magic       | draws the fine division networks from the kit's generators   |
+| netgen      | LVS of the drawn cells, run by signoff                       |
+| KLayout     | DRC of the drawn cells (the kit's deck, run by signoff) and the layout pictures |
+| tclsh 8.6   | trim search, post scripts, model fit and tests (tcltest)     |
 | GNU make    | the targets above                                            |
+| Python 3    | datasheet plots (doc/plots.py, with matplotlib) and results tables |
 
-signoff is installed on the machine and is not part of the project. A run
-that ends in SIGNOFF OPEN has every failure on the pending list and is not
-signed off.
+signoff is installed on the machine and is not part of the project.
 
-## 6. Files
+## 7. Files
 
 The sources are laid out as follows.
 
 | Folder         | Contents                                                        |
 |----------------|-----------------------------------------------------------------|
 | spice/         | one hand-written subcircuit a leaf cell, the stage and top netlists |
-| benches/       | ngspice decks, the fixture, the trim search and Tcl post scripts |
-| tcl/           | the measurement library (bandwidth, settling, loop margin, trim pick) |
-| tests/         | tcltest suite, its inputs in tests/cases/, the planted fault in tests/faults/ |
-| signoff/       | sign-off configuration, the locked limits and the pending list  |
-| doc/           | review findings and design notes                                |
+| model/         | the Verilog-A models of the coarse and fine stages              |
+| layout/        | the Magic script that draws both fine networks, and the picture script |
+| benches/       | ngspice decks, the fixture, the trim search, the model bench and Tcl post scripts |
+| tcl/           | the measurement library, the centroid check and the model fit   |
+| tests/         | tcltest suite, its inputs in tests/cases/, the planted faults in tests/faults/ |
+| signoff/       | sign-off configurations, the locked limits and the pending list |
+| doc/           | datasheet, review findings, design notes, records and plots     |
+
+## 8. Known weaknesses
+
+The output offset at maximum gain is set by the division mismatch of the
+stages. Its sigma over 30 samples at tt is about 54 uA, several times the
+signal of a 0.5 uA input, so the next stage must tolerate it or remove it. A
+word change injects up to 129 fC of common-mode charge at ss_cold
+(wordchange bench on the schematic, not run in the sign-off), mostly the
+channel charge of the compensation-array switches. The unselected plates of
+the compensation arrays float, which is why node A is clamped to VSS in
+power-down (design notes, section 18).
