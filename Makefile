@@ -6,7 +6,7 @@ CONFIG  := signoff/ascrel.toml
 CORNER  ?= tt
 TOOLS   := tclsh ngspice signoff
 
-.PHONY: all build test layout centroid pictures sim bench signoff crossings pending clean
+.PHONY: all build model test layout centroid pictures sim bench signoff crossings pending clean
 
 all: build test
 
@@ -20,6 +20,17 @@ build:
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	signoff validate $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Behavioural model of the stages
+# ---------------------------------------------------------------------------
+MODELS := coarse_stage fine_stage
+
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------------------
 # Tests of the project's own measurements

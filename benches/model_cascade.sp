@@ -1,0 +1,81 @@
+* Ascrel behavioural model cascade
+* ---------------------------------------------------------------------------
+* model_cascade.sp   Stage models in cascade in the bench fixture
+* ---------------------------------------------------------------------------
+* Template filled by tcl/model_deck.tcl. OSDI models take their parameters
+* on the model card only, so the fitted values go on the .model lines.
+
+.include @HEADER@
+.include @FIXTURE@
+.include @PARAMS@
+
+.csparam supply = {vdd}
+.param tone = 0.25u
+
+* ---------------------------------------------------------------------------
+* Supply and fixture
+* ---------------------------------------------------------------------------
+vdd      vdd      0        dc {vdd}
+vss      vss      0        dc 0
+vhalf    half     0        dc {vdd/2}
+xmid     half     mid      bench_midpoint
+xsrc     inp      inn      mid      vss      source_fixture
+xload    outp     outn     mid      vss      load_fixture
+
+* ---------------------------------------------------------------------------
+* Stage models
+* ---------------------------------------------------------------------------
+.model coarse_stage coarse_stage
++ wc={coarse_wc} gm_fb={coarse_gm_fb} ca0={coarse_ca0} cc1={coarse_cc1}
++ iq={coarse_iq} k3={coarse_k3} vin={coarse_vin} rin={coarse_rin}
++ vout={coarse_vout} rout={coarse_rout} icm={coarse_icm}
++ tau={coarse_tau} qinj={coarse_qinj} vsw={coarse_vsw}
+
+.model fine_stage fine_stage
++ w0={fine_w0} w1={fine_w1} w2={fine_w2} gm_fb={fine_gm_fb} ca0={fine_ca0}
++ cf0={fine_cf0} cf1={fine_cf1} cf2={fine_cf2} iq={fine_iq} k3={fine_k3}
++ vin={fine_vin} rin={fine_rin} vout={fine_vout} rout={fine_rout}
++ icm={fine_icm} tau={fine_tau} qinj={fine_qinj} vsw={fine_vsw}
+
+ncoarse  vdd vss inp  inn  midp midn coarse pd             coarse_stage
+nfine    vdd vss midp midn outp outn fine0 fine1 fine2 pd  fine_stage
+
+* ---------------------------------------------------------------------------
+* Pins
+* ---------------------------------------------------------------------------
+vcoarse  dcoarse  0        dc 0
+vfine0   dfine0   0        dc 0
+vfine1   dfine1   0        dc 0
+vfine2   dfine2   0        dc 0
+vpd      dpd      0        dc 0
+
+xpcoarse dcoarse  coarse   pin_driver
+xpfine0  dfine0   fine0    pin_driver
+xpfine1  dfine1   fine1    pin_driver
+xpfine2  dfine2   fine2    pin_driver
+xppd     dpd      pd       pin_driver
+
+* ---------------------------------------------------------------------------
+* Signal
+* ---------------------------------------------------------------------------
+* AC drive of 1 A differential, and two tones of the IM3 bench for
+* transients.
+isigp    vss      inp      dc 0  ac 0.5
+isign    vss      inn      dc 0  ac 0.5 180
+isig5p   vss      inp      dc 0  sin(0  {tone} 5meg)
+isig5n   vss      inn      dc 0  sin(0 {-tone} 5meg)
+isig6p   vss      inp      dc 0  sin(0  {tone} 6meg)
+isig6n   vss      inn      dc 0  sin(0 {-tone} 6meg)
+
+* ---------------------------------------------------------------------------
+* Analysis
+* ---------------------------------------------------------------------------
+.control
+pre_osdi @OSDI_COARSE@
+pre_osdi @OSDI_FINE@
+set num_threads=1
+option reltol=1e-4
+@CONTROL@
+.endc
+
+.end

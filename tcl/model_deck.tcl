@@ -1,0 +1,167 @@
+# ---------------------------------------------------------------------------
+# model_deck.tcl   Model cascade deck, parameter file and runs
+# ---------------------------------------------------------------------------
+
+package require Tcl 8.6
+package provide model_deck 1.0
+
+namespace eval model {
+    namespace export defaults write_params deck word_lines simulate
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Ideal stages, 30 MHz poles
+    variable defaults {
+        coarse_wc      3
+        coarse_gm_fb   0.45e-3
+        coarse_ca0     2.4e-12
+        coarse_cc1     -1.8e-12
+        coarse_iq      42.5e-6
+        coarse_k3      0
+        coarse_vin     1.68
+        coarse_rin     200
+        coarse_vout    1.65
+        coarse_rout    1e7
+        coarse_icm     0
+        coarse_tau     2e-9
+        coarse_qinj    0
+        coarse_vsw     0.05
+        fine_w0        1
+        fine_w1        2
+        fine_w2        4
+        fine_gm_fb     0.45e-3
+        fine_ca0       2.4e-12
+        fine_cf0       -0.3e-12
+        fine_cf1       -0.6e-12
+        fine_cf2       -1.2e-12
+        fine_iq        42.5e-6
+        fine_k3        0
+        fine_vin       1.68
+        fine_rin       200
+        fine_vout      1.65
+        fine_rout      1e7
+        fine_icm       0
+        fine_tau       2e-9
+        fine_qinj      0
+        fine_vsw       0.05
+    }
+}
+
+proc model::Fail {caller message} {
+    return -code error -errorcode [list MODEL $caller] "model::$caller: $message"
+}
+
+proc model::defaults {} {
+    variable defaults
+    return $defaults
+}
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+
+# Every parameter is written, the defaults standing in for those not given.
+# A name that the deck does not know is refused, because ngspice would read
+# it as a parameter of its own and leave the default in place.
+proc model::write_params {path params} {
+    variable defaults
+    set values $defaults
+    dict for {name value} $params {
+        if {![dict exists $defaults $name]} {
+            Fail write_params "unknown parameter \"$name\""
+        }
+        if {![string is double -strict $value]
+                || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            Fail write_params "$name is not a finite number: \"$value\""
+        }
+        dict set values $name $value
+    }
+
+    set channel [open $path w]
+    puts $channel "* [file tail $path]   Stage model parameters"
+    dict for {name value} $values {
+        puts $channel [format ".param %-14s = %.12g" $name $value]
+    }
+    close $channel
+    return $path
+}
+
+# ---------------------------------------------------------------------------
+# Deck text
+# ---------------------------------------------------------------------------
+
+# The header defaults to the one signoff gives a command bench, and the
+# compiled models to those of make model.
+proc model::deck {params control {header ""} {osdi ""}} {
+    variable root
+    global env
+    if {$header eq ""} {
+        if {![info exists env(SIGNOFF_HEADER)] || $env(SIGNOFF_HEADER) eq ""} {
+            Fail deck "no header given and SIGNOFF_HEADER is not set"
+        }
+        set header $env(SIGNOFF_HEADER)
+    }
+    if {$osdi eq ""} {
+        set osdi [file join $root build model]
+    }
+
+    set channel [open [file join $root benches model_cascade.sp] r]
+    set template [read $channel]
+    close $channel
+
+    string map [list \
+        @HEADER@      [file normalize $header] \
+        @FIXTURE@     [file join $root benches fixture.sp] \
+        @PARAMS@      [file normalize $params] \
+        @OSDI_COARSE@ [file join [file normalize $osdi] coarse_stage.osdi] \
+        @OSDI_FINE@   [file join [file normalize $osdi] fine_stage.osdi] \
+        @CONTROL@     $control] $template
+}
+
+# Control lines that drive the pins with one word. Fine code 7 is driven
+# as it is, and the model clamps it.
+proc model::word_lines {coarse fine {pd 0}} {
+    if {$coarse ni {0 1} || $pd ni {0 1}
+            || ![string is integer -strict $fine] || $fine < 0 || $fine > 7} {
+        Fail word_lines "no such word: coarse $coarse, fine $fine, pd $pd"
+    }
+    set lines {}
+    foreach {source bit} [list vcoarse $coarse vfine0 [expr {$fine & 1}] \
+            vfine1 [expr {($fine >> 1) & 1}] vfine2 [expr {$fine >> 2}] vpd $pd] {
+        lappend lines [expr {$bit ? "alter $source dc = \$&supply" \
+                                  : "alter $source dc = 0"}]
+    }
+    join $lines \n
+}
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+# ngspice exits with 0 after many errors in batch mode, an unknown model
+# parameter or a failed operating point among them, so its log is read too.
+proc model::simulate {dir name text} {
+    set deck [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        Fail simulate "ngspice failed on $name: $message"
+    }
+
+    set channel [open $log r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation interrupted|aborted|unknown parameter|timestep too small|could not be simulated} $line]} {
+            Fail simulate "ngspice failed on $name: [string trim $line]"
+        }
+    }
+    return $log
+}

@@ -153,6 +153,7 @@ The following tools are needed.
 |-------------|--------------------------------------------------------------|
 | signoff     | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45  | every simulation, with the kit's OSDI models                 |
+| OpenVAF     | compiles the Verilog-A stage models to OSDI (`make model`)   |
 | IHP SG13G2  | the kit ihp-sg13g2 under $PDK_ROOT                           |
 | tclsh 8.6   | trim search, post scripts and tests (tcltest)                |
 | GNU make    | the targets above                                            |
@@ -168,6 +169,7 @@ The sources are laid out as follows.
 | Folder         | Contents                                                        |
 |----------------|-----------------------------------------------------------------|
 | spice/         | one hand-written subcircuit a leaf cell, the stage and top netlists |
+| model/         | Verilog-A models of the two stages                              |
 | benches/       | ngspice decks, the fixture, the trim search and Tcl post scripts |
 | tcl/           | the measurement library (bandwidth, settling, loop margin, trim pick) |
 | tests/         | tcltest suite, its inputs in tests/cases/, the planted fault in tests/faults/ |
