@@ -43,11 +43,19 @@ nfine    vdd vss midp midn outp outn fine0 fine1 fine2 pd  fine_stage
 * ---------------------------------------------------------------------------
 * Pins
 * ---------------------------------------------------------------------------
-vcoarse  dcoarse  0        dc 0
-vfine0   dfine0   0        dc 0
-vfine1   dfine1   0        dc 0
-vfine2   dfine2   0        dc 0
-vpd      dpd      0        dc 0
+* Each pin has a level source and, in series, a step source whose PWL the
+* control section sets for word changes in a transient.
+vcoarse  dcoarse  scoarse  dc 0
+vfine0   dfine0   sfine0   dc 0
+vfine1   dfine1   sfine1   dc 0
+vfine2   dfine2   sfine2   dc 0
+vpd      dpd      spd      dc 0
+
+vscoarse scoarse  0        dc 0  pwl(0 0 1 0)
+vsfine0  sfine0   0        dc 0  pwl(0 0 1 0)
+vsfine1  sfine1   0        dc 0  pwl(0 0 1 0)
+vsfine2  sfine2   0        dc 0  pwl(0 0 1 0)
+vspd     spd      0        dc 0  pwl(0 0 1 0)
 
 xpcoarse dcoarse  coarse   pin_driver
 xpfine0  dfine0   fine0    pin_driver

@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide model_deck 1.0
 
 namespace eval model {
-    namespace export defaults write_params deck word_lines simulate
+    namespace export defaults write_params deck word_lines change_lines simulate
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -118,18 +118,43 @@ proc model::deck {params control {header ""} {osdi ""}} {
         @CONTROL@     $control] $template
 }
 
-# Control lines that drive the pins with one word. Fine code 7 is driven
-# as it is, and the model clamps it.
-proc model::word_lines {coarse fine {pd 0}} {
+# Pin levels of one word, as a dict from pin source to bit
+proc model::Levels {caller coarse fine pd} {
     if {$coarse ni {0 1} || $pd ni {0 1}
             || ![string is integer -strict $fine] || $fine < 0 || $fine > 7} {
-        Fail word_lines "no such word: coarse $coarse, fine $fine, pd $pd"
+        Fail $caller "no such word: coarse $coarse, fine $fine, pd $pd"
     }
+    dict create coarse $coarse fine0 [expr {$fine & 1}] \
+        fine1 [expr {($fine >> 1) & 1}] fine2 [expr {$fine >> 2}] pd $pd
+}
+
+# Control lines that drive the pins with one word and clear every step.
+# Fine code 7 is driven as it is, and the model clamps it.
+proc model::word_lines {coarse fine {pd 0}} {
     set lines {}
-    foreach {source bit} [list vcoarse $coarse vfine0 [expr {$fine & 1}] \
-            vfine1 [expr {($fine >> 1) & 1}] vfine2 [expr {$fine >> 2}] vpd $pd] {
-        lappend lines [expr {$bit ? "alter $source dc = \$&supply" \
-                                  : "alter $source dc = 0"}]
+    dict for {pin bit} [Levels word_lines $coarse $fine $pd] {
+        lappend lines [expr {$bit ? "alter v$pin dc = \$&supply" \
+                                  : "alter v$pin dc = 0"}] \
+            "alter @vs$pin\[pwl\] = \[ 0 0 1 0 \]"
+    }
+    join $lines \n
+}
+
+# Control lines for a transient that starts at one word and changes to
+# another at time, each changed pin moving in edge seconds. A word is
+# {coarse fine} or {coarse fine pd}.
+proc model::change_lines {from to time {edge 0.1e-9}} {
+    set start [Levels change_lines {*}[lrange [concat $from 0] 0 2]]
+    set end   [Levels change_lines {*}[lrange [concat $to 0] 0 2]]
+    set lines [list [word_lines {*}$from]]
+    dict for {pin bit} $end {
+        set sign [expr {$bit - [dict get $start $pin]}]
+        if {$sign == 0} {
+            continue
+        }
+        set level [expr {$sign > 0 ? "\$&supply" : "-\$&supply"}]
+        lappend lines [format "alter @vs%s\[pwl\] = \[ 0 0 %.9g 0 %.9g %s \]" \
+            $pin $time [expr {$time + $edge}] $level]
     }
     join $lines \n
 }

@@ -217,6 +217,21 @@ test model-im3-2 {an odd-order term gives its IM3} -body {
     Within [Im3Dbc] [expr {20.0 * log10($sum)}] 0.5
 } -result ok
 
+# The switch charge leaves each output as qinj dx in total, with a peak of
+# qinj dx/tau. The decoded bits switch within a few picoseconds of the
+# 0.1 ns pin edge.
+test model-change-1 {a word change injects its charge with tau} -body {
+    set control [list $save [model::change_lines {0 0} {0 6} 1e-6] \
+        "tran 1n 1.5u" \
+        "let cm = (i(v.xload.vsensep) + i(v.xload.vsensen)) / 2" \
+        "meas tran charge integ cm from=0.9u to=1.5u" \
+        "meas tran peak max cm from=0.9u to=1.5u" \
+        {echo "charge = $&charge"} {echo "peak = $&peak"}]
+    set figures [Figures [Simulate change {fine_qinj 1e-12} [join $control \n]]]
+    list [Within [dict get $figures charge] 0.75e-12 0.01e-12] \
+        [Within [dict get $figures peak] [expr {0.75e-12 / 2e-9}] 5e-6]
+} -result {ok ok}
+
 # ---------------------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------------------
