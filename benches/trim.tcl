@@ -7,136 +7,18 @@
 # at every corner and sample, and keeps nothing between runs.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl measure.tcl]
+source [file join $root tcl trim_search.tcl]
 
-set target_mhz 24.0
-set untrimmed  8
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "trim.tcl: $name is not set"
-        exit 1
-    }
-}
-set run $env(SIGNOFF_DIR)
-
-# ---------------------------------------------------------------------------
-# Deck
-# ---------------------------------------------------------------------------
-proc deck_text {title control} {
-    global env root
-    set spice [file join $root spice]
-    return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) \
-        @NETLIST@ $env(SIGNOFF_NETLIST) @SPICE@ $spice \
-        @FIXTURE@ [file join $root benches fixture.sp] @CONTROL@ $control] {@TITLE@
-.include @HEADER@
-.include @NETLIST@
-.include @SPICE@/coarse_stage.sp
-.include @SPICE@/fine_stage.sp
-.include @SPICE@/ascrel.sp
-.include @FIXTURE@
-
-.param coarse_level = 1
-.param fine0_level  = 0
-.param fine1_level  = 1
-.param fine2_level  = 1
-.param trim0_level  = 0
-.param trim1_level  = 0
-.param trim2_level  = 0
-.param trim3_level  = 1
-
-vdd     vdd      0   {vdd}
-vhalf   half     0   {vdd/2}
-xmid    half     mid bench_midpoint
-xsource inp      inn mid 0 source_fixture
-xload   outp     outn mid 0 load_fixture
-xref    iref     0   reference_fixture
-iinp    0        inp dc 0 ac 0.5
-iinn    0        inn dc 0 ac -0.5
-vcoarse coarse_d 0   {vdd*coarse_level}
-vfine0  fine0_d  0   {vdd*fine0_level}
-vfine1  fine1_d  0   {vdd*fine1_level}
-vfine2  fine2_d  0   {vdd*fine2_level}
-vtrim0  trim0_d  0   {vdd*trim0_level}
-vtrim1  trim1_d  0   {vdd*trim1_level}
-vtrim2  trim2_d  0   {vdd*trim2_level}
-vtrim3  trim3_d  0   {vdd*trim3_level}
-vpd     pd_d     0   0
-xpc     coarse_d coarse pin_driver
-xpf0    fine0_d  fine0  pin_driver
-xpf1    fine1_d  fine1  pin_driver
-xpf2    fine2_d  fine2  pin_driver
-xpt0    trim0_d  trim0  pin_driver
-xpt1    trim1_d  trim1  pin_driver
-xpt2    trim2_d  trim2  pin_driver
-xpt3    trim3_d  trim3  pin_driver
-xppd    pd_d     pd     pin_driver
-xdut    vdd 0 inp inn outp outn iref coarse fine0 fine1 fine2 trim0 trim1 trim2 trim3 pd ascrel
-
-.control
-set num_threads=1
-option reltol=1e-4
-@CONTROL@
-.endc
-.end
-}]
-}
-
-# Control lines that set the trim code and word, then write |Iout/Iin|.
-proc ac_lines {code coarse fine file} {
-    set lines {}
-    foreach bit {0 1 2 3} {
-        lappend lines "alterparam trim${bit}_level = [expr {($code >> $bit) & 1}]"
-    }
-    lappend lines "alterparam coarse_level = $coarse"
-    foreach bit {0 1 2} {
-        lappend lines "alterparam fine${bit}_level = [expr {($fine >> $bit) & 1}]"
-    }
-    lappend lines "reset" "ac dec 40 1e5 1e9" \
-        "let gain = mag(i(v.xload.vsensep) - i(v.xload.vsensen))" \
-        "wrdata $file gain" "destroy"
-    join $lines \n
-}
-
-proc simulate {name control} {
-    global run
-    set path [file join $run $name.sp]
-    set channel [open $path w]
-    puts $channel [deck_text "Ascrel trim search: $name" $control]
-    close $channel
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b $path > [file join $run $name.log] 2>@1} message]
-    cd $here
-    if {$failed} {
-        puts stderr "trim.tcl: ngspice failed on $name: $message"
-        exit 1
-    }
-}
-
-proc bandwidth_mhz {file} {
-    global run
-    set data [measure::read_wrdata [file join $run $file]]
-    expr {[measure::bandwidth_3db [dict get $data scale] \
-        [lindex [dict get $data columns] 0]] / 1e6}
-}
+set untrimmed 8
+set run [trim::require_env]
 
 # ---------------------------------------------------------------------------
 # Search at maximum gain
 # ---------------------------------------------------------------------------
-set control {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend control [ac_lines $code 1 6 search_t$code.txt]
-}
-simulate search [join $control \n]
-
-set search {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend search [bandwidth_mhz search_t$code.txt]
-}
-set picked [measure::pick_trim $search $target_mhz]
-set data [measure::read_wrdata [file join $run search_t$picked.txt]]
-set peaking [measure::peaking_db [lindex [dict get $data columns] 0]]
+set found   [trim::search $run]
+set picked  [dict get $found code]
+set search  [dict get $found bandwidths]
+set peaking [dict get $found peaking_db]
 
 # ---------------------------------------------------------------------------
 # Every word at the picked code and at code 8
@@ -150,15 +32,15 @@ for {set coarse 0} {$coarse < 2} {incr coarse} {
 set control {}
 foreach code [list $picked $untrimmed] {
     foreach {coarse fine} $words {
-        lappend control [ac_lines $code $coarse $fine words_t${code}_${coarse}_${fine}.txt]
+        lappend control [trim::ac_lines $code $coarse $fine words_t${code}_${coarse}_${fine}.txt]
     }
 }
-simulate words [join $control \n]
+trim::simulate $run words [trim::macro_deck "Ascrel trim search: words" [join $control \n]]
 
 foreach code [list $picked $untrimmed] {
     set bandwidths($code) {}
     foreach {coarse fine} $words {
-        lappend bandwidths($code) [bandwidth_mhz words_t${code}_${coarse}_${fine}.txt]
+        lappend bandwidths($code) [trim::bandwidth_mhz $run words_t${code}_${coarse}_${fine}.txt]
     }
 }
 

@@ -1,0 +1,510 @@
+# ---------------------------------------------------------------------------
+# model.tcl   Stage model fit and model cascade against the transistors
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl trim_search.tcl]
+source [file join $root tcl model_fit.tcl]
+
+set run [trim::require_env]
+foreach name {SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model.tcl: $name is not set"
+        exit 1
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+
+# Word-change behaviour is not fitted yet. These values go into both models
+# and are printed under names that say so.
+set tau_default  2e-9
+set qinj_default 0.0
+
+# Stage words run for the fit, {coarse fine}. Every one of them is also a
+# macro word, because the neighbour stage is held at code 0.
+set fit_words {{0 0} {1 0} {0 1} {0 2} {0 4}}
+
+proc figure {name value {format %.4g}} {
+    puts [format "%s = $format" $name $value]
+}
+
+# A fit step that fails ends the bench with its message.
+proc checked {script} {
+    if {[catch {uplevel 1 $script} result]} {
+        puts stderr "model.tcl: $result"
+        exit 1
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Trim search
+# ---------------------------------------------------------------------------
+set found [trim::search $run]
+set code  [dict get $found code]
+set macro_bw_mhz [lindex [dict get $found bandwidths] $code]
+
+# ---------------------------------------------------------------------------
+# Stage decks
+# ---------------------------------------------------------------------------
+proc stage_deck {title control} {
+    global env root code
+    set spice   [file join $root spice]
+    set benches [file join $root benches]
+    set trims {}
+    foreach bit {0 1 2 3} {
+        lappend trims ".param trim${bit}_level = [expr {($code >> $bit) & 1}]"
+    }
+    return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) \
+        @NETLIST@ $env(SIGNOFF_NETLIST) @SPICE@ $spice @BENCHES@ $benches \
+        @TRIMS@ [join $trims \n] @CONTROL@ $control] {@TITLE@
+.include @HEADER@
+.include @NETLIST@
+.include @SPICE@/coarse_stage.sp
+.include @BENCHES@/sensed.sp
+.include @BENCHES@/model_stages.sp
+.include @BENCHES@/fixture.sp
+
+@TRIMS@
+.param c_level  = 0
+.param f0_level = 0
+.param f1_level = 0
+.param f2_level = 0
+.param acin     = 1
+.param acmid    = 0
+.param acout    = 0
+
+vdd     vdd     0    {vdd}
+vhalf   half    0    {vdd/2}
+xmid    half    mid  bench_midpoint
+xsource inp     inn  mid 0 source_fixture
+xload   loadp   loadn mid 0 load_fixture
+xref    iref    0    reference_fixture
+iinp    0       inp  dc 0 ac {acin/2}
+iinn    0       inn  dc 0 ac {-acin/2}
+idiff   inn     inp  dc 0
+voutp   outp    loadp dc 0 ac {acout}
+voutn   outn    loadn dc 0 ac {-acout}
+
+* trim pins
+vtrim0  trim0_d 0    {vdd*trim0_level}
+vtrim1  trim1_d 0    {vdd*trim1_level}
+vtrim2  trim2_d 0    {vdd*trim2_level}
+vtrim3  trim3_d 0    {vdd*trim3_level}
+xpt0    trim0_d trim0 pin_driver
+xpt1    trim1_d trim1 pin_driver
+xpt2    trim2_d trim2 pin_driver
+xpt3    trim3_d trim3 pin_driver
+
+* decoded lines
+vc      c       0    {vdd*c_level}
+vcb     cb      0    {vdd*(1-c_level)}
+vf0     f0      0    {vdd*f0_level}
+vf0b    f0b     0    {vdd*(1-f0_level)}
+vf1     f1      0    {vdd*f1_level}
+vf1b    f1b     0    {vdd*(1-f1_level)}
+vf2     f2      0    {vdd*f2_level}
+vf2b    f2b     0    {vdd*(1-f2_level)}
+vpd     pd      0    0
+vpdb    pdb     0    {vdd}
+
+xdut    vdd 0 inp inn outp outn iref trim0 trim1 trim2 trim3 c cb f0 f0b f1 f1b f2 f2b
++       pd pdb ascrel_lines
+
+.control
+set num_threads=1
+option reltol=1e-4
+@CONTROL@
+.endc
+.end
+}]
+}
+
+proc stage_word_lines {coarse fine} {
+    set lines [list "alterparam c_level = $coarse"]
+    foreach bit {0 1 2} {
+        lappend lines "alterparam f${bit}_level = [expr {($fine >> $bit) & 1}]"
+    }
+    join $lines \n
+}
+
+# ---------------------------------------------------------------------------
+# Stage runs: operating point and response at each fit word
+# ---------------------------------------------------------------------------
+# Written vectors, all magnitudes: coarse transfer, coarse feedback
+# transconductance, coarse input resistance, then the same three of the
+# fine stage.
+set ac_lines {
+    let c_h   = mag((i(v.xdut.vmidp) - i(v.xdut.vmidn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn)))
+    let c_gfb = mag((i(v.xdut.vcfbp) - i(v.xdut.vcfbn)) / (v(xdut.xcoarse.ap) - v(xdut.xcoarse.an)))
+    let c_rin = mag((v(xdut.xcp) - v(xdut.xcn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn)))
+    let f_h   = mag((i(voutp) - i(voutn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn)))
+    let f_gfb = mag((i(v.xdut.vffbp) - i(v.xdut.vffbn)) / (v(xdut.xfine.ap) - v(xdut.xfine.an)))
+    let f_rin = mag((v(xdut.xfp) - v(xdut.xfn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn)))
+}
+set ac_names {c_h c_gfb c_rin f_h f_gfb f_rin}
+
+# Operating point: coarse vin, vout, icm, iq, then fine vin, vout, icm, iq
+set op_lines {
+    let c_vin  = (v(xdut.xcp) + v(xdut.xcn)) / 2
+    let c_vout = (v(xdut.midp) + v(xdut.midn)) / 2
+    let c_icm  = (i(v.xdut.vmidp) + i(v.xdut.vmidn)) / 2
+    let c_iq   = (abs(@n.xdut.xcoarse.xtpp.xm2a.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcoarse.xtpp.xm2b.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcoarse.xtpn.xm2a.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcoarse.xtpn.xm2b.nsg13_hv_pmos[ids])) / 2
+    let f_vin  = (v(xdut.xfp) + v(xdut.xfn)) / 2
+    let f_vout = (v(outp) + v(outn)) / 2
+    let f_icm  = (i(voutp) + i(voutn)) / 2
+    let f_iq   = (i(v.xdut.xfine.vtpp2) + i(v.xdut.xfine.vtpp3) + i(v.xdut.xfine.vtpn2) + i(v.xdut.xfine.vtpn3)) / 2
+}
+set op_names {c_vin c_vout c_icm c_iq f_vin f_vout f_icm f_iq}
+
+set control {}
+foreach word $fit_words {
+    lassign $word coarse fine
+    lappend control [stage_word_lines $coarse $fine] reset op [string trim $op_lines] \
+        "echo \"[join [lmap name $op_names {string cat {$&} $name}]]\" > op_${coarse}_${fine}.txt" \
+        "ac dec 20 1e5 1e9" [string trim $ac_lines] "wrdata ac_${coarse}_${fine}.txt $ac_names" \
+        destroy
+}
+
+# Output resistance at code 0, one stage output driven at a time
+lappend control [stage_word_lines 0 0] "alterparam acin = 0" "alterparam acmid = 1" reset \
+    "ac lin 1 1e5 1e5" \
+    "let rout = mag((v(xdut.midp) - v(xdut.midn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn)))" \
+    "wrdata rout_coarse.txt rout" \
+    destroy
+lappend control "alterparam acmid = 0" "alterparam acout = 1" reset "ac lin 1 1e5 1e5" \
+    "let rout = mag((v(outp) - v(outn)) / (i(voutp) - i(voutn)))" "wrdata rout_fine.txt rout" \
+    destroy
+
+trim::simulate $run stages [stage_deck "Ascrel model bench: stage runs" [join $control \n]]
+
+# ---------------------------------------------------------------------------
+# Stage runs: DC transfer about the quiescent point
+# ---------------------------------------------------------------------------
+# Each stage at its largest single-bit word, swept until its transconductor
+# current swings by iq, that is an input of iq(1-x)/2.
+set quiescent [checked {modelfit::read_numbers [file join $run op_0_0.txt] 8}]
+lassign $quiescent c_vin c_vout c_icm c_iq f_vin f_vout f_icm f_iq
+
+set sweep_points 20
+set c_span [expr {$c_iq * (1.0 - 0.75) / 2.0}]
+set f_span [expr {$f_iq * (1.0 - 0.5) / 2.0}]
+set control {}
+foreach {stage coarse fine span output} [list \
+        coarse 1 0 $c_span {(i(v.xdut.vmidp) - i(v.xdut.vmidn)) / 2} \
+        fine   0 4 $f_span {(i(voutp) - i(voutn)) / 2}] {
+    set step [expr {2.0 * $span / $sweep_points}]
+    lappend control [stage_word_lines $coarse $fine] "alterparam acin = 0" reset \
+        [format "dc idiff %.6e %.6e %.6e" [expr {-$span}] $span $step] \
+        "let y = $output" "wrdata sweep_$stage.txt y" destroy
+}
+trim::simulate $run sweeps [stage_deck "Ascrel model bench: DC transfer" [join $control \n]]
+
+# ---------------------------------------------------------------------------
+# Fit
+# ---------------------------------------------------------------------------
+# Columns of each fit word's response and its value at 100 kHz
+foreach word $fit_words {
+    lassign $word coarse fine
+    lassign [checked {modelfit::read_response [file join $run ac_${coarse}_${fine}.txt] 6}] \
+        freqs columns
+    set response($coarse,$fine) [list $freqs $columns]
+    set low($coarse,$fine) [lmap column $columns {lindex $column 0}]
+}
+
+proc stage_pole {coarse fine column} {
+    global response
+    lassign $response($coarse,$fine) freqs columns
+    checked {modelfit::pole_hz $freqs [lindex $columns $column]}
+}
+
+# coarse stage: columns 0 to 2
+set c_gain  [lindex $low(1,0) 0]
+set c_x     [checked {modelfit::bit_x $c_gain}]
+set c_wc    [checked {modelfit::bit_weight $c_gain 4}]
+set c_gm_fb [lindex $low(0,0) 1]
+set c_gm_c1 [lindex $low(1,0) 1]
+set c_pole0 [stage_pole 0 0 0]
+set c_pole1 [stage_pole 1 0 0]
+set c_ca0   [checked {modelfit::node_capacitance $c_gm_fb 0.0 $c_pole0}]
+set c_cc1   [expr {[checked {modelfit::node_capacitance $c_gm_fb $c_x $c_pole1}] - $c_ca0}]
+set c_rin   [lindex $low(0,0) 2]
+
+# fine stage: columns 3 to 5
+set f_gm_fb [lindex $low(0,0) 4]
+set f_pole0 [stage_pole 0 0 3]
+set f_ca0   [checked {modelfit::node_capacitance $f_gm_fb 0.0 $f_pole0}]
+foreach bit {0 1 2} fine {1 2 4} {
+    set f_gain($bit) [lindex $low(0,$fine) 3]
+    set f_x($bit)    [checked {modelfit::bit_x $f_gain($bit)}]
+    set f_w($bit)    [checked {modelfit::bit_weight $f_gain($bit) 8}]
+    set f_gm($bit)   [lindex $low(0,$fine) 4]
+    set f_pole($bit) [stage_pole 0 $fine 3]
+    set f_cf($bit)   [expr {[checked {modelfit::node_capacitance $f_gm_fb $f_x($bit) \
+        $f_pole($bit)}] - $f_ca0}]
+}
+set f_rin [lindex $low(0,0) 5]
+
+# output resistance
+set c_rout [lindex [lindex [lindex [checked {modelfit::read_response \
+    [file join $run rout_coarse.txt] 1}] 1] 0] 0]
+set f_rout [lindex [lindex [lindex [checked {modelfit::read_response \
+    [file join $run rout_fine.txt] 1}] 1] 0] 0]
+
+# odd-order term
+foreach stage {coarse fine} iq [list $c_iq $f_iq] {
+    lassign [checked {modelfit::read_response [file join $run sweep_$stage.txt] 1}] \
+        inputs columns
+    lassign [checked {modelfit::odd_fit $inputs [lindex $columns 0]}] a1 a3
+    set k3($stage) [checked {modelfit::k3_term $a1 $a3 $iq}]
+    set dc_gain($stage) $a1
+}
+
+# ---------------------------------------------------------------------------
+# Macro in transistors: every word, and two tones at maximum gain
+# ---------------------------------------------------------------------------
+set words {}
+for {set coarse 0} {$coarse < 2} {incr coarse} {
+    for {set fine 0} {$fine < 8} {incr fine} {
+        lappend words [list $coarse $fine]
+    }
+}
+
+set control {}
+foreach word $words {
+    lassign $word coarse fine
+    lappend control [trim::ac_lines $code $coarse $fine macro_${coarse}_${fine}.txt "lin 1 1e5 1e5"]
+}
+trim::simulate $run macro [trim::macro_deck "Ascrel model bench: macro words" [join $control \n]]
+
+# Signal of benches/im3.sp: 0.25 uA a side at 5 and 6 MHz
+set tones {
+isig5p  0 inp dc 0 sin(0  0.25u 5meg)
+isig5n  0 inn dc 0 sin(0 -0.25u 5meg)
+isig6p  0 inp dc 0 sin(0  0.25u 6meg)
+isig6n  0 inn dc 0 sin(0 -0.25u 6meg)
+}
+set tone_lines [list [trim::word_lines $code 1 6] reset "option method=gear" \
+    "save v.xload.vsensep#branch v.xload.vsensen#branch" "tran 1n 5u 0 2n" \
+    "let out_diff = i(v.xload.vsensep) - i(v.xload.vsensen)" "wrdata @FILE@ out_diff"]
+trim::simulate $run macro_tones [trim::macro_deck "Ascrel model bench: macro two tones" \
+    [string map {@FILE@ macro_tones.txt} [join $tone_lines \n]] $tones]
+
+proc im3_of {path} {
+    set data [checked {measure::read_wrdata $path}]
+    set time   [dict get $data scale]
+    set output [lindex [dict get $data columns] 0]
+    set amplitudes {}
+    foreach frequency {4e6 5e6 6e6 7e6} {
+        lappend amplitudes [checked {measure::tone_amplitude $time $output $frequency 2e-6 5e-6}]
+    }
+    lassign $amplitudes low first second high
+    checked {measure::im3_dbc $first $second $low $high}
+}
+set macro_im3 [im3_of [file join $run macro_tones.txt]]
+
+# ---------------------------------------------------------------------------
+# Fitted parameters
+# ---------------------------------------------------------------------------
+figure code $code
+figure coarse_wc        $c_wc
+figure coarse_x         $c_x
+figure coarse_iq_ua     [expr {1e6 * $c_iq}]
+figure coarse_k3        $k3(coarse)
+figure coarse_gm_fb_ms  [expr {1e3 * $c_gm_fb}]
+figure coarse_gm_c1_ms  [expr {1e3 * $c_gm_c1}]
+figure coarse_ca0_pf    [expr {1e12 * $c_ca0}]
+figure coarse_cc1_pf    [expr {1e12 * $c_cc1}]
+figure coarse_pole0_mhz [expr {1e-6 * $c_pole0}]
+figure coarse_pole1_mhz [expr {1e-6 * $c_pole1}]
+figure coarse_rin_ohm   $c_rin
+figure coarse_vin_v     $c_vin
+figure coarse_rout_kohm [expr {1e-3 * $c_rout}]
+figure coarse_vout_v    $c_vout
+figure coarse_icm_ua    [expr {1e6 * $c_icm}]
+figure fine_w0          $f_w(0)
+figure fine_w1          $f_w(1)
+figure fine_w2          $f_w(2)
+figure fine_iq_ua       [expr {1e6 * $f_iq}]
+figure fine_k3          $k3(fine)
+figure fine_gm_fb_ms    [expr {1e3 * $f_gm_fb}]
+foreach bit {0 1 2} {
+    figure fine_gm_f${bit}_ms [expr {1e3 * $f_gm($bit)}]
+}
+figure fine_ca0_pf      [expr {1e12 * $f_ca0}]
+foreach bit {0 1 2} {
+    figure fine_cf${bit}_pf [expr {1e12 * $f_cf($bit)}]
+}
+figure fine_pole0_mhz   [expr {1e-6 * $f_pole0}]
+foreach bit {0 1 2} {
+    figure fine_pole${bit}_mhz [expr {1e-6 * $f_pole($bit)}]
+}
+figure fine_rin_ohm     $f_rin
+figure fine_vin_v       $f_vin
+figure fine_rout_kohm   [expr {1e-3 * $f_rout}]
+figure fine_vout_v      $f_vout
+figure fine_icm_ua      [expr {1e6 * $f_icm}]
+figure tau_default_ns   [expr {1e9 * $tau_default}]
+figure qinj_default_fc  [expr {1e15 * $qinj_default}]
+puts "word-change tau and qinj are not fitted; both models use the defaults above"
+puts "fit words (coarse fine): [join $fit_words {, }]"
+figure fit_words [llength $fit_words]
+
+# ---------------------------------------------------------------------------
+# Model cascade
+# ---------------------------------------------------------------------------
+set osdi {}
+foreach module {coarse_stage fine_stage} {
+    set path [file join $root build model $module.osdi]
+    if {![file isfile $path]} {
+        puts stderr "model.tcl: $path is missing, run make model"
+        exit 1
+    }
+    lappend osdi "pre_osdi $path"
+}
+
+proc model_card {name module values} {
+    set fields [list ".model $name $module"]
+    foreach {parameter value} $values {
+        lappend fields [format "+ %s=%.8g" $parameter $value]
+    }
+    join $fields \n
+}
+
+set cards [join [list \
+    [model_card coarse_fit coarse_stage [list wc $c_wc iq $c_iq k3 $k3(coarse) \
+        gm_fb $c_gm_fb ca0 $c_ca0 cc1 $c_cc1 rin $c_rin vin $c_vin rout $c_rout \
+        vout $c_vout icm $c_icm tau $tau_default qinj $qinj_default vsw [expr {$vdd / 2.0}]]] \
+    [model_card fine_fit fine_stage [list w0 $f_w(0) w1 $f_w(1) w2 $f_w(2) iq $f_iq \
+        k3 $k3(fine) gm_fb $f_gm_fb ca0 $f_ca0 cf0 $f_cf(0) cf1 $f_cf(1) cf2 $f_cf(2) \
+        rin $f_rin vin $f_vin rout $f_rout vout $f_vout icm $f_icm tau $tau_default \
+        qinj $qinj_default vsw [expr {$vdd / 2.0}]]]] \n]
+set channel [open [file join $run model_cards.sp] w]
+puts $channel $cards
+close $channel
+
+proc model_deck {title control} {
+    global env root cards osdi tones
+    return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) \
+        @FIXTURE@ [file join $root benches fixture.sp] @CARDS@ $cards \
+        @OSDI@ [join $osdi \n] @TONES@ $tones @CONTROL@ $control] {@TITLE@
+.include @HEADER@
+.include @FIXTURE@
+
+.param coarse_level = 1
+.param fine0_level  = 0
+.param fine1_level  = 1
+.param fine2_level  = 1
+
+vdd     vdd      0   {vdd}
+vhalf   half     0   {vdd/2}
+xmid    half     mid bench_midpoint
+xsource inp      inn mid 0 source_fixture
+xload   outp     outn mid 0 load_fixture
+iinp    0        inp dc 0 ac 0.5
+iinn    0        inn dc 0 ac -0.5
+@TONES@
+vcoarse coarse_d 0   {vdd*coarse_level}
+vfine0  fine0_d  0   {vdd*fine0_level}
+vfine1  fine1_d  0   {vdd*fine1_level}
+vfine2  fine2_d  0   {vdd*fine2_level}
+vpd     pd_d     0   0
+xpc     coarse_d coarse pin_driver
+xpf0    fine0_d  fine0  pin_driver
+xpf1    fine1_d  fine1  pin_driver
+xpf2    fine2_d  fine2  pin_driver
+xppd    pd_d     pd     pin_driver
+
+* stages, with the wire loads of ascrel.sp between them
+ncoarse vdd 0 inp  inn  midp midn coarse pd coarse_fit
+nfine   vdd 0 midp midn outp outn fine0 fine1 fine2 pd fine_fit
+cwmp    midp 0 50f
+cwmn    midn 0 50f
+
+@CARDS@
+
+.control
+@OSDI@
+set num_threads=1
+option reltol=1e-4
+@CONTROL@
+.endc
+.end
+}]
+}
+
+proc model_word_lines {coarse fine} {
+    set lines [list "alterparam coarse_level = $coarse"]
+    foreach bit {0 1 2} {
+        lappend lines "alterparam fine${bit}_level = [expr {($fine >> $bit) & 1}]"
+    }
+    join $lines \n
+}
+
+set control {}
+foreach word $words {
+    lassign $word coarse fine
+    lappend control [model_word_lines $coarse $fine] reset "ac lin 1 1e5 1e5" \
+        "let gain = mag(i(v.xload.vsensep) - i(v.xload.vsensen))" \
+        "wrdata model_${coarse}_${fine}.txt gain" destroy
+}
+lappend control [model_word_lines 1 6] reset "ac dec 40 1e5 1e9" \
+    "let gain = mag(i(v.xload.vsensep) - i(v.xload.vsensen))" "wrdata model_bw.txt gain" destroy
+lappend control "option method=gear" "save v.xload.vsensep#branch v.xload.vsensen#branch" \
+    "tran 1n 5u 0 2n" "let out_diff = i(v.xload.vsensep) - i(v.xload.vsensen)" \
+    "wrdata model_tones.txt out_diff"
+trim::simulate $run model [model_deck "Ascrel model bench: model cascade" [join $control \n]]
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+proc gain_db {path} {
+    lassign [checked {modelfit::read_response $path 1}] freqs columns
+    set gain [lindex $columns 0 0]
+    if {$gain <= 0.0} {
+        puts stderr "model.tcl: no gain in $path"
+        exit 1
+    }
+    expr {20.0 * log10($gain)}
+}
+
+set model_db {}
+set macro_db {}
+foreach word $words {
+    lassign $word coarse fine
+    lappend model_db [gain_db [file join $run model_${coarse}_${fine}.txt]]
+    lappend macro_db [gain_db [file join $run macro_${coarse}_${fine}.txt]]
+}
+lassign [checked {modelfit::gain_errors $model_db $macro_db}] errors worst
+
+set unfit_model {}
+set unfit_macro {}
+foreach word $words model $model_db macro $macro_db {
+    if {$word ni $fit_words} {
+        lappend unfit_model $model
+        lappend unfit_macro $macro
+    }
+}
+lassign [checked {modelfit::gain_errors $unfit_model $unfit_macro}] -> unfit_worst
+
+lassign [checked {modelfit::read_response [file join $run model_bw.txt] 1}] freqs columns
+set model_bw_mhz [expr {[checked {measure::bandwidth_3db $freqs [lindex $columns 0]}] / 1e6}]
+set model_im3 [im3_of [file join $run model_tones.txt]]
+
+# The locked row's wording counts the 14 gain words. This figure is the worst
+# over all 16 pin words, fine code 7 included, so the decoder's clamp is
+# compared as well.
+figure gain_error_max_db [lindex $worst 0]
+figure gain_error_unfit_max_db [lindex $unfit_worst 0]
+lassign [lindex $words [lindex $worst 1]] coarse fine
+figure worst_coarse $coarse
+figure worst_fine   $fine
+foreach word $words model $model_db macro $macro_db {
+    lassign $word coarse fine
+    figure model_${coarse}_${fine}_db $model
+    figure macro_${coarse}_${fine}_db $macro
+}
+figure model_bw_mhz $model_bw_mhz
+figure macro_bw_mhz $macro_bw_mhz
+figure model_im3_dbc $model_im3 %.2f
+figure macro_im3_dbc $macro_im3 %.2f

@@ -1,0 +1,345 @@
+# ---------------------------------------------------------------------------
+# model_fit.test   Known-answer tests of the stage model fit
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set testDir [file dirname [file normalize [info script]]]
+set root    [file dirname $testDir]
+source [file join $root tcl model_fit.tcl]
+
+set pi [expr {acos(-1.0)}]
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+proc Within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "got $value, expected $expected within $tolerance"
+}
+
+proc WithinRelative {value expected relative} {
+    Within $value $expected [expr {abs($relative * $expected)}]
+}
+
+proc LogGrid {start stop perDecade} {
+    set freqs {}
+    set count [expr {int(round(log10($stop / $start) * $perDecade))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend freqs [expr {$start * 10.0 ** (double($k) / $perDecade)}]
+    }
+    return $freqs
+}
+
+# |G / (1 + j f/fp)| on a grid
+proc OnePole {freqs gain pole} {
+    lmap freq $freqs {expr {$gain / sqrt(1.0 + ($freq / $pole) ** 2)}}
+}
+
+proc WriteFile {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc ReadText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Element lines of one subcircuit, continuations joined, comments dropped,
+# as a dict from instance name to its fields
+proc Elements {path name} {
+    set lines {}
+    foreach line [split [ReadText $path] \n] {
+        set line [string trim [regsub {\$.*$} $line {}]]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set elements {}
+    foreach line $lines {
+        set fields [string tolower [regexp -all -inline {\S+} $line]]
+        switch -- [lindex $fields 0] {
+            .subckt {
+                set inside [expr {[lindex $fields 1] eq $name}]
+            }
+            .ends {
+                set inside 0
+            }
+            default {
+                if {$inside} {
+                    dict set elements [lindex $fields 0] [lrange $fields 1 end]
+                }
+            }
+        }
+    }
+    return $elements
+}
+
+# ---------------------------------------------------------------------------
+# Gain law
+# ---------------------------------------------------------------------------
+
+test bit_x-1.1 {a gain of 7 gives x = 0.75} -body {
+    Within [modelfit::bit_x 7] 0.75 1e-12
+} -result ok
+
+test bit_x-1.2 {unity gain gives x = 0} -body {
+    Within [modelfit::bit_x 1] 0.0 1e-12
+} -result ok
+
+test bit_x-1.3 {the inverse gain gives the opposite sign} -body {
+    Within [modelfit::bit_x [expr {1.0 / 7.0}]] -0.75 1e-12
+} -result ok
+
+test bit_x-1.4 {gain law round trip at every fine code} -body {
+    set result ok
+    for {set code 1} {$code < 7} {incr code} {
+        set x [expr {$code / 8.0}]
+        set gain [expr {(1.0 + $x) / (1.0 - $x)}]
+        set check [Within [modelfit::bit_x $gain] $x 1e-12]
+        if {$check ne "ok"} {
+            set result "code $code: $check"
+        }
+    }
+    set result
+} -result ok
+
+test bit_x-2.1 {zero gain refused} -body {
+    modelfit::bit_x 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test bit_x-2.2 {garbled gain refused} -body {
+    modelfit::bit_x 7.0x
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test bit_x-2.3 {NaN gain refused} -body {
+    modelfit::bit_x NaN
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test bit_weight-1.1 {coarse bit at 7 gives wc = 3} -body {
+    Within [modelfit::bit_weight 7 4] 3.0 1e-12
+} -result ok
+
+test bit_weight-1.2 {fine bit 0 at its ideal gain gives w0 = 1} -body {
+    Within [modelfit::bit_weight [expr {9.0 / 7.0}] 8] 1.0 1e-12
+} -result ok
+
+test bit_weight-1.3 {fine bit 2 at a gain of 3 gives w2 = 4, not 2 or 8} -body {
+    Within [modelfit::bit_weight 3 8] 4.0 1e-12
+} -result ok
+
+test bit_weight-1.4 {fine bit 1 at a gain of 5/3 gives w1 = 2} -body {
+    Within [modelfit::bit_weight [expr {5.0 / 3.0}] 8] 2.0 1e-12
+} -result ok
+
+test bit_weight-2.1 {zero scale refused} -body {
+    modelfit::bit_weight 7 0
+} -returnCodes error -match glob -result {*scale must be positive*}
+
+# ---------------------------------------------------------------------------
+# Pole and node capacitance
+# ---------------------------------------------------------------------------
+
+test pole-1.1 {one-pole response at 35 MHz, 20 points a decade} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    WithinRelative [modelfit::pole_hz $freqs [OnePole $freqs 7.0 35e6]] 35e6 0.005
+} -result ok
+
+test pole-1.2 {the pole does not depend on the gain} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    WithinRelative [modelfit::pole_hz $freqs [OnePole $freqs 0.5 12e6]] 12e6 0.005
+} -result ok
+
+test pole-2.1 {a response that never falls 3 dB is refused} -body {
+    set freqs [LogGrid 1e5 1e7 20]
+    modelfit::pole_hz $freqs [OnePole $freqs 1.0 1e9]
+} -returnCodes error -match glob -result {modelfit::pole_hz:*}
+
+test pole-2.2 {a garbled magnitude is refused} -body {
+    modelfit::pole_hz {1e5 1e6 1e7} {1.0 abc 0.1}
+} -returnCodes error -match glob -result {modelfit::pole_hz:*}
+
+test capacitance-1.1 {C_A from gm_fb, x and the pole} -body {
+    set expected [expr {1e-3 * 0.25 / (2.0 * $pi * 35e6)}]
+    WithinRelative [modelfit::node_capacitance 1e-3 0.75 35e6] $expected 1e-12
+} -result ok
+
+test capacitance-1.2 {pole of a synthetic stage gives its C_A back} -body {
+    set gm 0.9e-3
+    set capacitance 0.6e-12
+    set x 0.5
+    set pole [expr {$gm * (1.0 - $x) / (2.0 * $pi * $capacitance)}]
+    set freqs [LogGrid 1e5 1e9 20]
+    set fitted [modelfit::pole_hz $freqs [OnePole $freqs 3.0 $pole]]
+    WithinRelative [modelfit::node_capacitance $gm $x $fitted] $capacitance 0.005
+} -result ok
+
+test capacitance-2.1 {x of 1 refused} -body {
+    modelfit::node_capacitance 1e-3 1.0 35e6
+} -returnCodes error -match glob -result {*outside 0 to 1*}
+
+test capacitance-2.2 {negative gm refused} -body {
+    modelfit::node_capacitance -1e-3 0.5 35e6
+} -returnCodes error -match glob -result {*must be positive*}
+
+# ---------------------------------------------------------------------------
+# Odd-order transfer
+# ---------------------------------------------------------------------------
+
+# y = 3 i (1 + 0.2 (i/40u)^2) with an offset and an even term
+proc Transfer {span points} {
+    set inputs {}
+    set outputs {}
+    for {set k 0} {$k <= $points} {incr k} {
+        set i [expr {-$span + 2.0 * $span * $k / $points}]
+        lappend inputs $i
+        lappend outputs [expr {3.0 * $i * (1.0 + 0.2 * ($i / 40e-6) ** 2)
+            + 1e-7 + 5e3 * $i * $i}]
+    }
+    list $inputs $outputs
+}
+
+test odd_fit-1.1 {linear and cubic terms recovered} -body {
+    lassign [Transfer 20e-6 20] inputs outputs
+    lassign [modelfit::odd_fit $inputs $outputs] a1 a3
+    list [Within $a1 3.0 1e-9] [WithinRelative [modelfit::k3_term $a1 $a3 40e-6] 0.2 1e-6]
+} -result {ok ok}
+
+test odd_fit-1.2 {a linear transfer gives k3 = 0} -body {
+    set inputs {-2 -1 0 1 2}
+    set outputs {-14 -7 0 7 14}
+    lassign [modelfit::odd_fit $inputs $outputs] a1 a3
+    list [Within $a1 7.0 1e-12] [Within [modelfit::k3_term $a1 $a3 1.0] 0.0 1e-12]
+} -result {ok ok}
+
+test odd_fit-2.1 {a sweep off centre is refused} -body {
+    modelfit::odd_fit {-1 0 1 2 3} {1 2 3 4 5}
+} -returnCodes error -match glob -result {*not symmetric*}
+
+test odd_fit-2.2 {lists of unequal length are refused} -body {
+    modelfit::odd_fit {-2 -1 0 1 2} {1 2 3 4}
+} -returnCodes error -match glob -result {*4 outputs*}
+
+test odd_fit-2.3 {too short a sweep is refused} -body {
+    modelfit::odd_fit {-1 0 1} {-1 0 1}
+} -returnCodes error -match glob -result {*at least 5 points*}
+
+# ---------------------------------------------------------------------------
+# Worst error
+# ---------------------------------------------------------------------------
+
+test gain_errors-1.1 {worst word in the middle} -body {
+    lassign [lindex [modelfit::gain_errors {0.0 4.4 9.5} {0.1 4.9 9.3}] 1] worst index
+    list [Within $worst 0.5 1e-12] $index
+} -result {ok 1}
+
+test gain_errors-1.2 {arguments swapped give the same worst} -body {
+    lassign [lindex [modelfit::gain_errors {0.1 4.9 9.3} {0.0 4.4 9.5}] 1] worst index
+    list [Within $worst 0.5 1e-12] $index
+} -result {ok 1}
+
+test gain_errors-1.3 {worst first, then last} -body {
+    list [lindex [modelfit::gain_errors {3.0 1.0 1.0} {1.0 1.2 1.1}] 1 1] \
+         [lindex [modelfit::gain_errors {1.0 1.0 3.0} {1.1 1.2 1.0}] 1 1]
+} -result {0 2}
+
+test gain_errors-1.4 {model above and below the transistors} -body {
+    lindex [modelfit::gain_errors {12.74 9.54} {9.54 12.74}] 0
+} -match glob -result {3.2* 3.2*}
+
+test gain_errors-2.1 {missing word refused} -body {
+    modelfit::gain_errors {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*has 3 entries*}
+
+# ---------------------------------------------------------------------------
+# Simulation output
+# ---------------------------------------------------------------------------
+
+test read_numbers-1.1 {operating point file} -body {
+    set numbers [modelfit::read_numbers [WriteFile op_good.txt "1.65 1.5 -2e-09 3.25e-05\n"] 4]
+    lmap number $numbers expected {1.65 1.5 -2e-09 3.25e-05} {Within $number $expected 0.0}
+} -result {ok ok ok ok}
+
+test read_numbers-2.1 {missing file fails} -body {
+    modelfit::read_numbers [file join [temporaryDirectory] no_such_op.txt] 4
+} -returnCodes error -match glob -result {*no such file*}
+
+test read_numbers-2.2 {garbled number fails} -body {
+    modelfit::read_numbers [WriteFile op_garbled.txt "1.65 1.5 nan 3.25e-05\n"] 4
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test read_numbers-2.3 {short file fails} -body {
+    modelfit::read_numbers [WriteFile op_short.txt "1.65 1.5\n"] 4
+} -returnCodes error -match glob -result {*2 fields, not 4*}
+
+test read_numbers-2.4 {empty file fails} -body {
+    modelfit::read_numbers [WriteFile op_empty.txt ""] 4
+} -returnCodes error -match glob -result {*0 fields, not 4*}
+
+test read_response-1.1 {two vectors on one scale} -body {
+    modelfit::read_response [WriteFile ac_good.txt \
+        " 1e5 7.0 1e5 0.5\n 1e6 6.9 1e6 0.5\n"] 2
+} -result {{100000.0 1000000.0} {{7.0 6.9} {0.5 0.5}}}
+
+test read_response-2.1 {missing file fails} -body {
+    modelfit::read_response [file join [temporaryDirectory] no_such_ac.txt] 1
+} -returnCodes error -match glob -result {*no such file*}
+
+test read_response-2.2 {garbled line fails} -body {
+    modelfit::read_response [WriteFile ac_garbled.txt " 1e5 7.0\n 1e6 ***\n"] 1
+} -returnCodes error -match glob -result {modelfit::read_response:*}
+
+test read_response-2.3 {wrong vector count fails} -body {
+    modelfit::read_response [WriteFile ac_count.txt " 1e5 7.0\n 1e6 6.9\n"] 6
+} -returnCodes error -match glob -result {*1 vectors, not 6*}
+
+test read_response-2.4 {empty file fails} -body {
+    modelfit::read_response [WriteFile ac_empty.txt ""] 1
+} -returnCodes error -match glob -result {*no data*}
+
+# ---------------------------------------------------------------------------
+# Bench copy of the top level
+# ---------------------------------------------------------------------------
+
+# Bias line fields of each stage, the bias generator up to its pd pins, and
+# the wire loads between the stages must be those of ascrel.sp.
+test stages-1.1 {model_stages.sp follows ascrel.sp} -body {
+    set product [Elements [file join $root spice ascrel.sp] ascrel]
+    set copy    [Elements [file join $root benches model_stages.sp] ascrel_lines]
+    set differences {}
+    foreach {name first last} {xbias 0 6 xbias 9 end xcoarse 14 end xfine 18 end
+            cwmp 0 end cwmn 0 end} {
+        set want [lrange [dict get $product $name] $first $last]
+        set have [lrange [dict get $copy $name] $first $last]
+        if {$name eq "xfine"} {
+            set want [lreplace $want end end fine_stage_sensed]
+        }
+        if {$want ne $have} {
+            lappend differences "$name: $have, not $want"
+        }
+    }
+    set differences
+} -result {}
+
+foreach name {op_good op_garbled op_short op_empty ac_good ac_garbled ac_count ac_empty} {
+    file delete [file join [temporaryDirectory] $name.txt]
+}
+
+cleanupTests
