@@ -7,18 +7,15 @@ source [file join $root tcl trim_search.tcl]
 source [file join $root tcl model_fit.tcl]
 
 set run [trim::require_env]
-foreach name {SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "model.tcl: $name is not set"
-        exit 1
-    }
-}
-set vdd $env(SIGNOFF_VDD)
 
 # Word-change behaviour is not fitted yet. These values go into both models
 # and are printed under names that say so.
 set tau_default  2e-9
 set qinj_default 0.0
+
+# Width of the models' pin threshold, about VDD/2. The pins swing rail to
+# rail, so any width well under 0.3 V decodes them fully.
+set pin_width 0.05
 
 # Stage words run for the fit, {coarse fine}. Every one of them is also a
 # macro word, because the neighbour stage is held at code 0.
@@ -312,11 +309,11 @@ figure coarse_x         $c_x
 figure coarse_iq_ua     [expr {1e6 * $c_iq}]
 figure coarse_k3        $k3(coarse)
 figure coarse_gm_fb_ms  [expr {1e3 * $c_gm_fb}]
-figure coarse_gm_c1_ms  [expr {1e3 * $c_gm_c1}]
+figure coarse_gm_fb_code1_ms [expr {1e3 * $c_gm_c1}]
 figure coarse_ca0_pf    [expr {1e12 * $c_ca0}]
 figure coarse_cc1_pf    [expr {1e12 * $c_cc1}]
-figure coarse_pole0_mhz [expr {1e-6 * $c_pole0}]
-figure coarse_pole1_mhz [expr {1e-6 * $c_pole1}]
+figure coarse_pole_code0_mhz [expr {1e-6 * $c_pole0}]
+figure coarse_pole_code1_mhz [expr {1e-6 * $c_pole1}]
 figure coarse_rin_ohm   $c_rin
 figure coarse_vin_v     $c_vin
 figure coarse_rout_kohm [expr {1e-3 * $c_rout}]
@@ -328,22 +325,23 @@ figure fine_w2          $f_w(2)
 figure fine_iq_ua       [expr {1e6 * $f_iq}]
 figure fine_k3          $k3(fine)
 figure fine_gm_fb_ms    [expr {1e3 * $f_gm_fb}]
-foreach bit {0 1 2} {
-    figure fine_gm_f${bit}_ms [expr {1e3 * $f_gm($bit)}]
+foreach bit {0 1 2} fine {1 2 4} {
+    figure fine_gm_fb_code${fine}_ms [expr {1e3 * $f_gm($bit)}]
 }
 figure fine_ca0_pf      [expr {1e12 * $f_ca0}]
 foreach bit {0 1 2} {
     figure fine_cf${bit}_pf [expr {1e12 * $f_cf($bit)}]
 }
-figure fine_pole0_mhz   [expr {1e-6 * $f_pole0}]
-foreach bit {0 1 2} {
-    figure fine_pole${bit}_mhz [expr {1e-6 * $f_pole($bit)}]
+figure fine_pole_code0_mhz [expr {1e-6 * $f_pole0}]
+foreach bit {0 1 2} fine {1 2 4} {
+    figure fine_pole_code${fine}_mhz [expr {1e-6 * $f_pole($bit)}]
 }
 figure fine_rin_ohm     $f_rin
 figure fine_vin_v       $f_vin
 figure fine_rout_kohm   [expr {1e-3 * $f_rout}]
 figure fine_vout_v      $f_vout
 figure fine_icm_ua      [expr {1e6 * $f_icm}]
+figure pin_width_v      $pin_width
 figure tau_default_ns   [expr {1e9 * $tau_default}]
 figure qinj_default_fc  [expr {1e15 * $qinj_default}]
 puts "word-change tau and qinj are not fitted; both models use the defaults above"
@@ -374,11 +372,11 @@ proc model_card {name module values} {
 set cards [join [list \
     [model_card coarse_fit coarse_stage [list wc $c_wc iq $c_iq k3 $k3(coarse) \
         gm_fb $c_gm_fb ca0 $c_ca0 cc1 $c_cc1 rin $c_rin vin $c_vin rout $c_rout \
-        vout $c_vout icm $c_icm tau $tau_default qinj $qinj_default vsw [expr {$vdd / 2.0}]]] \
+        vout $c_vout icm $c_icm tau $tau_default qinj $qinj_default vsw $pin_width]] \
     [model_card fine_fit fine_stage [list w0 $f_w(0) w1 $f_w(1) w2 $f_w(2) iq $f_iq \
         k3 $k3(fine) gm_fb $f_gm_fb ca0 $f_ca0 cf0 $f_cf(0) cf1 $f_cf(1) cf2 $f_cf(2) \
         rin $f_rin vin $f_vin rout $f_rout vout $f_vout icm $f_icm tau $tau_default \
-        qinj $qinj_default vsw [expr {$vdd / 2.0}]]]] \n]
+        qinj $qinj_default vsw $pin_width]]] \n]
 set channel [open [file join $run model_cards.sp] w]
 puts $channel $cards
 close $channel
