@@ -103,9 +103,12 @@ severe first.
      - Fitting the fine stage with the source fixture on its input puts the
        fitted pole about 20 % high.
      - medium
-     - Each stage is to be characterised with its real neighbour.
-     - Not built yet: the model bench and its cascade bandwidth figure are
-       on the pending list.
+     - Each stage is characterised with its real neighbour: the coarse
+       stage into a fine stage at code 0, the fine stage driven by a coarse
+       stage at code 0 (benches/model_stages.sp).
+     - model.model_bw_mhz beside model.macro_bw_mhz at maximum gain. At tt
+       the model cascade gives 20.8 MHz against 24.7 MHz, so the gap is
+       open.
 
 2. Cases of the second review
 =============================

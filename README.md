@@ -168,8 +168,8 @@ The sources are laid out as follows.
 | Folder         | Contents                                                        |
 |----------------|-----------------------------------------------------------------|
 | spice/         | one hand-written subcircuit a leaf cell, the stage and top netlists |
-| benches/       | ngspice decks, the fixture, the trim search and Tcl post scripts |
-| tcl/           | the measurement library (bandwidth, settling, loop margin, trim pick) |
+| benches/       | ngspice decks, the fixture, the trim and model command benches and Tcl post scripts |
+| tcl/           | the measurement library, the shared trim search and the stage model fit |
 | tests/         | tcltest suite, its inputs in tests/cases/, the planted fault in tests/faults/ |
 | signoff/       | sign-off configuration, the locked limits and the pending list  |
 | doc/           | review findings and design notes                                |
