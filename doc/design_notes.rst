@@ -250,3 +250,105 @@ same solution. The bench is also split by trim code into stability.sp and
 stability_trim0.sp, which share benches/stability_loops.sp and run side by
 side. `signoff sim signoff/ascrel.toml stability stability_trim0 --corner
 ss_cold` took 6.9 minutes for both.
+
+20. Input noise
+===============
+
+The stretch row asks for at most 5 pA/rtHz of differential input current
+noise at 1 MHz and maximum gain. The noise bench on the extracted fine
+networks (`signoff sim signoff/ascrel.toml noise`, one corner at a time)
+gave 5.867 pA/rtHz at tt, 5.507 at ss_cold, 6.012 at ss_hot and 6.083 at
+ff_hot. The schematic run at tt gives the same 5.867.
+
+The contributions below come from the deck of `signoff sim
+signoff/ascrel.toml noise --corner tt --schematic`, run again with a noise
+summary at every point. Each line adds both halves of a stage, and the share
+is of the output noise power.
+
+==============================  =================  ======  =======
+Device                          Cell               Share   pA/rtHz
+==============================  =================  ======  =======
+xm5, fixed I_B source (16/1)    coarse follower    34.8 %  3.46
+xm1, I_B sink (4.4/2)           coarse follower    32.4 %  3.34
+xm5c, cmfb unit of I_B          coarse follower    8.5 %   1.71
+xm0b, CSC0                      transconductor_n2  4.2 %   1.20
+xm0a, CSC0                      transconductor_n2  4.0 %   1.18
+xm0b, CSC0                      transconductor_p2  2.3 %   0.88
+xm0a, CSC0                      transconductor_p2  2.2 %   0.87
+xm1b, CSC1                      transconductor_n2  2.0 %   0.83
+xm1a, CSC1                      transconductor_n2  1.9 %   0.82
+xm1b, CSC1                      transconductor_p2  1.1 %   0.62
+==============================  =================  ======  =======
+
+The source and sink of the coarse input branch inject their channel noise at
+X and A, where it cannot be told from the signal, and the branch carries
+50 uA for the X pole. At tt xm1 has gm = 0.32 mS at 51 uA and xm5 has
+0.35 mS at 41 uA. The lower CSC levels move noise between O2 and O3, so the
+loop does not suppress it, while the noise of the level shifter is held by
+the loop. The 100 kOhm source fixture adds 1.0 %, and the fine stage
+less than 0.5 %.
+
+Three versions of the input branch were simulated. Their noise on the
+extracted fine networks is given in the following table.
+
+=========================  ======  =======  ======  ======
+Version                    tt      ss_cold  ss_hot  ff_hot
+=========================  ======  =======  ======  ======
+First cut                  5.867   5.507    6.012   6.083
+A, resistor source         5.010   4.661    5.144   5.248
+B, A and degenerated sink  4.019   3.707    4.115   4.281
+C, degenerated sink        5.046   4.726    5.157   5.271
+=========================  ======  =======  ======  ======
+
+In version A, xm5 was replaced by an rppd from VDD to n5 under the cascode
+xm6 (0.5 um wide a unit, 66 um long, 8.7 kOhm in the coarse stage). The
+cascode holds 0.35 V across it, which tracks the drop on xrbc, so it carried
+39.8 uA and the cmfb unit 10.2 uA at tt. Its noise is 4kT/R at 8.7 kOhm,
+about a third of the transistor's. csc_saturation (69.3 mV at ss_hot,
+74.8 mV at ss_cold), iq_servo (3.9 % at tt, 8.9 % at ss_cold), active power
+(2.16 mW at tt) and gain_error (0.120 dB at ss_cold) held. A copy of the
+ss_cold wakeup deck drove the output pins to 1.98 V about 20 ns after the
+hold released, against 1.57 V with the first cut, so wakeup_compliance
+would be lost.
+
+In version B, xm1 also has 60 kOhm of rppd a unit in its source (0.6 V) and
+its gate on a new line vbnd, set in bias_generator by a degenerated twin of
+one sink finger fed by a vbp unit and pulled down in power-down. The line's
+own noise is common to both halves. The sink keeps 0.52 V of saturation
+margin at ss_hot. Noise met the row at every corner, and the rows below were
+run with `signoff sim` on the extracted fine networks.
+
+==================  ===========  ==========================
+Row                 Corner       Version B
+==================  ===========  ==========================
+csc_saturation      ss_hot       69.3 mV
+csc_saturation      ss_cold      74.8 mV
+iq_servo            all four     8.9 % worst (ss_cold)
+active_power        tt           2.20 mW
+gain_error          ss_cold      0.117 dB
+bw_min, bw_ratio    ss_cold      23.5 MHz, 1.077 (trim 5)
+loop_pm             ss_cold      72.0 deg
+cmfb_pm_trim0       ss_cold      90.9 deg
+follower_cm_pm      ss_cold      73.4 deg
+cm_loop_gain        ss_cold      55.1 dB
+startup             ss_cold      0.1 us
+wakeup_compliance   ss_cold      0.0128 us, missed
+==================  ===========  ==========================
+
+After the hold released, the output common mode reached 271 uA and a pin
+stayed above VDD - 1.3 V for 12.8 ns. In every version vbpc moves by about
+45 mV for 50 ns at the release, and the resistor source turns that into
+common-mode current, where the transistor source did not. On a copy of the
+wakeup deck, 1 pF from vbpc to VDD, 1 pF across xrbc, a three-unit vbpc
+replica with 1 pF, and 0.5 pF on vbp each moved the excursion but left a pin
+outside compliance (1.15 to 2.15 V), so the cause is not the line impedance
+alone.
+
+Version C keeps the transistor source and only degenerates the sink. It
+missed the row at tt, ss_hot and ff_hot, and still lost wakeup_compliance
+at ss_cold (1.3 ns outside, 156 uA of common mode).
+
+No version was kept, and the circuit is the first cut. The best figure is
+4.281 pA/rtHz worst over the corners (version B), which costs
+wakeup_compliance. Version B could be kept only with a wake-up sequence that
+holds the outputs inside compliance with a resistor source.
