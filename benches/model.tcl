@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl trim_search.tcl]
 source [file join $root tcl model_fit.tcl]
+source [file join $root tcl model_deck.tcl]
 
 set run [trim::require_env]
 
@@ -35,11 +36,26 @@ proc checked {script} {
 }
 
 # ---------------------------------------------------------------------------
-# Trim search
+# Trim code
 # ---------------------------------------------------------------------------
-set found [trim::search $run]
-set code  [dict get $found code]
-set macro_bw_mhz [lindex [dict get $found bandwidths] $code]
+# MODEL_TRIM gives the code in place of the search, for records made outside
+# CI. The search also gives the macro bandwidth at that code, so a given code
+# costs one macro run to measure it.
+if {[info exists env(MODEL_TRIM)] && $env(MODEL_TRIM) ne ""} {
+    set code $env(MODEL_TRIM)
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        puts stderr "model.tcl: MODEL_TRIM must be a code from 0 to 15, not \"$code\""
+        exit 1
+    }
+    set code [expr {$code + 0}]
+    trim::simulate $run macro_bw [trim::macro_deck "Ascrel model bench: macro bandwidth" \
+        [trim::ac_lines $code 1 6 macro_bw.txt]]
+    set macro_bw_mhz [checked {trim::bandwidth_mhz $run macro_bw.txt}]
+} else {
+    set found [trim::search $run]
+    set code  [dict get $found code]
+    set macro_bw_mhz [lindex [dict get $found bandwidths] $code]
+}
 
 # ---------------------------------------------------------------------------
 # Stage decks
@@ -351,107 +367,41 @@ figure fit_words [llength $fit_words]
 # ---------------------------------------------------------------------------
 # Model cascade
 # ---------------------------------------------------------------------------
-set osdi {}
 foreach module {coarse_stage fine_stage} {
     set path [file join $root build model $module.osdi]
     if {![file isfile $path]} {
         puts stderr "model.tcl: $path is missing, run make model"
         exit 1
     }
-    lappend osdi "pre_osdi $path"
 }
 
-proc model_card {name module values} {
-    set fields [list ".model $name $module"]
-    foreach {parameter value} $values {
-        lappend fields [format "+ %s=%.8g" $parameter $value]
-    }
-    join $fields \n
-}
+set params [dict create \
+    coarse_wc    $c_wc      coarse_iq    $c_iq      coarse_k3    $k3(coarse) \
+    coarse_gm_fb $c_gm_fb   coarse_ca0   $c_ca0     coarse_cc1   $c_cc1 \
+    coarse_rin   $c_rin     coarse_vin   $c_vin     coarse_rout  $c_rout \
+    coarse_vout  $c_vout    coarse_icm   $c_icm     coarse_tau   $tau_default \
+    coarse_qinj  $qinj_default                      coarse_vsw   $pin_width \
+    fine_w0      $f_w(0)    fine_w1      $f_w(1)    fine_w2      $f_w(2) \
+    fine_iq      $f_iq      fine_k3      $k3(fine)  fine_gm_fb   $f_gm_fb \
+    fine_ca0     $f_ca0     fine_cf0     $f_cf(0)   fine_cf1     $f_cf(1) \
+    fine_cf2     $f_cf(2)   fine_rin     $f_rin     fine_vin     $f_vin \
+    fine_rout    $f_rout    fine_vout    $f_vout    fine_icm     $f_icm \
+    fine_tau     $tau_default                       fine_qinj    $qinj_default \
+    fine_vsw     $pin_width]
+set param_file [checked {model::write_params [file join $run params.inc] $params}]
 
-set cards [join [list \
-    [model_card coarse_fit coarse_stage [list wc $c_wc iq $c_iq k3 $k3(coarse) \
-        gm_fb $c_gm_fb ca0 $c_ca0 cc1 $c_cc1 rin $c_rin vin $c_vin rout $c_rout \
-        vout $c_vout icm $c_icm tau $tau_default qinj $qinj_default vsw $pin_width]] \
-    [model_card fine_fit fine_stage [list w0 $f_w(0) w1 $f_w(1) w2 $f_w(2) iq $f_iq \
-        k3 $k3(fine) gm_fb $f_gm_fb ca0 $f_ca0 cf0 $f_cf(0) cf1 $f_cf(1) cf2 $f_cf(2) \
-        rin $f_rin vin $f_vin rout $f_rout vout $f_vout icm $f_icm tau $tau_default \
-        qinj $qinj_default vsw $pin_width]]] \n]
-set channel [open [file join $run model_cards.sp] w]
-puts $channel $cards
-close $channel
-
-proc model_deck {title control} {
-    global env root cards osdi tones
-    return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) \
-        @FIXTURE@ [file join $root benches fixture.sp] @CARDS@ $cards \
-        @OSDI@ [join $osdi \n] @TONES@ $tones @CONTROL@ $control] {@TITLE@
-.include @HEADER@
-.include @FIXTURE@
-
-.param coarse_level = 1
-.param fine0_level  = 0
-.param fine1_level  = 1
-.param fine2_level  = 1
-
-vdd     vdd      0   {vdd}
-vhalf   half     0   {vdd/2}
-xmid    half     mid bench_midpoint
-xsource inp      inn mid 0 source_fixture
-xload   outp     outn mid 0 load_fixture
-iinp    0        inp dc 0 ac 0.5
-iinn    0        inn dc 0 ac -0.5
-@TONES@
-vcoarse coarse_d 0   {vdd*coarse_level}
-vfine0  fine0_d  0   {vdd*fine0_level}
-vfine1  fine1_d  0   {vdd*fine1_level}
-vfine2  fine2_d  0   {vdd*fine2_level}
-vpd     pd_d     0   0
-xpc     coarse_d coarse pin_driver
-xpf0    fine0_d  fine0  pin_driver
-xpf1    fine1_d  fine1  pin_driver
-xpf2    fine2_d  fine2  pin_driver
-xppd    pd_d     pd     pin_driver
-
-* stages, with the wire loads of ascrel.sp between them
-ncoarse vdd 0 inp  inn  midp midn coarse pd coarse_fit
-nfine   vdd 0 midp midn outp outn fine0 fine1 fine2 pd fine_fit
-cwmp    midp 0 50f
-cwmn    midn 0 50f
-
-@CARDS@
-
-.control
-@OSDI@
-set num_threads=1
-option reltol=1e-4
-@CONTROL@
-.endc
-.end
-}]
-}
-
-proc model_word_lines {coarse fine} {
-    set lines [list "alterparam coarse_level = $coarse"]
-    foreach bit {0 1 2} {
-        lappend lines "alterparam fine${bit}_level = [expr {($fine >> $bit) & 1}]"
-    }
-    join $lines \n
-}
-
-set control {}
+set output "i(v.xload.vsensep) - i(v.xload.vsensen)"
+set control [list "save v.xload.vsensep#branch v.xload.vsensen#branch"]
 foreach word $words {
     lassign $word coarse fine
-    lappend control [model_word_lines $coarse $fine] reset "ac lin 1 1e5 1e5" \
-        "let gain = mag(i(v.xload.vsensep) - i(v.xload.vsensen))" \
-        "wrdata model_${coarse}_${fine}.txt gain" destroy
+    lappend control [model::word_lines $coarse $fine] "ac lin 1 1e5 1e5" \
+        "let gain = mag($output)" "wrdata model_${coarse}_${fine}.txt gain" destroy
 }
-lappend control [model_word_lines 1 6] reset "ac dec 40 1e5 1e9" \
-    "let gain = mag(i(v.xload.vsensep) - i(v.xload.vsensen))" "wrdata model_bw.txt gain" destroy
-lappend control "option method=gear" "save v.xload.vsensep#branch v.xload.vsensen#branch" \
-    "tran 1n 5u 0 2n" "let out_diff = i(v.xload.vsensep) - i(v.xload.vsensen)" \
-    "wrdata model_tones.txt out_diff"
-trim::simulate $run model [model_deck "Ascrel model bench: model cascade" [join $control \n]]
+lappend control [model::word_lines 1 6] "ac dec 40 1e5 1e9" \
+    "let gain = mag($output)" "wrdata model_bw.txt gain" destroy
+lappend control "option method=gear" "tran 1n 5u 0 2n" "let out_diff = $output" \
+    "wrdata model_tones.txt out_diff" destroy
+checked {model::simulate $run model [model::deck $param_file [join $control \n]]}
 
 # ---------------------------------------------------------------------------
 # Comparison

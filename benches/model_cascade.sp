@@ -40,6 +40,10 @@ xload    outp     outn     mid      vss      load_fixture
 ncoarse  vdd vss inp  inn  midp midn coarse pd             coarse_stage
 nfine    vdd vss midp midn outp outn fine0 fine1 fine2 pd  fine_stage
 
+* wire loads of ascrel.sp between the stages
+cwmp     midp     vss      50f
+cwmn     midn     vss      50f
+
 * ---------------------------------------------------------------------------
 * Pins
 * ---------------------------------------------------------------------------
