@@ -9,11 +9,6 @@ source [file join $root tcl model_deck.tcl]
 
 set run [trim::require_env]
 
-# Word-change behaviour is not fitted yet. These values go into both models
-# and are printed under names that say so.
-set tau_default  2e-9
-set qinj_default 0.0
-
 # Width of the models' pin threshold, about VDD/2. The pins swing rail to
 # rail, so any width well under 0.3 V decodes them fully.
 set pin_width 0.05
@@ -60,7 +55,7 @@ if {[info exists env(MODEL_TRIM)] && $env(MODEL_TRIM) ne ""} {
 # ---------------------------------------------------------------------------
 # Stage decks
 # ---------------------------------------------------------------------------
-proc stage_deck {title control} {
+proc stage_deck {title control {elements {}}} {
     global env root code
     set spice   [file join $root spice]
     set benches [file join $root benches]
@@ -70,7 +65,7 @@ proc stage_deck {title control} {
     }
     return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) \
         @NETLIST@ $env(SIGNOFF_NETLIST) @SPICE@ $spice @BENCHES@ $benches \
-        @TRIMS@ [join $trims \n] @CONTROL@ $control] {@TITLE@
+        @TRIMS@ [join $trims \n] @CONTROL@ $control @ELEMENTS@ $elements] {@TITLE@
 .include @HEADER@
 .include @NETLIST@
 .include @SPICE@/coarse_stage.sp
@@ -109,20 +104,30 @@ xpt1    trim1_d trim1 pin_driver
 xpt2    trim2_d trim2 pin_driver
 xpt3    trim3_d trim3 pin_driver
 
-* decoded lines
-vc      c       0    {vdd*c_level}
-vcb     cb      0    {vdd*(1-c_level)}
-vf0     f0      0    {vdd*f0_level}
-vf0b    f0b     0    {vdd*(1-f0_level)}
-vf1     f1      0    {vdd*f1_level}
-vf1b    f1b     0    {vdd*(1-f1_level)}
-vf2     f2      0    {vdd*f2_level}
-vf2b    f2b     0    {vdd*(1-f2_level)}
+* decoded lines, each a level source on a step source for word changes
+.csparam supply = {vdd}
+vc      c       sc   {vdd*c_level}
+vcb     cb      scb  {vdd*(1-c_level)}
+vf0     f0      sf0  {vdd*f0_level}
+vf0b    f0b     sf0b {vdd*(1-f0_level)}
+vf1     f1      sf1  {vdd*f1_level}
+vf1b    f1b     sf1b {vdd*(1-f1_level)}
+vf2     f2      sf2  {vdd*f2_level}
+vf2b    f2b     sf2b {vdd*(1-f2_level)}
+vsc     sc      0    dc 0 pwl(0 0 1 0)
+vscb    scb     0    dc 0 pwl(0 0 1 0)
+vsf0    sf0     0    dc 0 pwl(0 0 1 0)
+vsf0b   sf0b    0    dc 0 pwl(0 0 1 0)
+vsf1    sf1     0    dc 0 pwl(0 0 1 0)
+vsf1b   sf1b    0    dc 0 pwl(0 0 1 0)
+vsf2    sf2     0    dc 0 pwl(0 0 1 0)
+vsf2b   sf2b    0    dc 0 pwl(0 0 1 0)
 vpd     pd      0    0
 vpdb    pdb     0    {vdd}
 
 xdut    vdd 0 inp inn outp outn iref trim0 trim1 trim2 trim3 c cb f0 f0b f1 f1b f2 f2b
 +       pd pdb ascrel_lines
+@ELEMENTS@
 
 .control
 set num_threads=1
@@ -214,6 +219,88 @@ foreach {stage coarse fine span output} [list \
 trim::simulate $run sweeps [stage_deck "Ascrel model bench: DC transfer" [join $control \n]]
 
 # ---------------------------------------------------------------------------
+# Stage runs: two tones at each stage's largest word
+# ---------------------------------------------------------------------------
+# Tones of benches/im3.sp, 0.25 uA a side at 5 and 6 MHz. The fine stage
+# is driven with 7 times that, the coarse gain ahead of it in the macro,
+# because its products at 0.25 uA lie near -116 dBc, at the floor of the
+# simulator's tolerances.
+set tone_coarse 0.25e-6
+set tone_fine   1.75e-6
+set stage_tones {
+.param tone = 0.25u
+isig5p  0 inp dc 0 sin(0  {tone} 5meg)
+isig5n  0 inn dc 0 sin(0 {-tone} 5meg)
+isig6p  0 inp dc 0 sin(0  {tone} 6meg)
+isig6n  0 inn dc 0 sin(0 {-tone} 6meg)
+}
+
+# Differential currents, each half the difference of its pair: coarse
+# input, between the stages, fine output
+set tone_vectors {
+    let c_in  = (i(v.xdut.vcinp) - i(v.xdut.vcinn)) / 2
+    let mid   = (i(v.xdut.vmidp) - i(v.xdut.vmidn)) / 2
+    let f_out = (i(voutp) - i(voutn)) / 2
+}
+set saved "save v.xdut.vcinp#branch v.xdut.vcinn#branch v.xdut.vmidp#branch\
+    v.xdut.vmidn#branch voutp#branch voutn#branch"
+set control [list "alterparam acin = 0" "option method=gear"]
+foreach {stage coarse fine} {coarse 1 0 fine 0 6} {
+    lappend control [stage_word_lines $coarse $fine] \
+        [format "alterparam tone = %.6g" [set tone_$stage]] reset $saved \
+        "tran 1n 3u 0 2n" [string trim $tone_vectors] \
+        "wrdata tones_$stage.txt c_in mid f_out" destroy
+}
+trim::simulate $run stage_tones [stage_deck "Ascrel model bench: stage two tones" \
+    [join $control \n] $stage_tones]
+
+# ---------------------------------------------------------------------------
+# Stage runs: word change
+# ---------------------------------------------------------------------------
+# Each stage takes its largest single-bit change up at change_up and back at
+# change_down, with 2 uA of DC differential input and no tone, so that the
+# settling of the output is that of the gain alone. The common mode takes
+# about 200 ns to settle after its pulse, and a shorter gap moves the
+# charge by half.
+set change_up   20e-9
+set change_down 270e-9
+set change_stop 520e-9
+set change_edge 0.1e-9
+set change_tail 70e-9
+
+# Control lines that step a decoded line and its complement up and back
+proc line_change_lines {line} {
+    global change_up change_down change_edge
+    set times [list $change_up [expr {$change_up + $change_edge}] \
+        $change_down [expr {$change_down + $change_edge}]]
+    lassign $times t0 t1 t2 t3
+    set lines {}
+    foreach source [list vs$line vs${line}b] level {$&supply -$&supply} {
+        lappend lines [format "alter @%s\[pwl\] = \[ 0 0 %.9g 0 %.9g %s %.9g %s %.9g 0 \]" \
+            $source $t0 $t1 $level $t2 $level $t3]
+    }
+    join $lines \n
+}
+
+set change_vectors {
+    let mid_diff = (i(v.xdut.vmidp) - i(v.xdut.vmidn)) / 2
+    let mid_cm   = (i(v.xdut.vmidp) + i(v.xdut.vmidn)) / 2
+    let out_diff = (i(voutp) - i(voutn)) / 2
+    let out_cm   = (i(voutp) + i(voutn)) / 2
+}
+set saved "save v.xdut.vmidp#branch v.xdut.vmidn#branch voutp#branch voutn#branch"
+set control [list "alterparam acin = 0" "option method=gear"]
+foreach {stage line} {coarse c fine f2} {
+    lappend control [stage_word_lines 0 0] reset "alter idiff dc = 2e-6" \
+        [line_change_lines $line] $saved \
+        [format "tran %.9g %.9g 0 %.9g" 0.2e-9 $change_stop 0.2e-9] \
+        [string trim $change_vectors] "wrdata change_$stage.txt mid_diff mid_cm out_diff out_cm" \
+        destroy
+}
+trim::simulate $run stage_changes [stage_deck "Ascrel model bench: stage word changes" \
+    [join $control \n]]
+
+# ---------------------------------------------------------------------------
 # Fit
 # ---------------------------------------------------------------------------
 # Columns of each fit word's response and its value at 100 kHz
@@ -264,13 +351,60 @@ set c_rout [lindex [lindex [lindex [checked {modelfit::read_response \
 set f_rout [lindex [lindex [lindex [checked {modelfit::read_response \
     [file join $run rout_fine.txt] 1}] 1] 0] 0]
 
-# odd-order term
+# odd-order term from the DC sweep, printed only
+# The follower loop holds the class-AB term down at DC, so this k3 comes out
+# near zero and the two-tone fit below is the one that goes into the model.
 foreach stage {coarse fine} iq [list $c_iq $f_iq] {
     lassign [checked {modelfit::read_response [file join $run sweep_$stage.txt] 1}] \
         inputs columns
     lassign [checked {modelfit::odd_fit $inputs [lindex $columns 0]}] a1 a3
-    set k3($stage) [checked {modelfit::k3_term $a1 $a3 $iq}]
-    set dc_gain($stage) $a1
+    set k3_dc($stage) [checked {modelfit::k3_term $a1 $a3 $iq}]
+}
+
+# odd-order term from the two tones
+# Products are read from 1 us on, two periods of the 1 MHz spacing. Only
+# the magnitude is fitted, and k3 is taken positive. The products of both
+# stages lie near quadrature to the tones, because the follower loop gain
+# that holds the class-AB term down falls with frequency, and a memoryless
+# term cannot give that phase. It is printed.
+proc phasors {times values} {
+    lmap frequency {5e6 6e6 4e6 7e6} {
+        checked {modelfit::tone_phasor $times $values $frequency 1e-6 3e-6}
+    }
+}
+foreach {stage input output} {coarse 0 1 fine 1 2} iq [list $c_iq $f_iq] {
+    lassign [checked {modelfit::read_response [file join $run tones_$stage.txt] 3}] \
+        times columns
+    set at_input  [phasors $times [lindex $columns $input]]
+    set at_output [phasors $times [lindex $columns $output]]
+    lassign [checked {modelfit::im3_ratio $at_input $at_output}] ratio phase
+    set tone_amplitude($stage) [expr {([measure::Magnitude [lindex $at_input 0]]
+        + [measure::Magnitude [lindex $at_input 1]]) / 2.0}]
+    set stage_im3($stage) [expr {20.0 * log10(abs($ratio))}]
+    set im3_phase($stage) $phase
+    set k3($stage) [checked {modelfit::k3_from_im3 $ratio $tone_amplitude($stage) $iq}]
+}
+
+# word change: tau from the differential output, qinj from the common mode
+# Down changes are printed beside the fitted up changes. The transistors
+# change the division at the stage output, ahead of the follower pole, so
+# the whole moment of the output goes into tau and the model, which lets
+# its gain through the pole, settles later by about 1/(2 pi f_p).
+foreach {stage diff cm x1} [list coarse 0 1 $c_x fine 2 3 $f_x(2)] {
+    lassign [checked {modelfit::read_response [file join $run change_$stage.txt] 4}] \
+        times columns
+    foreach direction {up down} edge [list $change_up $change_down] \
+            stop [list $change_down $change_stop] from [list 0.0 $x1] to [list $x1 0.0] {
+        set final [expr {$stop - $change_tail}]
+        set moment [checked {modelfit::step_moment $times [lindex $columns $diff] \
+            $edge $stop $final}]
+        set charge [checked {modelfit::change_charge $times [lindex $columns $cm] \
+            $edge $stop $final}]
+        set change_moment($stage,$direction) $moment
+        set change_charge($stage,$direction) $charge
+        set tau($stage,$direction)  [checked {modelfit::change_tau $moment $from $to}]
+        set qinj($stage,$direction) [checked {modelfit::injection $charge $from $to}]
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -324,6 +458,10 @@ figure coarse_wc        $c_wc
 figure coarse_x         $c_x
 figure coarse_iq_ua     [expr {1e6 * $c_iq}]
 figure coarse_k3        $k3(coarse)
+figure coarse_k3_dc     $k3_dc(coarse)
+figure coarse_im3_dbc   $stage_im3(coarse) %.2f
+figure coarse_im3_phase_deg $im3_phase(coarse) %.1f
+figure coarse_tone_ua   [expr {1e6 * $tone_amplitude(coarse)}]
 figure coarse_gm_fb_ms  [expr {1e3 * $c_gm_fb}]
 figure coarse_gm_fb_code1_ms [expr {1e3 * $c_gm_c1}]
 figure coarse_ca0_pf    [expr {1e12 * $c_ca0}]
@@ -340,6 +478,10 @@ figure fine_w1          $f_w(1)
 figure fine_w2          $f_w(2)
 figure fine_iq_ua       [expr {1e6 * $f_iq}]
 figure fine_k3          $k3(fine)
+figure fine_k3_dc       $k3_dc(fine)
+figure fine_im3_dbc     $stage_im3(fine) %.2f
+figure fine_im3_phase_deg $im3_phase(fine) %.1f
+figure fine_tone_ua     [expr {1e6 * $tone_amplitude(fine)}]
 figure fine_gm_fb_ms    [expr {1e3 * $f_gm_fb}]
 foreach bit {0 1 2} fine {1 2 4} {
     figure fine_gm_fb_code${fine}_ms [expr {1e3 * $f_gm($bit)}]
@@ -358,9 +500,15 @@ figure fine_rout_kohm   [expr {1e-3 * $f_rout}]
 figure fine_vout_v      $f_vout
 figure fine_icm_ua      [expr {1e6 * $f_icm}]
 figure pin_width_v      $pin_width
-figure tau_default_ns   [expr {1e9 * $tau_default}]
-figure qinj_default_fc  [expr {1e15 * $qinj_default}]
-puts "word-change tau and qinj are not fitted; both models use the defaults above"
+foreach stage {coarse fine} {
+    foreach direction {up down} {
+        figure ${stage}_moment_${direction}_ns [expr {1e9 * $change_moment($stage,$direction)}]
+        figure ${stage}_charge_${direction}_fc [expr {1e15 * $change_charge($stage,$direction)}]
+        figure ${stage}_tau_${direction}_ns    [expr {1e9 * $tau($stage,$direction)}]
+        figure ${stage}_qinj_${direction}_fc   [expr {1e15 * $qinj($stage,$direction)}]
+    }
+}
+puts "tau and qinj of both models are fitted from the change up"
 puts "fit words (coarse fine): [join $fit_words {, }]"
 figure fit_words [llength $fit_words]
 
@@ -379,14 +527,14 @@ set params [dict create \
     coarse_wc    $c_wc      coarse_iq    $c_iq      coarse_k3    $k3(coarse) \
     coarse_gm_fb $c_gm_fb   coarse_ca0   $c_ca0     coarse_cc1   $c_cc1 \
     coarse_rin   $c_rin     coarse_vin   $c_vin     coarse_rout  $c_rout \
-    coarse_vout  $c_vout    coarse_icm   $c_icm     coarse_tau   $tau_default \
-    coarse_qinj  $qinj_default                      coarse_vsw   $pin_width \
+    coarse_vout  $c_vout    coarse_icm   $c_icm     coarse_tau   $tau(coarse,up) \
+    coarse_qinj  $qinj(coarse,up)                   coarse_vsw   $pin_width \
     fine_w0      $f_w(0)    fine_w1      $f_w(1)    fine_w2      $f_w(2) \
     fine_iq      $f_iq      fine_k3      $k3(fine)  fine_gm_fb   $f_gm_fb \
     fine_ca0     $f_ca0     fine_cf0     $f_cf(0)   fine_cf1     $f_cf(1) \
     fine_cf2     $f_cf(2)   fine_rin     $f_rin     fine_vin     $f_vin \
     fine_rout    $f_rout    fine_vout    $f_vout    fine_icm     $f_icm \
-    fine_tau     $tau_default                       fine_qinj    $qinj_default \
+    fine_tau     $tau(fine,up)                      fine_qinj    $qinj(fine,up) \
     fine_vsw     $pin_width]
 set param_file [checked {model::write_params [file join $run params.inc] $params}]
 

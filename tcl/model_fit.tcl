@@ -9,7 +9,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval modelfit {
     namespace export bit_x bit_weight node_capacitance pole_hz odd_fit \
-        k3_term read_numbers read_response gain_errors
+        k3_term tone_phasor im3_ratio k3_from_im3 step_moment change_charge \
+        gain_lag change_tau injection read_numbers read_response gain_errors
 
     variable pi [expr {acos(-1.0)}]
 }
@@ -140,6 +141,205 @@ proc modelfit::k3_term {a1 a3 iq} {
         Fail k3_term "a1 must not be zero and iq must be positive: $a1, $iq"
     }
     expr {$a3 * $iq * $iq / $a1}
+}
+
+# ---------------------------------------------------------------------------
+# Two-tone intermodulation
+# ---------------------------------------------------------------------------
+
+# Phasor {re im} of one tone, x(t) = Re(P exp(j w t)) with t from zero, by
+# a single-bin DFT over whole periods from t_start, trapezoidal on the
+# simulator's own time points
+proc modelfit::tone_phasor {times values freq t_start t_end} {
+    variable pi
+    if {[catch {measure::Waveform tone_phasor $times $values} waveform]} {
+        Fail tone_phasor $waveform
+    }
+    lassign $waveform times values
+    set freq    [Number tone_phasor frequency $freq]
+    set t_start [Number tone_phasor t_start $t_start]
+    set t_end   [Number tone_phasor t_end $t_end]
+    if {$freq <= 0.0} {
+        Fail tone_phasor "frequency is not positive: $freq"
+    }
+    if {[catch {measure::Cycles tone_phasor $times $freq $t_start $t_end} count]} {
+        Fail tone_phasor $count
+    }
+    set start [measure::Window $times $t_start]
+    set stop  [measure::Window $times [expr {$t_start + $count / $freq}]]
+    set omega [expr {2.0 * $pi * $freq}]
+
+    set first [measure::Locate $times $start]
+    set last  [measure::Locate $times $stop]
+    set pointTimes  [list $start]
+    set pointValues [list [measure::ValueAt $times $values $first $start]]
+    for {set k [expr {$first + 1}]} {$k <= $last} {incr k} {
+        set time [lindex $times $k]
+        if {$time > $start && $time < $stop} {
+            lappend pointTimes  $time
+            lappend pointValues [lindex $values $k]
+        }
+    }
+    lappend pointTimes  $stop
+    lappend pointValues [measure::ValueAt $times $values $last $stop]
+
+    set re 0.0
+    set im 0.0
+    foreach t0 [lrange $pointTimes 0 end-1] v0 [lrange $pointValues 0 end-1] \
+            t1 [lrange $pointTimes 1 end] v1 [lrange $pointValues 1 end] {
+        set half [expr {0.5 * ($t1 - $t0)}]
+        set re [expr {$re + $half * ($v0 * cos($omega*$t0) + $v1 * cos($omega*$t1))}]
+        set im [expr {$im - $half * ($v0 * sin($omega*$t0) + $v1 * sin($omega*$t1))}]
+    }
+    set scale [expr {2.0 / ($stop - $start)}]
+    list [expr {$scale * $re}] [expr {$scale * $im}]
+}
+
+# IM3 of one signal against its tones, as a complex ratio whose phase is
+# that of the product against 2 theta1 - theta2 (lower) or 2 theta2 -
+# theta1 (upper). Both sidebands are averaged.
+proc modelfit::Im3Vector {caller phasors} {
+    if {[catch {llength $phasors} count] || $count != 4} {
+        Fail $caller "phasors must be four pairs {tone1 tone2 lower upper}: \"$phasors\""
+    }
+    set checked {}
+    foreach what {tone1 tone2 lower upper} phasor $phasors {
+        if {[catch {measure::Complex $caller $what $phasor} value]} {
+            Fail $caller $value
+        }
+        lappend checked $value
+    }
+    lassign $checked tone1 tone2 lower upper
+    set a1 [measure::Magnitude $tone1]
+    set a2 [measure::Magnitude $tone2]
+    if {$a1 == 0.0 || $a2 == 0.0} {
+        Fail $caller "a tone has no amplitude"
+    }
+    set conj1 [list [lindex $tone1 0] [expr {-[lindex $tone1 1]}]]
+    set conj2 [list [lindex $tone2 0] [expr {-[lindex $tone2 1]}]]
+    set low  [measure::Div $caller $lower [measure::Mul [measure::Mul $tone1 $tone1] $conj2]]
+    set high [measure::Div $caller $upper [measure::Mul [measure::Mul $tone2 $tone2] $conj1]]
+    measure::Scale [expr {0.5 * $a1 * $a2}] [measure::Add $low $high]
+}
+
+# IM3 ratio that a stage adds, from the phasors {tone1 tone2 lower upper}
+# of its input and of its output, with the input's own products taken off
+# as vectors. Returns {ratio phase_deg}: the magnitude, and the phase of
+# the product against that of a memoryless cubic term with k3 > 0.
+proc modelfit::im3_ratio {input output} {
+    set own [measure::Sub [Im3Vector im3_ratio $output] [Im3Vector im3_ratio $input]]
+    set magnitude [measure::Magnitude $own]
+    if {$magnitude == 0.0} {
+        Fail im3_ratio "the stage adds no IM3 product"
+    }
+    list $magnitude [measure::PhaseDeg $own]
+}
+
+# k3 of f(i) = i (1 + k3 (i/iq)^2) from the IM3 ratio r = 3/4 k3 (A/iq)^2
+# of two tones of amplitude A at the stage input
+proc modelfit::k3_from_im3 {ratio amplitude iq} {
+    set ratio     [Number k3_from_im3 ratio $ratio]
+    set amplitude [Number k3_from_im3 amplitude $amplitude]
+    set iq        [Number k3_from_im3 iq $iq]
+    if {$amplitude <= 0.0 || $iq <= 0.0} {
+        Fail k3_from_im3 "amplitude and iq must be positive: $amplitude, $iq"
+    }
+    expr {4.0 * $ratio * $iq * $iq / (3.0 * $amplitude * $amplitude)}
+}
+
+# ---------------------------------------------------------------------------
+# Word change
+# ---------------------------------------------------------------------------
+
+# Window of a step: the value at the edge, the final value as the mean over
+# [final_start, stop], and the mean over [edge, stop]
+proc modelfit::StepWindow {caller times values edge stop final_start} {
+    if {[catch {measure::Waveform $caller $times $values} waveform]} {
+        Fail $caller $waveform
+    }
+    lassign $waveform times values
+    set edge        [Number $caller edge $edge]
+    set stop        [Number $caller stop $stop]
+    set final_start [Number $caller final_start $final_start]
+    if {!($edge < $final_start && $final_start < $stop)} {
+        Fail $caller "times must run edge < final_start < stop:\
+            $edge, $final_start, $stop"
+    }
+    if {$edge < [lindex $times 0] || $stop > [lindex $times end]} {
+        Fail $caller "the window from $edge to $stop s lies outside the data"
+    }
+    set initial [measure::ValueAt $times $values [measure::Locate $times $edge] $edge]
+    set final   [measure::Mean $times $values $final_start $stop]
+    set mean    [measure::Mean $times $values $edge $stop]
+    list $initial $final $mean
+}
+
+# First moment of a step from edge on, in seconds: the area between the
+# normalised response and its final value
+proc modelfit::step_moment {times values edge stop final_start} {
+    lassign [StepWindow step_moment $times $values $edge $stop $final_start] \
+        initial final mean
+    if {$final == $initial} {
+        Fail step_moment "the waveform does not step"
+    }
+    expr {($final - $mean) * ($stop - $edge) / ($final - $initial)}
+}
+
+# Charge of a waveform from edge on against its final value
+proc modelfit::change_charge {times values edge stop final_start} {
+    lassign [StepWindow change_charge $times $values $edge $stop $final_start] \
+        initial final mean
+    expr {($mean - $final) * ($stop - $edge)}
+}
+
+# First moment of the gain (1+xe)/(1-xe), in units of tau, while xe moves
+# from x0 to x1 with tau. The gain law makes it differ from 1.
+proc modelfit::gain_lag {x0 x1} {
+    set x0 [Number gain_lag x0 $x0]
+    set x1 [Number gain_lag x1 $x1]
+    foreach x [list $x0 $x1] {
+        if {$x <= -1.0 || $x >= 1.0} {
+            Fail gain_lag "x lies outside -1 to 1: $x"
+        }
+    }
+    if {$x0 == $x1} {
+        Fail gain_lag "x does not change"
+    }
+    set g0 [expr {(1.0 + $x0) / (1.0 - $x0)}]
+    set g1 [expr {(1.0 + $x1) / (1.0 - $x1)}]
+
+    # e = exp(-t/tau), midpoint rule on (0, 1)
+    set steps 4000
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set e [expr {($k + 0.5) / $steps}]
+        set x [expr {$x1 + ($x0 - $x1) * $e}]
+        set g [expr {(1.0 + $x) / (1.0 - $x)}]
+        set sum [expr {$sum + ($g1 - $g) / (($g1 - $g0) * $e)}]
+    }
+    expr {$sum / $steps}
+}
+
+# tau of the model from the first moment of the differential output of a
+# word change from x0 to x1
+proc modelfit::change_tau {moment x0 x1} {
+    set moment [Number change_tau moment $moment]
+    if {$moment <= 0.0} {
+        Fail change_tau "the moment must be positive: $moment"
+    }
+    expr {$moment / [gain_lag $x0 $x1]}
+}
+
+# qinj of the model from the common-mode charge of each output in a word
+# change from x0 to x1
+proc modelfit::injection {charge x0 x1} {
+    set charge [Number injection charge $charge]
+    set x0     [Number injection x0 $x0]
+    set x1     [Number injection x1 $x1]
+    if {$x0 == $x1} {
+        Fail injection "x does not change"
+    }
+    expr {$charge / ($x1 - $x0)}
 }
 
 # ---------------------------------------------------------------------------

@@ -242,6 +242,214 @@ test odd_fit-2.3 {too short a sweep is refused} -body {
 } -returnCodes error -match glob -result {*at least 5 points*}
 
 # ---------------------------------------------------------------------------
+# Two-tone intermodulation
+# ---------------------------------------------------------------------------
+
+# Two tones of amplitude A at 5 and 6 MHz through y = g i (1 + k3 (i/iq)^2),
+# then a delay, sampled every 1 ns from 0 to 3 us. The delay shifts every
+# phasor, and the ratio must not see it.
+proc TwoTones {amplitude gain k3 iq {delay 5e-9}} {
+    global pi
+    set times {}
+    set inputs {}
+    set outputs {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {1e-9 * $k}]
+        set i [expr {$amplitude * (cos(2.0*$pi*5e6*$t) + cos(2.0*$pi*6e6*$t + 0.7))}]
+        set d [expr {$t - $delay}]
+        set u [expr {$amplitude * (cos(2.0*$pi*5e6*$d) + cos(2.0*$pi*6e6*$d + 0.7))}]
+        lappend times $t
+        lappend inputs $i
+        lappend outputs [expr {$gain * $u * (1.0 + $k3 * ($u / $iq) ** 2)}]
+    }
+    list $times $inputs $outputs
+}
+
+proc Phasors {times values} {
+    lmap freq {5e6 6e6 4e6 7e6} {
+        modelfit::tone_phasor $times $values $freq 1e-6 3e-6
+    }
+}
+
+# Returns {k3 phase_deg}
+proc StageK3 {amplitude gain k3 iq} {
+    lassign [TwoTones $amplitude $gain $k3 $iq] times inputs outputs
+    lassign [modelfit::im3_ratio [Phasors $times $inputs] [Phasors $times $outputs]] \
+        ratio phase
+    set measured [measure::Magnitude [modelfit::tone_phasor $times $inputs 5e6 1e-6 3e-6]]
+    list [modelfit::k3_from_im3 $ratio $measured $iq] $phase
+}
+
+test tone_phasor-1.1 {amplitude and phase of a cosine} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {1e-9 * $k}]
+        lappend times $t
+        lappend values [expr {2.5 * cos(2.0*$pi*5e6*$t - 0.4)}]
+    }
+    lassign [modelfit::tone_phasor $times $values 5e6 0.5e-6 2e-6] re im
+    list [Within [expr {hypot($re, $im)}] 2.5 1e-4] [Within [expr {atan2($im, $re)}] -0.4 1e-4]
+} -result {ok ok}
+
+test tone_phasor-2.1 {a garbled sample fails} -body {
+    modelfit::tone_phasor {0 1e-9 2e-9 3e-9} {0 1 x 0} 5e6 0 3e-9
+} -returnCodes error -match glob -result {modelfit::tone_phasor: *}
+
+test tone_phasor-2.2 {a window longer than the data fails} -body {
+    modelfit::tone_phasor {0 1e-9 2e-9} {0 1 0} 5e6 0 1e-6
+} -returnCodes error -match glob -result {modelfit::tone_phasor: *}
+
+# 3/4 k3 (A/iq)^2 = 3/4 0.3 (2u/40u)^2, about -55 dBc
+test im3_fit-1.1 {k3 of a memoryless cubic recovered in phase} -body {
+    lassign [StageK3 2e-6 7.0 0.3 40e-6] k3 phase
+    list [WithinRelative $k3 0.3 0.02] [Within $phase 0.0 2.0]
+} -result {ok ok}
+
+# Taking the amplitude a side in place of the tone amplitude, or the sum of
+# both tones, would give 4 or 1/4 times k3.
+test im3_fit-1.2 {k3 does not scale with the tone amplitude} -body {
+    WithinRelative [lindex [StageK3 4e-6 7.0 0.3 40e-6] 0] 0.3 0.02
+} -result ok
+
+# Only the magnitude is fitted. The sign shows in the phase.
+test im3_fit-1.3 {a negative k3 gives its magnitude in antiphase} -body {
+    lassign [StageK3 2e-6 7.0 -0.3 40e-6] k3 phase
+    list [WithinRelative $k3 0.3 0.02] [Within [expr {abs($phase)}] 180.0 2.0]
+} -result {ok ok}
+
+test im3_fit-1.4 {an inverting stage keeps the phase of k3} -body {
+    lassign [StageK3 2e-6 -3.0 0.3 40e-6] k3 phase
+    list [WithinRelative $k3 0.3 0.02] [Within $phase 0.0 2.0]
+} -result {ok ok}
+
+# The input already carries the products of a stage with k3 = 0.1 ahead.
+test im3_fit-1.5 {products at the input are taken off} -body {
+    lassign [TwoTones 2e-6 1.0 0.1 40e-6 0.0] times first middle
+    set outputs [lmap value $middle {expr {3.0 * $value * (1.0 + 0.3 * ($value / 40e-6) ** 2)}}]
+    lassign [modelfit::im3_ratio [Phasors $times $middle] [Phasors $times $outputs]] ratio
+    set amplitude [measure::Magnitude [modelfit::tone_phasor $times $middle 5e6 1e-6 3e-6]]
+    WithinRelative [modelfit::k3_from_im3 $ratio $amplitude 40e-6] 0.3 0.03
+} -result ok
+
+test im3_fit-1.6 {known ratio gives its k3} -body {
+    Within [modelfit::k3_from_im3 [expr {0.75 * 0.5 * 0.01}] 1e-6 10e-6] 0.5 1e-12
+} -result ok
+
+test im3_fit-1.7 {a product in quadrature keeps its magnitude} -body {
+    lassign [modelfit::im3_ratio {{1 0} {1 0} {0 0} {0 0}} \
+        {{1 0} {1 0} {0 1e-3} {0 1e-3}}] ratio phase
+    list [Within $ratio 1e-3 1e-12] [Within $phase 90.0 1e-9]
+} -result {ok ok}
+
+test im3_fit-2.1 {a stage that adds no product fails} -body {
+    modelfit::im3_ratio {{1 0} {1 0} {1e-3 0} {1e-3 0}} {{2 0} {2 0} {2e-3 0} {2e-3 0}}
+} -returnCodes error -match glob -result {*no IM3 product*}
+
+test im3_fit-2.2 {a garbled phasor fails} -body {
+    modelfit::im3_ratio {{1 0} {1 0} {0 0} {0 0}} {{1 0} {1 zero} {1e-3 0} {1e-3 0}}
+} -returnCodes error -match glob -result {modelfit::im3_ratio: *}
+
+test im3_fit-2.3 {a missing tone fails} -body {
+    modelfit::im3_ratio {{1 0} {1 0} {0 0} {0 0}} {{1 0} {1e-3 0} {1e-3 0}}
+} -returnCodes error -match glob -result {*four pairs*}
+
+test im3_fit-2.4 {a silent tone fails} -body {
+    modelfit::im3_ratio {{1 0} {1 0} {0 0} {0 0}} {{1 0} {0 0} {1e-3 0} {1e-3 0}}
+} -returnCodes error -match glob -result {*no amplitude*}
+
+test im3_fit-2.5 {a garbled ratio fails} -body {
+    modelfit::k3_from_im3 -55dBc 1e-6 10e-6
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# ---------------------------------------------------------------------------
+# Word change
+# ---------------------------------------------------------------------------
+
+# The model's change from x0 to x1 at 10 ns, 0.02 ns a point to 200 ns: xe
+# lags x with tau, and each output carries qinj dx/tau exp(-t/tau) on a
+# common mode that moves from 1 uA to 1.5 uA. Returns {times differential
+# common}.
+proc Change {x0 x1 tau qinj} {
+    set dt 0.02e-9
+    set times {}
+    set differential {}
+    set common {}
+    for {set k 0} {$k <= 10000} {incr k} {
+        set t [expr {$k * $dt}]
+        if {$t <= 10e-9} {
+            set x $x0
+            set pulse 0.0
+            set level 1e-6
+        } else {
+            set e [expr {exp(-($t - 10e-9) / $tau)}]
+            set x [expr {$x1 + ($x0 - $x1) * $e}]
+            set pulse [expr {$qinj * ($x1 - $x0) / $tau * $e}]
+            set level 1.5e-6
+        }
+        lappend times $t
+        lappend differential [expr {1e-6 * (1.0 + $x) / (1.0 - $x)}]
+        lappend common [expr {$level + $pulse}]
+    }
+    list $times $differential $common
+}
+
+proc FitTau {x0 x1 tau} {
+    lassign [Change $x0 $x1 $tau 0.0] times differential
+    set moment [modelfit::step_moment $times $differential 10e-9 200e-9 150e-9]
+    modelfit::change_tau $moment $x0 $x1
+}
+
+proc FitQinj {x0 x1 qinj} {
+    lassign [Change $x0 $x1 2e-9 $qinj] times differential common
+    set charge [modelfit::change_charge $times $common 10e-9 200e-9 150e-9]
+    modelfit::injection $charge $x0 $x1
+}
+
+test change-1.1 {tau of the coarse change recovered} -body {
+    WithinRelative [FitTau 0.0 0.75 3e-9] 3e-9 0.01
+} -result ok
+
+test change-1.2 {tau of a fine change down recovered} -body {
+    WithinRelative [FitTau 0.5 0.0 1.5e-9] 1.5e-9 0.01
+} -result ok
+
+# Without the gain law the coarse change would read about 1.8 times tau.
+test change-1.3 {the gain law lags more on the way up} -body {
+    list [Within [modelfit::gain_lag 0.0 1e-4] 1.0 1e-3] \
+        [expr {[modelfit::gain_lag 0.0 0.75] > 1.5}] \
+        [expr {[modelfit::gain_lag 0.75 0.0] < 1.0}]
+} -result {ok 1 1}
+
+test change-1.4 {qinj of a change up} -body {
+    WithinRelative [FitQinj 0.0 0.75 0.2e-12] 0.2e-12 0.01
+} -result ok
+
+test change-1.5 {a negative qinj keeps its sign on the way down} -body {
+    WithinRelative [FitQinj 0.5 0.0 -0.3e-12] -0.3e-12 0.01
+} -result ok
+
+test change-2.1 {a moment that is not positive is refused} -body {
+    modelfit::change_tau -1e-9 0.0 0.75
+} -returnCodes error -match glob -result {*must be positive*}
+
+test change-2.2 {a flat waveform has no moment} -body {
+    modelfit::step_moment {0 1e-9 2e-9 3e-9} {1 1 1 1} 0.5e-9 3e-9 2e-9
+} -returnCodes error -match glob -result {*does not step*}
+
+test change-2.3 {a garbled sample fails} -body {
+    modelfit::change_charge {0 1e-9 2e-9 3e-9} {1 1 nan 1} 0.5e-9 3e-9 2e-9
+} -returnCodes error -match glob -result {modelfit::change_charge: *}
+
+test change-2.4 {a window past the data fails} -body {
+    modelfit::change_charge {0 1e-9 2e-9 3e-9} {1 1 2 1} 0.5e-9 5e-9 2e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+test change-2.5 {no change of x fails} -body {
+    modelfit::injection 1e-15 0.5 0.5
+} -returnCodes error -match glob -result {*does not change*}
+
+# ---------------------------------------------------------------------------
 # Worst error
 # ---------------------------------------------------------------------------
 
