@@ -184,6 +184,22 @@ foreach word $fit_words {
         destroy
 }
 
+# Fine code 6, outside the fit, for the pole that the cascade bandwidth
+# depends on at maximum gain
+lappend control [stage_word_lines 0 6] reset "ac dec 20 1e5 1e9" [string trim $ac_lines] \
+    "wrdata ac_0_6.txt $ac_names" destroy
+
+# Phase of both transfers, in radians, at the largest coarse word and at fine
+# code 6
+set phase_lines {
+    let c_ph = cph((i(v.xdut.vmidp) - i(v.xdut.vmidn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn)))
+    let f_ph = cph((i(voutp) - i(voutn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn)))
+}
+foreach {coarse fine} {1 0 0 6} {
+    lappend control [stage_word_lines $coarse $fine] reset "ac dec 20 1e5 1e9" \
+        [string trim $phase_lines] "wrdata phase_${coarse}_${fine}.txt c_ph f_ph" destroy
+}
+
 # Output resistance at code 0, one stage output driven at a time
 lappend control [stage_word_lines 0 0] "alterparam acin = 0" "alterparam acmid = 1" reset \
     "ac lin 1 1e5 1e5" \
@@ -345,6 +361,28 @@ foreach bit {0 1 2} fine {1 2 4} {
 }
 set f_rin [lindex $low(0,0) 5]
 
+# pole checks at maximum gain
+# The fine pole at code 6 comes from the capacitances of single-bit words in
+# the model. Both stages are also read as single poles at the -3 dB point of
+# their product, the neighbour-loaded estimate of the macro bandwidth, once
+# from the magnitude there and once from the phase.
+lassign [checked {modelfit::read_response [file join $run ac_0_6.txt] 6}] freqs columns
+set response(0,6) [list $freqs $columns]
+set f_pole6 [stage_pole 0 6 3]
+set f_x6    [expr {($f_w(1) + $f_w(2)) / 8.0}]
+set f_pole6_model [expr {$f_gm_fb * (1.0 - $f_x6) / (2.0 * acos(-1.0)
+    * ($f_ca0 + $f_cf(1) + $f_cf(2)))}]
+set coarse_mags [lindex $response(1,0) 1 0]
+set fine_mags   [lindex $columns 3]
+set product [lmap c $coarse_mags f $fine_mags {expr {$c * $f}}]
+set product_bw [checked {modelfit::pole_hz $freqs $product}]
+set c_pole_cross [checked {modelfit::pole_at $freqs $coarse_mags $product_bw}]
+set f_pole_cross [checked {modelfit::pole_at $freqs $fine_mags $product_bw}]
+lassign [checked {modelfit::read_response [file join $run phase_1_0.txt] 2}] freqs columns
+set c_pole_phase [checked {modelfit::pole_from_phase $freqs [lindex $columns 0] $product_bw}]
+lassign [checked {modelfit::read_response [file join $run phase_0_6.txt] 2}] freqs columns
+set f_pole_phase [checked {modelfit::pole_from_phase $freqs [lindex $columns 1] $product_bw}]
+
 # output resistance
 set c_rout [lindex [lindex [lindex [checked {modelfit::read_response \
     [file join $run rout_coarse.txt] 1}] 1] 0] 0]
@@ -494,6 +532,13 @@ figure fine_pole_code0_mhz [expr {1e-6 * $f_pole0}]
 foreach bit {0 1 2} fine {1 2 4} {
     figure fine_pole_code${fine}_mhz [expr {1e-6 * $f_pole($bit)}]
 }
+figure fine_pole_code6_mhz       [expr {1e-6 * $f_pole6}]
+figure fine_pole_code6_model_mhz [expr {1e-6 * $f_pole6_model}]
+figure stage_product_bw_mhz      [expr {1e-6 * $product_bw}]
+figure coarse_pole_cross_mhz     [expr {1e-6 * $c_pole_cross}]
+figure fine_pole_code6_cross_mhz [expr {1e-6 * $f_pole_cross}]
+figure coarse_pole_phase_mhz     [expr {1e-6 * $c_pole_phase}]
+figure fine_pole_code6_phase_mhz [expr {1e-6 * $f_pole_phase}]
 figure fine_rin_ohm     $f_rin
 figure fine_vin_v       $f_vin
 figure fine_rout_kohm   [expr {1e-3 * $f_rout}]

@@ -8,7 +8,7 @@ package provide model_fit 1.0
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval modelfit {
-    namespace export bit_x bit_weight node_capacitance pole_hz odd_fit \
+    namespace export bit_x bit_weight node_capacitance pole_hz pole_at pole_from_phase odd_fit \
         k3_term tone_phasor im3_ratio k3_from_im3 step_moment change_charge \
         gain_lag change_tau injection read_numbers read_response gain_errors
 
@@ -61,6 +61,78 @@ proc modelfit::pole_hz {freqs mags} {
         Fail pole_hz $pole
     }
     return $pole
+}
+
+# Single pole that gives a response's magnitude at freq, against its first
+# point, the magnitude taken between grid points on log scales
+proc modelfit::pole_at {freqs mags freq} {
+    if {[catch {measure::Frequencies pole_at $freqs} freqs]} {
+        Fail pole_at $freqs
+    }
+    if {[catch {measure::Numbers pole_at magnitudes $mags} mags]} {
+        Fail pole_at $mags
+    }
+    if {[llength $freqs] != [llength $mags]} {
+        Fail pole_at "[llength $freqs] frequencies but [llength $mags] magnitudes"
+    }
+    set freq [Number pole_at frequency $freq]
+    set first [lindex $mags 0]
+    if {$first <= 0.0} {
+        Fail pole_at "the first magnitude is not positive: $first"
+    }
+    for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
+        set f0 [lindex $freqs $k]
+        set f1 [lindex $freqs $k+1]
+        if {$freq < $f0 || $freq > $f1} {
+            continue
+        }
+        set m0 [expr {[lindex $mags $k] / $first}]
+        set m1 [expr {[lindex $mags $k+1] / $first}]
+        if {$m0 <= 0.0 || $m1 <= 0.0} {
+            Fail pole_at "the magnitude is not positive near $freq Hz"
+        }
+        set weight [expr {log($freq / $f0) / log($f1 / $f0)}]
+        set m [expr {exp(log($m0) + $weight * (log($m1) - log($m0)))}]
+        if {$m >= 1.0} {
+            Fail pole_at "the response has not fallen at $freq Hz"
+        }
+        return [expr {$freq / sqrt(1.0 / ($m * $m) - 1.0)}]
+    }
+    Fail pole_at "$freq Hz lies outside the sweep"
+}
+
+# Single pole that gives a response's phase lag at freq, against its first
+# point, the phase in radians taken between grid points
+proc modelfit::pole_from_phase {freqs phases freq} {
+    if {[catch {measure::Frequencies pole_from_phase $freqs} freqs]} {
+        Fail pole_from_phase $freqs
+    }
+    if {[catch {measure::Numbers pole_from_phase phases $phases} phases]} {
+        Fail pole_from_phase $phases
+    }
+    if {[llength $freqs] != [llength $phases]} {
+        Fail pole_from_phase "[llength $freqs] frequencies but [llength $phases] phases"
+    }
+    set freq [Number pole_from_phase frequency $freq]
+    set first [lindex $phases 0]
+    for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
+        set f0 [lindex $freqs $k]
+        set f1 [lindex $freqs $k+1]
+        if {$freq < $f0 || $freq > $f1} {
+            continue
+        }
+        set weight [expr {log($freq / $f0) / log($f1 / $f0)}]
+        set lag [expr {$first - [lindex $phases $k]
+            - $weight * ([lindex $phases $k+1] - [lindex $phases $k])}]
+        if {$lag <= 0.0 || $lag >= acos(0.0)} {
+            Fail pole_from_phase "a lag of $lag rad at $freq Hz fits no single pole"
+        }
+
+        # The first point already lags by about f0/f_p, which is added back.
+        set lag [expr {$lag + [lindex $freqs 0] * tan($lag) / $freq}]
+        return [expr {$freq / tan($lag)}]
+    }
+    Fail pole_from_phase "$freq Hz lies outside the sweep"
 }
 
 # C_A = gm_fb (1-x) / (2 pi f_p)

@@ -176,6 +176,50 @@ test pole-2.2 {a garbled magnitude is refused} -body {
     modelfit::pole_hz {1e5 1e6 1e7} {1.0 abc 0.1}
 } -returnCodes error -match glob -result {modelfit::pole_hz:*}
 
+test pole_at-1.1 {a one-pole response gives its pole at any frequency} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    set mags [OnePole $freqs 7.0 35e6]
+    list [WithinRelative [modelfit::pole_at $freqs $mags 24e6] 35e6 0.005] \
+        [WithinRelative [modelfit::pole_at $freqs $mags 60e6] 35e6 0.005]
+} -result {ok ok}
+
+# Two poles at 50 and 200 MHz read higher below their -3 dB point.
+test pole_at-1.2 {a second pole moves the equivalent pole with frequency} -body {
+    set freqs [LogGrid 1e5 1e9 40]
+    set mags [lmap f $freqs {expr {1.0 / sqrt((1.0 + ($f/50e6)**2) * (1.0 + ($f/200e6)**2))}}]
+    expr {[modelfit::pole_at $freqs $mags 10e6] > [modelfit::pole_at $freqs $mags 40e6]}
+} -result 1
+
+test pole_at-2.1 {a frequency outside the sweep fails} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    modelfit::pole_at $freqs [OnePole $freqs 1.0 35e6] 2e9
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test pole_at-2.2 {a garbled magnitude fails} -body {
+    modelfit::pole_at {1e5 1e6 1e7} {1 0.9 x} 5e6
+} -returnCodes error -match glob -result {modelfit::pole_at: *}
+
+test pole_from_phase-1.1 {a one-pole phase gives its pole} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    set phases [lmap f $freqs {expr {-atan($f / 35e6)}}]
+    WithinRelative [modelfit::pole_from_phase $freqs $phases 24e6] 35e6 0.005
+} -result ok
+
+# An inverting stage starts at pi, so only the lag counts.
+test pole_from_phase-1.2 {an inverting stage gives the same pole} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    set phases [lmap f $freqs {expr {acos(-1.0) - atan($f / 35e6)}}]
+    WithinRelative [modelfit::pole_from_phase $freqs $phases 24e6] 35e6 0.005
+} -result ok
+
+test pole_from_phase-2.1 {a lead fits no pole} -body {
+    modelfit::pole_from_phase {1e5 1e6 1e7} {0 0.1 0.2} 5e6
+} -returnCodes error -match glob -result {*fits no single pole*}
+
+test pole_from_phase-2.2 {a garbled phase fails} -body {
+    modelfit::pole_from_phase {1e5 1e6 1e7} {0 -0.1 x} 5e6
+} -returnCodes error -match glob -result {modelfit::pole_from_phase: *}
+
 test capacitance-1.1 {C_A from gm_fb, x and the pole} -body {
     set expected [expr {1e-3 * 0.25 / (2.0 * $pi * 35e6)}]
     WithinRelative [modelfit::node_capacitance 1e-3 0.75 35e6] $expected 1e-12
