@@ -352,3 +352,39 @@ No version was kept, and the circuit is the first cut. The best figure is
 4.281 pA/rtHz worst over the corners (version B), which costs
 wakeup_compliance. Version B could be kept only with a wake-up sequence that
 holds the outputs inside compliance with a resistor source.
+
+21. Model fits
+==============
+
+The figures below come from `signoff sim signoff/ascrel.toml model` at tt
+and ss_cold (fine networks extracted, trim 5 at both).
+
+The first k3 of each stage came from a DC sweep of the stage about its
+quiescent point, as the transconductor's own transfer would. It came out at
+-0.011 (coarse) and 1e-4 (fine), because the follower loop holds the
+class-AB term to almost nothing at DC, and the model cascade gave -122 dBc
+of IM3 against -71 dBc in transistors. k3 is now fitted from a two-tone run
+of each stage at 5 and 6 MHz, with the fine stage driven at the 1.75 uA a
+side that it sees behind the coarse gain, since at 0.25 uA its product sits
+at the simulator's floor. The product lies 80 to 90 deg from the tones, too
+near quadrature to give a sign, so only the magnitude is fitted (0.093 and
+0.090 at tt). The model then gives -73.4 dBc against -70.8 dBc.
+
+The model cascade's bandwidth at maximum gain is 20.8 MHz against 24.7 MHz
+in transistors at tt. The fine pole at code 6, built from single-bit
+capacitances, is 11 % below the transistors' (30.6 against 34.4 MHz), and
+the product of the two stage responses measured in transistors reaches only
+23.2 MHz, so one pole a stage cannot close the gap. Both figures are printed
+and the gap stays open.
+
+The word-change time constant and charge come from a single-bit change of
+each stage under 2 uA of DC input. The charge of a change up is used (17.7
+and 24.8 fC at tt). A change down injects less (6.6 and 18.4 fC), and the
+common mode takes about 200 ns to settle, so a shorter window changed the
+charge by up to 60 %.
+
+The first models multiplied a ddt by a state-dependent factor, and a 5 us
+two-tone run then took 890 thousand time points and 8 minutes. Every ddt
+now has a constant factor: the pole equation is scaled by 2 pi f_p tp0 and
+the switch charge is qinj (x - xs)/tau, which equals qinj ddt(xs) by the
+state equation.

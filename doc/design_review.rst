@@ -154,8 +154,7 @@ were run on the first-cut circuit.
 The review of the first cut and of the plan for layout and model ran the
 landed circuit through the sequences of an automatic gain control loop and
 read each netlist against the layout to come. Its findings R9 to R14 are
-listed in the following table with the repair that was made. R15 and R16
-concern the stage models and are covered with them.
+listed in the following table with the repair that was made.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +238,30 @@ concern the stage models and are covered with them.
        AABB, a missing finger) and the layout fault
        tests/faults/centroid_slip.patch, with build = "make layout", in
        signoff/transconductor_p3.toml.
+   * - R15
+     - A model driven from the decoder's outputs hides a decoder slip, and
+       stage fits at macro words put 9 of the 16 compared words in the fit.
+     - medium
+     - Each model decodes its own pin word, the fine clamp included, as a
+       continuous function of the pin voltages. The stage fits drive the
+       decoded lines from bench sources with the neighbour at code 0, and
+       fit the bit weights from single-bit words only.
+     - benches/model.tcl prints model.fit_words and the compared words in
+       its log, and model.gain_error_max_db over all 16 pin words (row
+       model_gain, at most 0.5 dB at tt). The fault
+       tests/faults/clamp_from_fine0.patch (clamp gate from fine0) turns
+       FINE = 5 into D = 4 in the transistors and fails model_gain.
+   * - R16
+     - Complementary square laws are exactly linear while both devices
+       conduct, so a model built from them alone shows no IM3.
+     - medium
+     - Each stage's odd-order term k3 is fitted from a two-tone run of that
+       stage in transistors (5 and 6 MHz, its largest word). The fit from
+       the DC sweep is printed beside it, because the follower loop holds
+       the class-AB term to almost zero at DC (design notes, section 21).
+     - model.model_im3_dbc beside model.macro_im3_dbc at every corner of
+       the model bench. At tt the model gives -73.4 dBc against -70.8 dBc
+       in transistors.
 
 The law-only variant of the N stack was run once on the transconductor
 bench at ss_cold and ss_hot, with each law-sized diode at 20 uA and the unit
