@@ -171,7 +171,40 @@ layout and make centroid, and then `signoff run` on every configuration in
 signoff/. Only a last line of SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has every failure on the pending list (signoff/pending).
 
-## 6. Tools
+## 6. Stage models
+
+model/coarse_stage.va and model/fine_stage.va describe one stage each: the
+gain law with fitted bit weights, one pole a word from the feedback
+transconductance and the node-A capacitance, the class-AB transfer with an
+odd-order term about I_Q, input and output resistance, the output
+common-mode current, and the word change as a first-order settling with its
+injected charge. Each model decodes its own pin word, the fine clamp
+included. `make model` compiles both with OpenVAF into build/model/.
+
+The model bench (benches/model.tcl) fits every parameter at each corner from
+transistor runs of each stage with its real neighbour, at the trim code that
+the trim search picks, and leaves them as .param lines in params.inc of its
+run folder (build/signoff/ascrel/spec/model/CORNER/). Setting MODEL_TRIM to a
+code from 0 to 15 replaces the search, for records made outside CI. A deck
+loads the models in its .control section and takes the parameters on the
+.model cards, since OpenVAF parameters are model parameters:
+
+    .include params.inc
+    .model coarse_stage coarse_stage wc={coarse_wc} gm_fb={coarse_gm_fb} ...
+    .model fine_stage   fine_stage   w0={fine_w0} w1={fine_w1} ...
+    ncoarse vdd vss inp  inn  midp midn coarse pd            coarse_stage
+    nfine   vdd vss midp midn outp outn fine0 fine1 fine2 pd fine_stage
+    .control
+    pre_osdi build/model/coarse_stage.osdi
+    pre_osdi build/model/fine_stage.osdi
+    .endc
+
+benches/model_cascade.sp is the complete deck, and tcl/model_deck.tcl writes
+it. The model meets the gain row against the transistors. Its bandwidth at
+maximum gain is about 15 % below the transistors' and its IM3 about 3 dB
+better (design notes, section 21).
+
+## 7. Tools
 
 The following tools are needed.
 
@@ -190,7 +223,7 @@ The following tools are needed.
 
 signoff is installed on the machine and is not part of the project.
 
-## 7. Files
+## 8. Files
 
 The sources are laid out as follows.
 
@@ -205,7 +238,7 @@ The sources are laid out as follows.
 | signoff/       | sign-off configurations, the locked limits and the pending list |
 | doc/           | datasheet, review findings, design notes, records and plots     |
 
-## 8. Known weaknesses
+## 9. Known weaknesses
 
 The output offset at maximum gain is set by the division mismatch of the
 stages. Its sigma over 30 samples at tt is about 54 uA, several times the
