@@ -6,7 +6,8 @@ CONFIG  := signoff/ascrel.toml
 CORNER  ?= tt
 TOOLS   := tclsh ngspice signoff
 
-.PHONY: all build model test layout centroid pictures sim bench signoff crossings pending clean
+.PHONY: all build model test layout centroid pictures sim bench signoff crossings records \
+        record-runs pending clean
 
 all: build test
 
@@ -92,6 +93,45 @@ crossings:
 	    done; \
 	done; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Records on the models, outside CI
+# ---------------------------------------------------------------------------
+# The model bench runs at every locked corner and at tt with each trim code
+# of the THD record, then the record benches of benches/records.toml run at
+# tt on their parameters. Every run keeps its log and exit status under
+# build/records, so that a failed run is written into the records, and the
+# target fails after writing them. The sub-make runs two at a time, each
+# with one ngspice.
+RECORDS        := build/records
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+RECORD_TRIMS   := 0 8 15
+RECORD_BENCHES := transfer spectrum agc thd
+
+records: model
+	rm -rf $(RECORDS)
+	mkdir -p $(RECORDS)
+	date +%s > $(RECORDS)/started
+	$(MAKE) -j2 record-runs
+	tclsh benches/records_doc.tcl $(RECORDS) doc/records
+
+record-runs: $(RECORDS)/model.tt.status $(RECORD_TRIMS:%=$(RECORDS)/trim.%.status) \
+             $(RECORD_BENCHES:%=$(RECORDS)/records_%.status) \
+             $(filter-out $(RECORDS)/model.tt.status,$(RECORD_CORNERS:%=$(RECORDS)/model.%.status))
+
+$(RECORDS)/model.%.status:
+	signoff sim $(CONFIG) model --corner $* --out $(RECORDS)/model.$* \
+	    > $(RECORDS)/model.$*.log 2>&1; echo $$? > $@
+
+$(RECORDS)/trim.%.status:
+	MODEL_TRIM=$* signoff sim $(CONFIG) model --corner tt --out $(RECORDS)/trim.$* \
+	    > $(RECORDS)/trim.$*.log 2>&1; echo $$? > $@
+
+$(RECORDS)/records_thd.status: $(RECORD_TRIMS:%=$(RECORDS)/trim.%.status)
+
+$(RECORDS)/records_%.status: $(RECORDS)/model.tt.status
+	signoff sim benches/records.toml records_$* --corner tt --out $(RECORDS)/records_$* \
+	    > $(RECORDS)/records_$*.log 2>&1; echo $$? > $@
 
 # ---------------------------------------------------------------------------
 # Sign-off

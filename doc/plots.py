@@ -153,7 +153,7 @@ path = os.path.join("doc", "records", "thd_amplitude.csv")
 if not os.path.exists(path):
     fail("missing " + path + " (make records)")
 with open(path) as handle:
-    records = list(csv.DictReader(handle))
+    records = list(csv.DictReader(line for line in handle if not line.startswith("#")))
 if not records:
     fail("no data in " + path)
 _, axes = plt.subplots(figsize=SIZE)

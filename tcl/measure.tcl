@@ -323,8 +323,9 @@ proc measure::ValueAt {times values index time} {
 }
 
 # Single-bin DFT over [start, stop] with the trapezoidal rule on the
-# simulator's own time points. The window is taken as given.
-proc measure::Amplitude {times values freq start stop} {
+# simulator's own time points. The window is taken as given. Returns the
+# cosine and sine parts {a b}, phase zero at start.
+proc measure::Phasor {times values freq start stop} {
     variable pi
     set omega [expr {2.0 * $pi * $freq}]
 
@@ -360,7 +361,13 @@ proc measure::Amplitude {times values freq start stop} {
         set previousCos   $c
         set previousSin   $s
     }
-    expr {2.0 * hypot($inPhase, $quadrature) / ($stop - $start)}
+    set scale [expr {2.0 / ($stop - $start)}]
+    list [expr {$scale * $inPhase}] [expr {$scale * $quadrature}]
+}
+
+proc measure::Amplitude {times values freq start stop} {
+    lassign [Phasor $times $values $freq $start $stop] a b
+    expr {hypot($a, $b)}
 }
 
 # Whole cycles from start, with the window ends pulled onto the data when
@@ -1057,4 +1064,280 @@ proc measure::edge_charge {times values edge window steady_start steady_stop} {
         set previousValue $value
     }
     list $charge $peak
+}
+
+# ---------------------------------------------------------------------------
+# Spectra
+# ---------------------------------------------------------------------------
+
+namespace eval measure {
+    namespace export spectrum thd_db tone_settle compression_db
+}
+
+# points samples from start on, spaced (stop - start)/points, by linear
+# interpolation between the simulator's points. The bench must hold the
+# time step well under the spacing, so that the interpolation adds no
+# harmonics of its own.
+proc measure::Resample {times values start stop points} {
+    set step  [expr {($stop - $start) / double($points)}]
+    set index [Locate $times $start]
+    set last  [expr {[llength $times] - 2}]
+    set samples {}
+    for {set k 0} {$k < $points} {incr k} {
+        set time [expr {$start + $k * $step}]
+        while {$index < $last && [lindex $times $index+1] <= $time} {
+            incr index
+        }
+        lappend samples [ValueAt $times $values $index $time]
+    }
+    return $samples
+}
+
+# Radix-2 FFT of a real sequence, as a list of {re im} pairs
+proc measure::Fft {samples} {
+    variable pi
+    set count [llength $samples]
+    set bits  [expr {int(round(log($count) / log(2)))}]
+
+    # bit-reversed order
+    for {set k 0} {$k < $count} {incr k} {
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set reversed [expr {($reversed << 1) | (($k >> $bit) & 1)}]
+        }
+        set re($reversed) [lindex $samples $k]
+        set im($reversed) 0.0
+    }
+
+    # butterflies
+    for {set size 2} {$size <= $count} {set size [expr {2 * $size}]} {
+        set half [expr {$size / 2}]
+        set angle [expr {-2.0 * $pi / $size}]
+        for {set j 0} {$j < $half} {incr j} {
+            set wr [expr {cos($angle * $j)}]
+            set wi [expr {sin($angle * $j)}]
+            for {set k $j} {$k < $count} {incr k $size} {
+                set m [expr {$k + $half}]
+                set tr [expr {$wr * $re($m) - $wi * $im($m)}]
+                set ti [expr {$wr * $im($m) + $wi * $re($m)}]
+                set re($m) [expr {$re($k) - $tr}]
+                set im($m) [expr {$im($k) - $ti}]
+                set re($k) [expr {$re($k) + $tr}]
+                set im($k) [expr {$im($k) + $ti}]
+            }
+        }
+    }
+
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [list $re($k) $im($k)]
+    }
+    return $result
+}
+
+# Amplitude spectrum of [t_start, t_stop] from points uniform samples, a
+# power of 2, with no window: a tone is read exactly only when the record
+# holds a whole number of its periods. Returns a dict of freqs and
+# amplitudes (peak) from DC to half the sample rate.
+proc measure::spectrum {times values t_start t_stop points} {
+    lassign [Waveform spectrum $times $values] times values
+    set t_start [Number spectrum t_start $t_start]
+    set t_stop  [Number spectrum t_stop $t_stop]
+    set points  [Integer spectrum points $points 8 1048576]
+    if {$points & ($points - 1)} {
+        Fail spectrum "points is not a power of 2: $points"
+    }
+    if {$t_stop <= $t_start} {
+        Fail spectrum "the record from $t_start to $t_stop s spans no time"
+    }
+    set slack [expr {1e-9 * ($t_stop - $t_start)}]
+    if {$t_start < [lindex $times 0] - $slack || $t_stop > [lindex $times end] + $slack} {
+        Fail spectrum "the record from $t_start to $t_stop s lies outside the\
+            data ([lindex $times 0] to [lindex $times end] s)"
+    }
+    set t_start [Window $times $t_start]
+    set t_stop  [Window $times $t_stop]
+
+    set bins [Fft [Resample $times $values $t_start $t_stop $points]]
+    set resolution [expr {1.0 / ($t_stop - $t_start)}]
+    set freqs {}
+    set amplitudes {}
+    for {set k 0} {$k <= $points / 2} {incr k} {
+        lassign [lindex $bins $k] re im
+        set scale [expr {($k == 0 || $k == $points / 2) ? 1.0 : 2.0}]
+        lappend freqs [expr {$k * $resolution}]
+        lappend amplitudes [expr {$scale * hypot($re, $im) / $points}]
+    }
+    dict create freqs $freqs amplitudes $amplitudes
+}
+
+# Total harmonic distortion of a tone, harmonics 2 to harmonics, over
+# cycles whole periods from t_start, in dB of the fundamental
+proc measure::thd_db {times values freq t_start cycles harmonics} {
+    set freq      [Number thd_db frequency $freq]
+    set t_start   [Number thd_db t_start $t_start]
+    set cycles    [Integer thd_db cycles $cycles 1 100000]
+    set harmonics [Integer thd_db harmonics $harmonics 2 100]
+    if {$freq <= 0.0} {
+        Fail thd_db "frequency is not positive: $freq"
+    }
+
+    # 64 samples a period at least, and every harmonic below half the rate
+    set points 8
+    while {$points < 64 * $cycles || $points <= 2 * $harmonics * $cycles} {
+        set points [expr {2 * $points}]
+    }
+    set t_stop [expr {$t_start + $cycles / $freq}]
+    if {[catch {spectrum $times $values $t_start $t_stop $points} result]} {
+        Fail thd_db [regsub {^measure::spectrum: } $result {}]
+    }
+    set amplitudes [dict get $result amplitudes]
+
+    set fundamental [lindex $amplitudes $cycles]
+    if {$fundamental == 0.0} {
+        Fail thd_db "the fundamental is zero"
+    }
+    set sum 0.0
+    for {set harmonic 2} {$harmonic <= $harmonics} {incr harmonic} {
+        set sum [expr {$sum + [lindex $amplitudes [expr {$harmonic * $cycles}]] ** 2}]
+    }
+    if {$sum == 0.0} {
+        Fail thd_db "every harmonic is zero"
+    }
+    expr {10.0 * log10($sum) - 20.0 * log10($fundamental)}
+}
+
+# ---------------------------------------------------------------------------
+# Settling of a tone after a change
+# ---------------------------------------------------------------------------
+
+# The final waveform is the mean and the tone fitted over the last
+# final_cycles periods before t_stop. The settling time is taken from
+# t_change to where the waveform last leaves that fit by more than
+# tolerance times the fitted amplitude, the crossing interpolated.
+proc measure::tone_settle {times values freq t_change t_stop final_cycles tolerance} {
+    lassign [Waveform tone_settle $times $values] times values
+    set freq         [Number tone_settle frequency $freq]
+    set t_change     [Number tone_settle t_change $t_change]
+    set t_stop       [Number tone_settle t_stop $t_stop]
+    set final_cycles [Integer tone_settle final_cycles $final_cycles 1 100000]
+    set tolerance    [Number tone_settle tolerance $tolerance]
+    if {$freq <= 0.0} {
+        Fail tone_settle "frequency is not positive: $freq"
+    }
+    if {$tolerance <= 0.0} {
+        Fail tone_settle "tolerance is not positive: $tolerance"
+    }
+    set fit_start [expr {$t_stop - $final_cycles / $freq}]
+    if {$fit_start <= $t_change} {
+        Fail tone_settle "the final $final_cycles periods start at $fit_start s,\
+            not after the change at $t_change s"
+    }
+    set slack [expr {1e-9 / $freq}]
+    foreach {what time} [list change $t_change stop $t_stop] {
+        if {$time < [lindex $times 0] - $slack || $time > [lindex $times end] + $slack} {
+            Fail tone_settle "the $what at $time s lies outside the data\
+                ([lindex $times 0] to [lindex $times end] s)"
+        }
+    }
+    set t_change [Window $times $t_change]
+    set t_stop   [Window $times $t_stop]
+
+    variable pi
+    set omega [expr {2.0 * $pi * $freq}]
+    set mean [Mean $times $values $fit_start $t_stop]
+    lassign [Phasor $times $values $freq $fit_start $t_stop] a b
+    set amplitude [expr {hypot($a, $b)}]
+    if {$amplitude == 0.0} {
+        Fail tone_settle "the final amplitude is zero"
+    }
+    set limit [expr {$tolerance * $amplitude}]
+
+    set settled $t_change
+    set previousTime  {}
+    set previousError {}
+    set index [Locate $times $t_change]
+    for {set k $index} {$k < [llength $times]} {incr k} {
+        set time [lindex $times $k]
+        if {$time < $t_change} {
+            continue
+        }
+        if {$time > $t_stop} {
+            break
+        }
+        set angle [expr {$omega * ($time - $fit_start)}]
+        set error [expr {abs([lindex $values $k] - $mean - $a * cos($angle)
+            - $b * sin($angle))}]
+        if {$previousTime ne {} && $previousError > $limit && $error <= $limit} {
+            set settled [expr {$previousTime + ($time - $previousTime)
+                * ($previousError - $limit) / ($previousError - $error)}]
+        } elseif {$error > $limit} {
+            set settled $time
+        }
+        set previousTime  $time
+        set previousError $error
+    }
+    if {$settled > $fit_start} {
+        Fail tone_settle "the waveform leaves the fit at $settled s, inside the\
+            final periods, so the record ends before settling"
+    }
+    expr {$settled - $t_change}
+}
+
+# ---------------------------------------------------------------------------
+# Large-signal transfer
+# ---------------------------------------------------------------------------
+
+# Slope at zero input from the two points either side of it, and the
+# compression of the secant from zero to each end against that slope.
+# Returns a dict of slope, offset (output at zero input), low_db and
+# high_db, the last two negative where the transfer compresses.
+proc measure::compression_db {inputs outputs} {
+    set inputs  [Numbers compression_db inputs $inputs]
+    set outputs [Numbers compression_db outputs $outputs]
+    SameLength compression_db inputs $inputs outputs $outputs
+    set previous {}
+    set index 0
+    foreach input $inputs {
+        if {$previous ne {} && $input <= $previous} {
+            Fail compression_db "input element $index ($input) does not rise"
+        }
+        set previous $input
+        incr index
+    }
+    set low  [lindex $inputs 0]
+    set high [lindex $inputs end]
+    if {$low >= 0.0 || $high <= 0.0} {
+        Fail compression_db "the inputs from $low to $high do not span zero"
+    }
+
+    set above 0
+    while {[lindex $inputs $above] <= 0.0} {
+        incr above
+    }
+    set below [expr {$above - 1}]
+    if {[lindex $inputs $below] == 0.0 && $below > 0} {
+        incr below -1
+    }
+    set x0 [lindex $inputs $below]
+    set x1 [lindex $inputs $above]
+    set y0 [lindex $outputs $below]
+    set y1 [lindex $outputs $above]
+    set slope  [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set offset [expr {$y0 - $slope * $x0}]
+    if {$slope == 0.0} {
+        Fail compression_db "the slope at zero input is zero"
+    }
+
+    set result [dict create slope $slope offset $offset]
+    foreach name {low_db high_db} input [list $low $high] \
+            output [list [lindex $outputs 0] [lindex $outputs end]] {
+        set ratio [expr {($output - $offset) / ($input * $slope)}]
+        if {$ratio <= 0.0} {
+            Fail compression_db "the output at $input does not follow the\
+                sign of the slope"
+        }
+        dict set result $name [expr {20.0 * log10($ratio)}]
+    }
+    return $result
 }

@@ -6,7 +6,8 @@ package require Tcl 8.6
 package provide model_deck 1.0
 
 namespace eval model {
-    namespace export defaults write_params deck word_lines change_lines simulate
+    namespace export defaults write_params deck word_lines change_lines
+    namespace export sequence_lines simulate
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -155,6 +156,48 @@ proc model::change_lines {from to time {edge 0.1e-9}} {
         set level [expr {$sign > 0 ? "\$&supply" : "-\$&supply"}]
         lappend lines [format "alter @vs%s\[pwl\] = \[ 0 0 %.9g 0 %.9g %s \]" \
             $pin $time [expr {$time + $edge}] $level]
+    }
+    join $lines \n
+}
+
+# Control lines for a transient through a sequence of words, the first
+# from time zero and each later one from its entry in times, each changed
+# pin moving in edge seconds
+proc model::sequence_lines {words times {edge 0.1e-9}} {
+    if {[llength $words] < 2 || [llength $times] != [llength $words] - 1} {
+        Fail sequence_lines "[llength $words] words need [expr {max(1, [llength $words] - 1)}]\
+            change times, [llength $times] given"
+    }
+    set previous 0.0
+    foreach time $times {
+        if {![string is double -strict $time] || $time <= $previous + $edge} {
+            Fail sequence_lines "change time \"$time\" does not follow the one\
+                before it by more than the edge"
+        }
+        set previous $time
+    }
+    set levels [lmap word $words {
+        Levels sequence_lines {*}[lrange [concat $word 0] 0 2]
+    }]
+
+    set lines [list [word_lines {*}[lindex $words 0]]]
+    # step levels by (bit - first bit) modulo 3: 0, 1 and -1
+    set supply {0 "\$&supply" "-\$&supply"}
+    dict for {pin start} [lindex $levels 0] {
+        set points {0 0}
+        set level $start
+        foreach time $times word [lrange $levels 1 end] {
+            set bit [dict get $word $pin]
+            if {$bit == $level} {
+                continue
+            }
+            lappend points [format %.9g $time] [lindex $supply [expr {($level - $start) % 3}]] \
+                [format %.9g [expr {$time + $edge}]] [lindex $supply [expr {($bit - $start) % 3}]]
+            set level $bit
+        }
+        if {[llength $points] > 2} {
+            lappend lines "alter @vs$pin\[pwl\] = \[ [join $points] \]"
+        }
     }
     join $lines \n
 }

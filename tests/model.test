@@ -232,6 +232,27 @@ test model-change-1 {a word change injects its charge with tau} -body {
         [Within [dict get $figures peak] [expr {0.75e-12 / 2e-9}] 5e-6]
 } -result {ok ok}
 
+# Coarse rises at 2 us and falls at 3 us. Fine starts at 3, so its bit 0
+# stays high and bits 1 and 2 step about their levels at time zero.
+test model-sequence-1 {a word sequence steps each pin from its first level} -body {
+    set lines [split [model::sequence_lines {{0 3} {0 4} {1 4} {0 3}} {1e-6 2e-6 3e-6}] \n]
+    list [lsearch -inline -all $lines "alter @vscoarse*"] \
+        [lsearch -inline -all $lines "alter @vsfine0*"] \
+        [lsearch -inline -all $lines "alter @vsfine2*"]
+} -result {{{alter @vscoarse[pwl] = [ 0 0 1 0 ]} {alter @vscoarse[pwl] = [ 0 0 2e-06 0 2.0001e-06 $&supply 3e-06 $&supply 3.0001e-06 0 ]}} {{alter @vsfine0[pwl] = [ 0 0 1 0 ]} {alter @vsfine0[pwl] = [ 0 0 1e-06 0 1.0001e-06 -$&supply 3e-06 -$&supply 3.0001e-06 0 ]}} {{alter @vsfine2[pwl] = [ 0 0 1 0 ]} {alter @vsfine2[pwl] = [ 0 0 1e-06 0 1.0001e-06 $&supply 3e-06 $&supply 3.0001e-06 0 ]}}}
+
+test model-sequence-2 {change times must rise} -body {
+    model::sequence_lines {{0 0} {0 3} {1 3}} {2e-6 1e-6}
+} -returnCodes error -result {model::sequence_lines: change time "1e-6" does not follow the one before it by more than the edge}
+
+test model-sequence-3 {one change time a change} -body {
+    model::sequence_lines {{0 0} {0 3}} {1e-6 2e-6}
+} -returnCodes error -result {model::sequence_lines: 2 words need 1 change times, 2 given}
+
+test model-sequence-4 {a word out of range is refused} -body {
+    model::sequence_lines {{0 0} {2 3}} {1e-6}
+} -returnCodes error -result {model::sequence_lines: no such word: coarse 2, fine 3, pd 0}
+
 # ---------------------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------------------
