@@ -113,6 +113,7 @@ records: model
 	mkdir -p $(RECORDS)
 	date +%s > $(RECORDS)/started
 	$(MAKE) -j2 record-runs
+	date +%s > $(RECORDS)/finished
 	tclsh benches/records_doc.tcl $(RECORDS) doc/records
 
 record-runs: $(RECORDS)/model.tt.status $(RECORD_TRIMS:%=$(RECORDS)/trim.%.status) \

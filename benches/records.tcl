@@ -16,7 +16,7 @@ if {[llength $argv] != 1 || $record ni {thd transfer spectrum agc}} {
 
 # Fitted parameters of a model bench run: "printed" converts the figures
 # that the bench printed, "file" takes the params.inc that it leaves.
-set params_source printed
+set params_source file
 
 set save   "save v.xload.vsensep#branch v.xload.vsensen#branch"
 set output "i(v.xload.vsensep) - i(v.xload.vsensen)"
@@ -80,7 +80,12 @@ proc params_file {name} {
     global run params_source printed_names
     set folder [bench_folder $name]
     if {$params_source eq "file"} {
-        return [file join $folder params.inc]
+        set path [file join $folder params.inc]
+        if {![file isfile $path]} {
+            puts stderr "records.tcl: the model bench left no $path"
+            exit 1
+        }
+        return $path
     }
 
     set figures [printed $folder]
@@ -103,6 +108,17 @@ proc params_file {name} {
         }
     }
     checked {model::write_params [file join $run params_$name.inc] $params}
+}
+
+# Whether a model bench run left fitted parameters
+proc has_fit {name} {
+    global records params_source
+    set folder [file join $records $name spec model tt]
+    if {$params_source eq "file"} {
+        return [file isfile [file join $folder params.inc]]
+    }
+    expr {[file isfile [file join $folder command.log]]
+        && [dict exists [printed $folder] fine_k3]}
 }
 
 proc trim_code {name} {
@@ -166,7 +182,13 @@ proc record_thd {} {
     set stop [expr {$settle + $cycles / $freq}]
 
     set rows {}
+    # A trim whose model bench failed is left out, and that run fails the
+    # records on its own.
     foreach trim $trims {
+        if {![has_fit trim.$trim]} {
+            puts stderr "records.tcl: no fitted parameters at trim $trim, left out"
+            continue
+        }
         figure fit_code_trim$trim [trim_code trim.$trim] %d
         set control [list $save [model::word_lines 1 6] "option reltol=1e-6"]
         foreach amplitude $amplitudes {
@@ -184,6 +206,10 @@ proc record_thd {} {
             figure thd_trim${trim}_${nanoamperes}na_db $thd %.2f
             lappend rows [list $trim $amplitude [format %.2f $thd]]
         }
+    }
+    if {![llength $rows]} {
+        puts stderr "records.tcl: no trim had fitted parameters"
+        exit 1
     }
     write_csv thd_amplitude trim,amplitude_ua,thd_db $rows
 

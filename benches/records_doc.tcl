@@ -69,7 +69,10 @@ proc failure {name} {
     set path [file join $runs $name.log]
     set status [status $name]
     if {![file isfile $path]} {
-        return "The run did not start ($status)."
+        return "The run did not start."
+    }
+    if {$status eq "not run"} {
+        return "The run did not finish."
     }
     set channel [open $path r]
     set reasons {}
@@ -80,7 +83,10 @@ proc failure {name} {
         }
     }
     close $channel
-    set reason [join [lrange $reasons end-2 end] " "]
+    set reason [lsearch -inline $reasons "*exited with*"]
+    if {$reason eq ""} {
+        set reason [join [lrange $reasons end-2 end] " "]
+    }
     return "The run failed with exit status $status: $reason"
 }
 
@@ -221,7 +227,10 @@ tt\` for each trim code T. Values are in dB of the fundamental." ""
 0.5 uA, 10 periods after 1.5 us) the THD is $macro dB." ""
     foreach trim $trims {
         set fitted [value $figures fit_code_trim$trim %d]
-        if {$fitted ne $trim} {
+        if {![ok trim.$trim]} {
+            miss "The model bench with MODEL_TRIM=$trim failed, so trim $trim has no\
+THD record (section 1). [failure trim.$trim]"
+        } elseif {$fitted ne $trim} {
             miss "The model parameters used for trim $trim were fitted at trim\
 $fitted, because that model bench run made its own trim search (section 1)."
         }
@@ -383,12 +392,16 @@ if {[llength $macro_bws] > 1} {
 [format %.3f [measure::spread_ratio $macro_bws]] on the transistors and\
 [format %.3f [measure::spread_ratio $model_bws]] on the model." ""
 }
+set off {}
 foreach row $rows {
     lassign $row corner code model_bw macro_bw ratio
     if {$ratio ne "-" && abs($ratio - 1.0) > 0.1} {
-        miss "At $corner the model's bandwidth is $model_bw MHz against $macro_bw MHz\
-on the transistors, off by more than 10 % (section 5)."
+        lappend off "$model_bw against $macro_bw MHz at $corner"
     }
+}
+if {[llength $off]} {
+    miss "The model's bandwidth at maximum gain is off that of the transistors by\
+more than 10 %: [join $off {, }] (section 5)."
 }
 
 # 6. Misses ---------------------------------------------------------------------
@@ -403,30 +416,38 @@ if {[llength $misses] == 0} {
     }
 }
 
-set started [file join $runs started]
-if {[file isfile $started]} {
-    set channel [open $started r]
-    set start [string trim [read $channel]]
-    close $channel
-    put "The whole of \`make records\` took\
-[format %.0f [expr {([clock seconds] - $start) / 60.0}]] minutes." ""
+set stamps {}
+foreach stamp {started finished} {
+    set path [file join $runs $stamp]
+    if {[file isfile $path]} {
+        set channel [open $path r]
+        lappend stamps [string trim [read $channel]]
+        close $channel
+    }
+}
+if {[llength $stamps] == 2} {
+    lassign $stamps start finish
+    put "The runs of \`make records\` took\
+[format %.0f [expr {($finish - $start) / 60.0}]] minutes." ""
 }
 
 set channel [open [file join $output records.rst] w]
-puts -nonewline $channel [join $text \n]
+puts $channel [string trimright [join $text \n]]
 close $channel
 puts "wrote [file join $output records.rst]"
 
 # ---------------------------------------------------------------------------
 # Verdict
 # ---------------------------------------------------------------------------
-set failed {}
-foreach path [lsort [glob -nocomplain -directory $runs *.status]] {
-    set name [file rootname [file tail $path]]
-    if {![ok $name]} {
-        lappend failed $name
+set expected [concat [lmap corner $corners {string cat model. $corner}] \
+    [lmap trim $trims {string cat trim. $trim}] \
+    [lmap bench {thd transfer spectrum agc} {string cat records_ $bench}]]
+set failed [lmap name $expected {
+    if {[ok $name]} {
+        continue
     }
-}
+    set name
+}]
 if {[llength $failed]} {
     puts stderr "records_doc.tcl: failed runs: [join $failed {, }]"
     exit 1

@@ -215,3 +215,10 @@ word change injects up to 129 fC of common-mode charge at ss_cold
 channel charge of the compensation-array switches. The unselected plates of
 the compensation arrays float, which is why node A is clamped to VSS in
 power-down (design notes, section 18).
+
+The Verilog-A stage models match the gain of every word within 0.05 dB at
+the four locked corners, but their bandwidth at maximum gain is 14 to 18 %
+below that of the transistors, they carry almost none of the transistors'
+distortion (THD at 10 MHz and IM3), and their word-change charge is not
+fitted (Ascrel records on the stage models, sections 1 and 3 to 5, from
+`make records`).
