@@ -14,10 +14,6 @@ if {[llength $argv] != 1 || $record ni {thd transfer spectrum agc}} {
     exit 1
 }
 
-# Fitted parameters of a model bench run: "printed" converts the figures
-# that the bench printed, "file" takes the params.inc that it leaves.
-set params_source file
-
 set save   "save v.xload.vsensep#branch v.xload.vsensen#branch"
 set output "i(v.xload.vsensep) - i(v.xload.vsensen)"
 set common "(i(v.xload.vsensep) + i(v.xload.vsensen)) / 2"
@@ -62,63 +58,20 @@ proc printed {folder} {
     return $figures
 }
 
-# Printed figure, unit scale and parameter of each stage
-set printed_names {
-    wc          1      wc
-    iq_ua       1e-6   iq
-    k3          1      k3
-    gm_fb_ms    1e-3   gm_fb
-    ca0_pf      1e-12  ca0
-    rin_ohm     1      rin
-    vin_v       1      vin
-    rout_kohm   1e3    rout
-    vout_v      1      vout
-    icm_ua      1e-6   icm
-}
-
+# params.inc that a model bench run left
 proc params_file {name} {
-    global run params_source printed_names
-    set folder [bench_folder $name]
-    if {$params_source eq "file"} {
-        set path [file join $folder params.inc]
-        if {![file isfile $path]} {
-            puts stderr "records.tcl: the model bench left no $path"
-            exit 1
-        }
-        return $path
+    set path [file join [bench_folder $name] params.inc]
+    if {![file isfile $path]} {
+        puts stderr "records.tcl: the model bench left no $path"
+        exit 1
     }
-
-    set figures [printed $folder]
-    set names $printed_names
-    lappend names cc1_pf 1e-12 cc1 w0 1 w0 w1 1 w1 w2 1 w2 \
-        cf0_pf 1e-12 cf0 cf1_pf 1e-12 cf1 cf2_pf 1e-12 cf2
-    set params {}
-    foreach {printed scale parameter} $names {
-        foreach stage {coarse fine} {
-            if {[dict exists $figures ${stage}_$printed]} {
-                dict set params ${stage}_$parameter \
-                    [expr {$scale * [dict get $figures ${stage}_$printed]}]
-            }
-        }
-    }
-    foreach {printed scale parameter} {tau_default_ns 1e-9 tau qinj_default_fc 1e-15 qinj
-            pin_width_v 1 vsw} {
-        foreach stage {coarse fine} {
-            dict set params ${stage}_$parameter [expr {$scale * [dict get $figures $printed]}]
-        }
-    }
-    checked {model::write_params [file join $run params_$name.inc] $params}
+    return $path
 }
 
 # Whether a model bench run left fitted parameters
 proc has_fit {name} {
-    global records params_source
-    set folder [file join $records $name spec model tt]
-    if {$params_source eq "file"} {
-        return [file isfile [file join $folder params.inc]]
-    }
-    expr {[file isfile [file join $folder command.log]]
-        && [dict exists [printed $folder] fine_k3]}
+    global records
+    file isfile [file join $records $name spec model tt params.inc]
 }
 
 proc trim_code {name} {

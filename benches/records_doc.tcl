@@ -280,9 +280,10 @@ table." ""
     put [table {Source Slope {Offset (uA)} {At -3 uA (dB)} {At 3 uA (dB)}} $rows] ""
     foreach end {low high} input {-3 3} {
         if {[dict exists $figures model_${end}_db] && [dict exists $figures macro_${end}_db]
-                && abs([dict get $figures model_${end}_db] - [dict get $figures macro_${end}_db]) > 1.0} {
-            miss "At $input uA the model compresses by [value $figures model_${end}_db %.2f] dB\
-and the transistors by [value $figures macro_${end}_db %.2f] dB (section 2)."
+                && abs([dict get $figures model_${end}_db] - [dict get $figures macro_${end}_db]) > 0.05} {
+            miss "At $input uA the model's secant lies [value $figures model_${end}_db %.4f] dB\
+from its slope at zero and that of the transistors\
+[value $figures macro_${end}_db %.4f] dB (section 2)."
         }
     }
 }
@@ -342,13 +343,24 @@ over that period. The last row is the transistors at tt (trim\
             $from $to $edge $settle $charge $peak]
     }
     put [table {Source From To {Edge (us)} {Settling (ns)} {Charge (fC)} {Peak (uA)}} $rows] ""
-    set qinj [value $tt qinj_default_fc]
-    miss "The model's word-change charge and time constant are not fitted (qinj\
-$qinj fC and tau [value $tt tau_default_ns] ns in both stages). Its common-mode\
-charge is nil where the transistors give\
-[value $figures macro_charge_0_3_to_1_3_fc] fC and a\
-[value $figures macro_peak_0_3_to_1_3_ua] uA peak on the change from 0/3 to\
-1/3 (section 4)."
+    foreach row [read_csv agc_changes] {
+        lassign $row source from to edge settle charge peak
+        if {$from eq "0/3" && $to eq "1/3"} {
+            set change($source) [list $settle $charge]
+        }
+    }
+    if {[info exists change(model)] && [info exists change(macro)]} {
+        lassign $change(model) model_settle model_charge
+        lassign $change(macro) macro_settle macro_charge
+        if {abs($model_charge - $macro_charge) > 0.5 * abs($macro_charge)} {
+            miss "On the change from 0/3 to 1/3 the model's common-mode charge is\
+$model_charge fC against $macro_charge fC on the transistors (section 4)."
+        }
+        if {$model_settle > 2.0 * $macro_settle || $macro_settle > 2.0 * $model_settle} {
+            miss "On the change from 0/3 to 1/3 the model settles in $model_settle ns\
+against $macro_settle ns on the transistors (section 4)."
+        }
+    }
 }
 
 # 5. Corners --------------------------------------------------------------------

@@ -217,8 +217,9 @@ the compensation arrays float, which is why node A is clamped to VSS in
 power-down (design notes, section 18).
 
 The Verilog-A stage models match the gain of every word within 0.05 dB at
-the four locked corners, but their bandwidth at maximum gain is 14 to 18 %
-below that of the transistors, they carry almost none of the transistors'
-distortion (THD at 10 MHz and IM3), and their word-change charge is not
-fitted (Ascrel records on the stage models, sections 1 and 3 to 5, from
-`make records`).
+the four locked corners and the IM3 of the transistors within 3 dB at tt,
+but their bandwidth at maximum gain is 14 to 18 % below that of the
+transistors, their DC transfer expands slightly where the transistors' is
+straight, and the coarse change from 0/3 to 1/3 injects no common-mode
+charge where the transistors give about 43 fC (Ascrel records on the stage
+models, sections 2 to 5, from `make records`).
