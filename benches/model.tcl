@@ -227,7 +227,10 @@ set control {}
 foreach {stage coarse fine span output} [list \
         coarse 1 0 $c_span {(i(v.xdut.vmidp) - i(v.xdut.vmidn)) / 2} \
         fine   0 4 $f_span {(i(voutp) - i(voutn)) / 2}] {
-    set step [expr {2.0 * $span / $sweep_points}]
+    # Round the step first and span a whole number of steps, because ngspice
+    # drops the last point when the printed span is a hair short.
+    set step [format %.3e [expr {2.0 * $span / $sweep_points}]]
+    set span [expr {$step * $sweep_points / 2.0}]
     lappend control [stage_word_lines $coarse $fine] "alterparam acin = 0" reset \
         [format "dc idiff %.6e %.6e %.6e" [expr {-$span}] $span $step] \
         "let y = $output" "wrdata sweep_$stage.txt y" destroy
