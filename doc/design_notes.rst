@@ -388,3 +388,49 @@ two-tone run then took 890 thousand time points and 8 minutes. Every ddt
 now has a constant factor: the pole equation is scaled by 2 pi f_p tp0 and
 the switch charge is qinj (x - xs)/tau, which equals qinj ddt(xs) by the
 state equation.
+
+22. Crossing corners
+====================
+
+`make crossings` ran each block's shortest bench once on the final circuit,
+with the fine networks extracted, at the crossing corners of
+benches/crossings.toml and at ss_cold (124 minutes on one core at a time).
+Every row that those benches print was met at every crossing corner, so no
+block needed mending there. The corners are given in the following table.
+
+==========  ===========  ======  ===========  =========
+Corner      Transistors  Supply  Temperature  Passives
+==========  ===========  ======  ===========  =========
+ss_cold     ss           3.0 V   -40 C        wcs
+ss_cold_hi  ss           3.6 V   -40 C        wcs
+ff_hot_lo   ff           3.0 V   85 C         bcs
+ss_bcs      ss           3.0 V   -40 C        bcs
+ss_hot_bcs  ss           3.0 V   85 C         bcs
+ff_wcs      ff           3.6 V   85 C         wcs
+==========  ===========  ======  ===========  =========
+
+The figures of the run are given in the following table: saturation margin
+of the fine networks at I_M (transconductor), active power and power-down
+current (power), gain error and maximum gain (gain), output common mode
+(tone), wake-up settling and time outside compliance (wakeup), and the trim
+code with the lowest bandwidth after trim (trim). Start-up settled in 0.1 us
+at every corner. The gain bench also ran its 30 mismatch samples at each
+corner, with a worst gain error of 0.99 dB at ss_cold.
+
+==========  ======  =====  ======  =====  =====  =====  =====  ======  ====  ========
+Corner      Margin  Power  PD      Gain   Max    CM     Wake   Outside Trim  Bandwidth
+            (mV)    (mW)   (nA)    error  gain   (uA)   (us)   (us)    code  (MHz)
+                                   (dB)   (dB)
+==========  ======  =====  ======  =====  =====  =====  =====  ======  ====  ========
+ss_cold     74.8    1.75   1.19    0.065  33.77  0.18   0.4    0       5     23.43
+ss_cold_hi  77.6    2.29   1.17    0.075  33.78  0.38   0.4    0       5     23.05
+ff_hot_lo   69.3    2.01   12.7    0.071  33.76  0.29   0.4    0       5     23.92
+ss_bcs      74.8    1.78   1.19    0.062  33.78  0.21   0.4    0       2     23.74
+ss_hot_bcs  68.9    1.88   3.58    0.063  33.77  0.17   0.4    0       5     23.84
+ff_wcs      57.3    2.53   16.4    0.085  33.76  0.47   0.4    0       9     23.64
+==========  ======  =====  ======  =====  =====  =====  =====  ======  ====  ========
+
+The smallest margin, 57.3 mV at ff_wcs, is the driven N pair of note 14,
+which is kept as row csc_saturation_crossing in signoff/crossings.toml at
+ss_hot_bcs and ff_wcs. The run logs are in build/crossings, which is not
+committed.
