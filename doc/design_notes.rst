@@ -417,18 +417,18 @@ code with the lowest bandwidth after trim (trim). Start-up settled in 0.1 us
 at every corner. The gain bench also ran its 30 mismatch samples at each
 corner, with a worst gain error of 0.99 dB at ss_cold.
 
-==========  ======  =====  ======  =====  =====  =====  =====  ======  ====  ========
-Corner      Margin  Power  PD      Gain   Max    CM     Wake   Outside Trim  Bandwidth
-            (mV)    (mW)   (nA)    error  gain   (uA)   (us)   (us)    code  (MHz)
-                                   (dB)   (dB)
-==========  ======  =====  ======  =====  =====  =====  =====  ======  ====  ========
-ss_cold     74.8    1.75   1.19    0.065  33.77  0.18   0.4    0       5     23.43
-ss_cold_hi  77.6    2.29   1.17    0.075  33.78  0.38   0.4    0       5     23.05
-ff_hot_lo   69.3    2.01   12.7    0.071  33.76  0.29   0.4    0       5     23.92
-ss_bcs      74.8    1.78   1.19    0.062  33.78  0.21   0.4    0       2     23.74
-ss_hot_bcs  68.9    1.88   3.58    0.063  33.77  0.17   0.4    0       5     23.84
-ff_wcs      57.3    2.53   16.4    0.085  33.76  0.47   0.4    0       9     23.64
-==========  ======  =====  ======  =====  =====  =====  =====  ======  ====  ========
+==========  ======  =====  ====  =====  =====  ====  ====  =======  ====  =========
+Corner      Margin  Power  PD    Gain   Max    CM    Wake  Outside  Trim  Bandwidth
+            (mV)    (mW)   (nA)  error  gain   (uA)  (us)  (us)     code  (MHz)
+                                 (dB)   (dB)
+==========  ======  =====  ====  =====  =====  ====  ====  =======  ====  =========
+ss_cold     74.8    1.75   1.19  0.065  33.77  0.18  0.4   0        5     23.43
+ss_cold_hi  77.6    2.29   1.17  0.075  33.78  0.38  0.4   0        5     23.05
+ff_hot_lo   69.3    2.01   12.7  0.071  33.76  0.29  0.4   0        5     23.92
+ss_bcs      74.8    1.78   1.19  0.062  33.78  0.21  0.4   0        2     23.74
+ss_hot_bcs  68.9    1.88   3.58  0.063  33.77  0.17  0.4   0        5     23.84
+ff_wcs      57.3    2.53   16.4  0.085  33.76  0.47  0.4   0        9     23.64
+==========  ======  =====  ====  =====  =====  ====  ====  =======  ====  =========
 
 The smallest margin, 57.3 mV at ff_wcs, is the driven N pair of note 14,
 which is kept as row csc_saturation_crossing in signoff/crossings.toml at
