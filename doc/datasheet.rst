@@ -1,0 +1,287 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Ascrel current-mode VGA datasheet
+.. ---------------------------------------------------------------------------
+
+==========================================================
+Ascrel: 0 to 33.8 dB current-mode VGA, IHP SG13G2 hard macro
+==========================================================
+
+1. Description
+==============
+
+Ascrel is a fully differential, current-mode variable gain amplifier with a
+digital gain word, for the automatic gain control loop of a receiver
+baseband. It covers 0 to 33.8 dB of current gain in fourteen
+pseudo-exponential words with a nearly constant bandwidth, and powers down
+between bursts. It is built from sg13_hv MOS devices, cap_cmim capacitors and
+rppd resistors, and runs from one supply of 3.0 to 3.6 V over -40 to 85 C.
+
+Two current-follower stages are cascaded. Each stage divides the class-AB
+quiescent current of its transconductor in the ratio (1+x)/(1-x),
+x = D/2^n, with stacked current-steering cells and demultiplexers, so the
+gain depends on the word only through that ratio. The coarse stage (n = 2,
+both bits tied) gives 0 or 16.9 dB, and the fine stage (n = 3) gives 0 to
+16.9 dB in seven codes. A switched cap_cmim array at each follower node
+keeps the ratio of feedback transconductance to capacitance, and so the
+bandwidth, constant over the word. A bias generator with a 4-bit trim and
+power-down feeds both stages, and a static CMOS decoder clamps the fine
+word.
+
+The block diagram shows the cells of the macro. Every box is transistors.
+
+::
+
+            IREF   TRIM[3:0]   PD                   COARSE   FINE[2:0]
+              |        |        |                      |         |
+          +---v--------v--------v---+             +----v---------v----+
+          |      bias_generator     |             |    gain_decoder   |
+          +------------+------------+             +----+---------+----+
+                       | bias lines, replica node       | c, cb   | f, fb
+    INP   +------------v-----------+   +---------------v---------v---+   OUTP
+   ------>|      coarse_stage      |==>|          fine_stage         |------>
+    INN   |   n = 2, 0 / 16.9 dB   |   |     n = 3, 0 to 16.9 dB     |   OUTN
+   ------>+------------------------+   +-----------------------------+------>
+
+    each stage, each half:  current_follower -> transconductor_pN, transconductor_nN
+                            comp_array at node A, one cmfb for both halves
+
+2. Pins
+=======
+
+The pins of the macro are listed in the following table. Output current is
+positive when it flows out of the pin into the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - ground
+     - 0 V
+   * - INP, INN
+     - input
+     - signal current into low-impedance nodes held near VDD/2
+   * - OUTP, OUTN
+     - output
+     - signal current into the next-stage input, 1.3 V to VDD - 1.3 V
+   * - IREF
+     - input
+     - 20 uA sourced into the pin, sunk to VSS by a diode
+   * - COARSE
+     - input
+     - coarse gain bit
+   * - FINE[2:0]
+     - input
+     - fine gain word, code 7 acts as 6
+   * - TRIM[3:0]
+     - input
+     - bias trim, quiescent current (8 + T)/16 of 40 uA a half
+   * - PD
+     - input
+     - power-down, active high
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet was simulated in the test environment of the
+following table, which stands for the macro's place in the receiver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Supply
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current
+     - 20 uA into IREF, 10 MOhm source resistance
+   * - Signal source
+     - 100 kOhm rppd and 1 pF cap_cmim from each input to the midpoint
+   * - Load (next-stage input)
+     - 1 kOhm rppd and 0.5 pF cap_cmim from each output to the midpoint
+   * - Midpoint
+     - VDD/2 through 100 Ohm
+   * - Digital pins
+     - driven to VSS or VDD through 1 kOhm
+
+The corners of the sign-off are given in the following table. Resistor,
+capacitor and bipolar corners follow the transistors' (wcs at ss, bcs at
+ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+   * - tt
+     - typical
+     - 3.3 V
+     - 27 C
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - -40 C
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 85 C
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 85 C
+
+4. Electrical characteristics
+=============================
+
+Every locked row of the specification and every project row is listed in
+the following table with its worst value over the corners and samples it
+was run at. The values come from @RUN@. Every row is judged on transistors,
+with the two fine division networks as extracted layout and every other cell
+as schematic with junction areas and estimated wire loads, except
+model_gain, which compares the model with those transistors. Stretch rows
+gate nothing.
+
+.. include:: characteristics.rst
+
+5. Gain law
+===========
+
+The current gain is I(OUTP) - I(OUTN) = G (I(INP) - I(INN)), with G in dB
+equal to 20log((1+xc)/(1-xc)) + 20log((1+xf)/(1-xf)), xc = 3 COARSE/4 and
+xf = min(FINE, 6)/8. The fine law is given in the following table. The
+coarse stage adds 0 dB (COARSE = 0) or 16.90 dB (COARSE = 1), so the
+fourteen words span 0 to 33.80 dB, and (COARSE 0, FINE 6) and (COARSE 1,
+FINE 0) both give 16.90 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FINE
+     - x
+     - (1+x)/(1-x)
+     - Gain (dB)
+   * - 0
+     - 0
+     - 1.000
+     - 0.00
+   * - 1
+     - 0.125
+     - 1.286
+     - 2.18
+   * - 2
+     - 0.250
+     - 1.667
+     - 4.44
+   * - 3
+     - 0.375
+     - 2.200
+     - 6.85
+   * - 4
+     - 0.500
+     - 3.000
+     - 9.54
+   * - 5
+     - 0.625
+     - 4.333
+     - 12.74
+   * - 6, 7
+     - 0.750
+     - 7.000
+     - 16.90
+
+The gain of the 14 words at tt is plotted against the ideal law below.
+
+.. image:: gain_profile.png
+
+The frequency response of the 14 words at tt, at the trim code that the
+trim search picks, is plotted below.
+
+.. image:: frequency_response.png
+
+6. Bandwidth and trim
+=====================
+
+The trim search measures the bandwidth at maximum gain and takes the lowest
+trim code that gives at least 24 MHz, or code 15 when none does. Every
+bandwidth row is judged after trim. The spread before trim (code 8) and
+after trim is given by corner in the following table (@RUN@).
+
+@TRIMTABLE@
+
+.. image:: bandwidth_trim.png
+
+7. Power-down and wake-up
+=========================
+
+With PD high the bias generator and both stages are off, node A of each
+follower is clamped to VSS, and the supply current is that of leakage (row
+pd_current). After PD falls, each follower holds nodes A and B at preset
+levels, and each cmfb holds its output, for about 0.26 us while the bias
+lines settle, and then the loops close. The output pins stay inside 1.3 V to
+VDD - 1.3 V throughout (row wakeup_compliance), and the gain is within 0.5
+dB of its settled value after the time of row wakeup. The wake-up at tt and
+maximum gain with a 10 MHz, 0.5 uA tone is plotted below.
+
+.. image:: wakeup.png
+
+8. Output offset over mismatch
+==============================
+
+The output offset at maximum gain is set by the mismatch of the division
+networks. Over 30 fixed seeds at tt (steps bench, @RUN@) it was @OFFSET@.
+It is several times the output signal of a 0.5 uA input, so the next stage
+must tolerate it or remove it.
+
+9. Layout
+=========
+
+The fine division networks transconductor_p3 and transconductor_n3 are
+drawn by layout/transconductor.tcl from the kit's device generators: one row
+per CSC level in current-flow order, every steering pair ABBA with a dummy
+finger at each end, one NWell per P level, and a ptap ring around the N
+network. Both pass the kit's KLayout DRC deck with no error and match their
+schematics in netgen (signoff/transconductor_p3.toml and _n3.toml). Their
+sizes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Worst division error (dB)
+   * - transconductor_p3
+     - 3108
+     - @DIVP@
+   * - transconductor_n3
+     - 1952
+     - @DIVN@
+
+.. image:: transconductor_p3.png
+
+.. image:: transconductor_n3.png
+
+10. Model
+=========
+
+model/coarse_stage.va and model/fine_stage.va model one stage each, as
+described in the README. Their parameters are fitted at each corner by the
+model bench from transistor runs of each stage with its real neighbour. The
+model is compared with the transistors in the following table (model bench,
+@RUN@).
+
+@MODELTABLE@
+
+The long records of doc/records/records.rst were made on the models with
+`make records`. THD at 10 MHz and maximum gain against the input amplitude
+is plotted below.
+
+.. image:: thd_amplitude.png
