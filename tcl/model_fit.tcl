@@ -239,32 +239,13 @@ proc modelfit::tone_phasor {times values freq t_start t_end} {
     }
     set start [measure::Window $times $t_start]
     set stop  [measure::Window $times [expr {$t_start + $count / $freq}]]
-    set omega [expr {2.0 * $pi * $freq}]
-
-    set first [measure::Locate $times $start]
-    set last  [measure::Locate $times $stop]
-    set pointTimes  [list $start]
-    set pointValues [list [measure::ValueAt $times $values $first $start]]
-    for {set k [expr {$first + 1}]} {$k <= $last} {incr k} {
-        set time [lindex $times $k]
-        if {$time > $start && $time < $stop} {
-            lappend pointTimes  $time
-            lappend pointValues [lindex $values $k]
-        }
-    }
-    lappend pointTimes  $stop
-    lappend pointValues [measure::ValueAt $times $values $last $stop]
-
-    set re 0.0
-    set im 0.0
-    foreach t0 [lrange $pointTimes 0 end-1] v0 [lrange $pointValues 0 end-1] \
-            t1 [lrange $pointTimes 1 end] v1 [lrange $pointValues 1 end] {
-        set half [expr {0.5 * ($t1 - $t0)}]
-        set re [expr {$re + $half * ($v0 * cos($omega*$t0) + $v1 * cos($omega*$t1))}]
-        set im [expr {$im - $half * ($v0 * sin($omega*$t0) + $v1 * sin($omega*$t1))}]
-    }
-    set scale [expr {2.0 / ($stop - $start)}]
-    list [expr {$scale * $re}] [expr {$scale * $im}]
+    # measure::Phasor counts phase from the window start, so turn it back to
+    # t = 0.
+    lassign [measure::Phasor $times $values $freq $start $stop] inPhase quadrature
+    set phi [expr {2.0 * $pi * $freq * $start}]
+    set re  [expr {$inPhase * cos($phi) - $quadrature * sin($phi)}]
+    set im  [expr {-$quadrature * cos($phi) - $inPhase * sin($phi)}]
+    list $re $im
 }
 
 # IM3 of one signal against its tones, as a complex ratio whose phase is
