@@ -2,9 +2,9 @@
 .. datasheet.rst   Ascrel current-mode VGA datasheet
 .. ---------------------------------------------------------------------------
 
-==========================================================
+============================================================
 Ascrel: 0 to 33.8 dB current-mode VGA, IHP SG13G2 hard macro
-==========================================================
+============================================================
 
 1. Description
 ==============
@@ -144,7 +144,7 @@ ff).
 
 Every locked row of the specification and every project row is listed in
 the following table with its worst value over the corners and samples it
-was run at. The values come from @RUN@. Every row is judged on transistors,
+was run at. The values come from the sign-off that .ci/run makes of this revision (`signoff run signoff/ascrel.toml`). Every row is judged on transistors,
 with the two fine division networks as extracted layout and every other cell
 as schematic with junction areas and estimated wire loads, except
 model_gain, which compares the model with those transistors. Stretch rows
@@ -213,9 +213,45 @@ trim search picks, is plotted below.
 The trim search measures the bandwidth at maximum gain and takes the lowest
 trim code that gives at least 24 MHz, or code 15 when none does. Every
 bandwidth row is judged after trim. The spread before trim (code 8) and
-after trim is given by corner in the following table (@RUN@).
+after trim is given by corner in the following table, from the trim bench
+of that sign-off.
 
-@TRIMTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest bandwidth at trim 8 (MHz)
+     - Ratio at trim 8
+     - Trim code picked
+     - Lowest bandwidth after trim (MHz)
+     - Ratio after trim
+   * - tt
+     - 27.84
+     - 1.070
+     - 5
+     - 23.55
+     - 1.067
+   * - ss_cold
+     - 27.52
+     - 1.078
+     - 5
+     - 23.43
+     - 1.075
+   * - ss_hot
+     - 22.40
+     - 1.089
+     - 8
+     - 22.40
+     - 1.089
+   * - ff_hot
+     - 27.54
+     - 1.092
+     - 6
+     - 24.42
+     - 1.086
+
+The search lowers the bias wherever code 8 gives more than the 24 MHz
+target, which saves supply current at tt, ss_cold and ff_hot.
 
 .. image:: bandwidth_trim.png
 
@@ -237,7 +273,8 @@ maximum gain with a 10 MHz, 0.5 uA tone is plotted below.
 ==============================
 
 The output offset at maximum gain is set by the mismatch of the division
-networks. Over 30 fixed seeds at tt (steps bench, @RUN@) it was @OFFSET@.
+networks. Over 30 fixed seeds at tt (steps bench of the same sign-off) it had a mean
+of -4.4 uA and a standard deviation of 43.9 uA, from -95.2 to 106.7 uA.
 It is several times the output signal of a 0.5 uA input, so the next stage
 must tolerate it or remove it.
 
@@ -250,7 +287,9 @@ per CSC level in current-flow order, every steering pair ABBA with a dummy
 finger at each end, one NWell per P level, and a ptap ring around the N
 network. Both pass the kit's KLayout DRC deck with no error and match their
 schematics in netgen (signoff/transconductor_p3.toml and _n3.toml). Their
-sizes are given in the following table.
+areas and the worst deviation of O2/O3 from (1+x)/(1-x) over every fine
+code at I_Q and I_M on the extracted netlist (division bench of the same
+configurations, every locked corner) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -260,10 +299,10 @@ sizes are given in the following table.
      - Worst division error (dB)
    * - transconductor_p3
      - 3108
-     - @DIVP@
+     - 0.028 (ss_hot)
    * - transconductor_n3
      - 1952
-     - @DIVN@
+     - 0.079 (ss_cold)
 
 .. image:: transconductor_p3.png
 
@@ -275,10 +314,44 @@ sizes are given in the following table.
 model/coarse_stage.va and model/fine_stage.va model one stage each, as
 described in the README. Their parameters are fitted at each corner by the
 model bench from transistor runs of each stage with its real neighbour. The
-model is compared with the transistors in the following table (model bench,
-@RUN@).
+model is compared with the transistors in the following table.
 
-@MODELTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Worst gain difference (dB)
+     - Bandwidth, model (MHz)
+     - Bandwidth, transistors (MHz)
+   * - tt
+     - 5
+     - 0.038
+     - 20.82
+     - 24.70
+   * - ss_cold
+     - 5
+     - 0.038
+     - 21.29
+     - 24.73
+   * - ss_hot
+     - 8
+     - 0.038
+     - 19.84
+     - 24.22
+   * - ff_hot
+     - 6
+     - 0.041
+     - 21.21
+     - 25.35
+
+The tt line is the sign-off's (row model_gain), the other corners come from
+`make records` (doc/records/records.rst, section 5). At tt the model's IM3
+with two 0.25 uA tones at 5 and 6 MHz is -73.4 dBc against -70.8 dBc in
+transistors. The model's bandwidth is 14 to 18 % low, because one pole a
+stage cannot follow the transistors' response (design notes, section 21).
+The model of a coarse word change leaves out the common-mode charge that
+reaches the output through the fine stage.
 
 The long records of doc/records/records.rst were made on the models with
 `make records`. THD at 10 MHz and maximum gain against the input amplitude

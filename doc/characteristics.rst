@@ -1,0 +1,278 @@
+.. Printed by doc/characteristics.py from the sign-off run of .ci/run (build/signoff/ascrel/spec/values.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - At
+     - Corners
+     - Netlist
+   * - gain_error
+     - gain.error_max_db
+     - at most 1.5 dB
+     - 0.0777 dB
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - gain_max
+     - gain.max_db
+     - at least 32 dB
+     - 33.77 dB
+     - ss_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - fine_step
+     - steps.fine_step_min_db
+     - at least 1 dB
+     - 2 dB
+     - tt sample 12
+     - tt, 30 samples
+     - schematic, fine networks extracted
+   * - bw_min
+     - trim.bw_min_mhz
+     - at least 10 MHz
+     - 22.4 MHz
+     - ss_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - bw_ratio
+     - trim.bw_ratio
+     - at most 1.5
+     - 1.089
+     - ss_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - bw_stretch
+     - trim.bw_min_mhz
+     - at least 20 MHz (stretch)
+     - 22.4 MHz
+     - ss_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - im3
+     - im3.im3_dbc
+     - at most -35 dBc
+     - -57.83 dBc
+     - tt
+     - tt
+     - schematic, fine networks extracted
+   * - noise
+     - noise.input_pa_rthz
+     - at most 5 pA/rtHz (stretch)
+     - 6.083 pA/rtHz
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - wakeup
+     - wakeup.settle_us
+     - at most 1 us
+     - 0.4 us
+     - tt
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - active_power
+     - power.active_mw
+     - at most 4 mW
+     - 2.156 mW
+     - tt
+     - tt
+     - schematic, fine networks extracted
+   * - pd_current
+     - power.pd_current_ua
+     - at most 1 uA
+     - 0.01642 uA
+     - ff_hot
+     - ff_hot
+     - schematic, fine networks extracted
+   * - function_sweep
+     - sweep.gain_error_max_db
+     - at most 1.5 dB
+     - 0.0664 dB
+     - tt
+     - tt
+     - schematic, fine networks extracted
+   * - fine_clamp
+     - sweep.clamp_error_db
+     - at most 0.2 dB
+     - 0 dB
+     - tt
+     - tt
+     - schematic, fine networks extracted
+   * - function_tone
+     - tone.gain_error_max_db
+     - at most 1.5 dB
+     - 0.0372 dB
+     - ss_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - output_cm
+     - tone.out_cm_ua
+     - at most 5 uA
+     - 0.5281 uA
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - loop_pm
+     - stability.loop_pm_deg
+     - at least 45 deg
+     - 70.69 deg
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - cmfb_pm
+     - stability.cmfb_pm_deg
+     - at least 45 deg
+     - 91.18 deg
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - startup
+     - startup.settle_us
+     - at most 5 us
+     - 0.1 us
+     - tt
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - model_gain
+     - model.gain_error_max_db
+     - at most 0.5 dB
+     - 0.03834 dB
+     - tt
+     - tt
+     - model against transistors
+   * - iq_servo
+     - power.iq_error_pct
+     - at most 20 %
+     - 8.921 %
+     - ss_cold
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - csc_saturation
+     - transconductor.sat_margin_min_mv
+     - at least 50 mV
+     - 69.34 mV
+     - ss_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - cm_loop_gain
+     - stability.cm_gain_min_db
+     - at least 40 dB
+     - 53 dB
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - cm_loop_gain_trim0
+     - stability_trim0.cm_gain_min_db
+     - at least 40 dB
+     - 58.37 dB
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - cm_injection
+     - tone.cm_inject_out_ua
+     - at most 5 uA
+     - 0.5281 uA
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - loop_pm_trim0
+     - stability_trim0.loop_pm_deg
+     - at least 45 deg
+     - 76.32 deg
+     - tt
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - cmfb_pm_trim0
+     - stability_trim0.cmfb_pm_deg
+     - at least 45 deg
+     - 75.56 deg
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - servo_pm
+     - stability.servo_pm_deg
+     - at least 45 deg
+     - 68.51 deg
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - servo_pm_trim0
+     - stability_trim0.servo_pm_deg
+     - at least 45 deg
+     - 72.68 deg
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - follower_cm_pm
+     - stability.follower_cm_pm_deg
+     - at least 45 deg
+     - 67.06 deg
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - follower_cm_pm_trim0
+     - stability_trim0.follower_cm_pm_deg
+     - at least 45 deg
+     - 78.38 deg
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - cmstep_peak
+     - cmstep.peak_ua
+     - at most 100 uA
+     - 60.6 uA
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - cmstep_lobes
+     - cmstep.lobes
+     - at most 2
+     - 2
+     - tt
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - wakeup_compliance
+     - wakeup.outside_compliance_us
+     - at most 0 us
+     - 0 us
+     - tt
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - fine_step_corners
+     - steps.fine_step_min_db
+     - at least 1 dB (stretch)
+     - 2.155 dB
+     - tt
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - im3_corners
+     - im3.im3_dbc
+     - at most -35 dBc (stretch)
+     - -56.49 dBc
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - function_sweep_corners
+     - sweep.gain_error_max_db
+     - at most 1.5 dB (stretch)
+     - 0.0812 dB
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - active_power_corners
+     - power.active_mw
+     - at most 4 mW (stretch)
+     - 2.627 mW
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - gain_error_mismatch
+     - gain.error_max_db
+     - at most 1.5 dB
+     - 0.8549 dB
+     - tt sample 6
+     - tt, 30 samples
+     - schematic, fine networks extracted

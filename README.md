@@ -39,76 +39,65 @@ The macro is built from the cells below; every box is transistors.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/ascrel.toml` on the
-schematic (sg13_hv transistors with kit junction areas and estimated wire
-loads, no extracted layout), over the four corners of the locked limits (tt;
-ss_cold: ss, 3.0 V, -40 C; ss_hot: ss, 3.0 V, 85 C; ff_hot: ff, 3.6 V, 85 C).
-Each value is the worst over the corners listed. Bandwidth rows are after
-the trim search at each corner.
+The figures below come from the sign-off that `.ci/run` makes of this
+revision (`signoff run signoff/ascrel.toml`, SIGNOFF PASS), over the four
+corners of the locked limits (tt; ss_cold: ss, 3.0 V, -40 C; ss_hot: ss,
+3.0 V, 85 C; ff_hot: ff, 3.6 V, 85 C). Every row is judged on transistors,
+with transconductor_p3 and transconductor_n3 as their extracted layout
+(capacitance only) and every other cell as schematic with junction areas and
+estimated wire loads. model_gain compares the model with those transistors.
+Each value is the worst over the corners or samples listed, bandwidth rows
+after the trim search at each corner. The table is printed by
+doc/characteristics.py from that run.
 
-The rows of the specification come first, then the project's own rows from
-the design review, then stretch rows that run the typical-only benches at
-every corner.
+| Row | Figure | Limit | Worst | At | Corners | Netlist |
+|---|---|---|---|---|---|---|
+| gain_error | gain.error_max_db | at most 1.5 dB | 0.0777 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| gain_max | gain.max_db | at least 32 dB | 33.77 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| fine_step | steps.fine_step_min_db | at least 1 dB | 2 dB | tt sample 12 | tt, 30 samples | schematic, fine networks extracted |
+| bw_min | trim.bw_min_mhz | at least 10 MHz | 22.4 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| bw_ratio | trim.bw_ratio | at most 1.5 | 1.089 | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| bw_stretch | trim.bw_min_mhz | at least 20 MHz (stretch) | 22.4 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| im3 | im3.im3_dbc | at most -35 dBc | -57.83 dBc | tt | tt | schematic, fine networks extracted |
+| noise | noise.input_pa_rthz | at most 5 pA/rtHz (stretch) | 6.083 pA/rtHz | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| wakeup | wakeup.settle_us | at most 1 us | 0.4 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| active_power | power.active_mw | at most 4 mW | 2.156 mW | tt | tt | schematic, fine networks extracted |
+| pd_current | power.pd_current_ua | at most 1 uA | 0.01642 uA | ff_hot | ff_hot | schematic, fine networks extracted |
+| function_sweep | sweep.gain_error_max_db | at most 1.5 dB | 0.0664 dB | tt | tt | schematic, fine networks extracted |
+| fine_clamp | sweep.clamp_error_db | at most 0.2 dB | 0 dB | tt | tt | schematic, fine networks extracted |
+| function_tone | tone.gain_error_max_db | at most 1.5 dB | 0.0372 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| output_cm | tone.out_cm_ua | at most 5 uA | 0.5281 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| loop_pm | stability.loop_pm_deg | at least 45 deg | 70.69 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| cmfb_pm | stability.cmfb_pm_deg | at least 45 deg | 91.18 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| startup | startup.settle_us | at most 5 us | 0.1 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| model_gain | model.gain_error_max_db | at most 0.5 dB | 0.03834 dB | tt | tt | model against transistors |
+| iq_servo | power.iq_error_pct | at most 20 % | 8.921 % | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| csc_saturation | transconductor.sat_margin_min_mv | at least 50 mV | 69.34 mV | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| cm_loop_gain | stability.cm_gain_min_db | at least 40 dB | 53 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| cm_loop_gain_trim0 | stability_trim0.cm_gain_min_db | at least 40 dB | 58.37 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| cm_injection | tone.cm_inject_out_ua | at most 5 uA | 0.5281 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| loop_pm_trim0 | stability_trim0.loop_pm_deg | at least 45 deg | 76.32 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| cmfb_pm_trim0 | stability_trim0.cmfb_pm_deg | at least 45 deg | 75.56 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| servo_pm | stability.servo_pm_deg | at least 45 deg | 68.51 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| servo_pm_trim0 | stability_trim0.servo_pm_deg | at least 45 deg | 72.68 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| follower_cm_pm | stability.follower_cm_pm_deg | at least 45 deg | 67.06 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| follower_cm_pm_trim0 | stability_trim0.follower_cm_pm_deg | at least 45 deg | 78.38 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| cmstep_peak | cmstep.peak_ua | at most 100 uA | 60.6 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| cmstep_lobes | cmstep.lobes | at most 2 | 2 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| wakeup_compliance | wakeup.outside_compliance_us | at most 0 us | 0 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| fine_step_corners | steps.fine_step_min_db | at least 1 dB (stretch) | 2.155 dB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| im3_corners | im3.im3_dbc | at most -35 dBc (stretch) | -56.49 dBc | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| function_sweep_corners | sweep.gain_error_max_db | at most 1.5 dB (stretch) | 0.0812 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| active_power_corners | power.active_mw | at most 4 mW (stretch) | 2.627 mW | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| gain_error_mismatch | gain.error_max_db | at most 1.5 dB | 0.8549 dB | tt sample 6 | tt, 30 samples | schematic, fine networks extracted |
 
-| Row | Figure | Limit | Value | Corners | Run |
-|---|---|---|---|---|---|
-| gain_error | gain.error_max_db | at most 1.5 dB | 0.0897 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| gain_max | gain.max_db | at least 32 dB | 33.79 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| fine_step | steps.fine_step_min_db | at least 1 dB | 1.862 dB | tt, 30 samples | sign-off, schematic |
-| bw_min | trim.bw_min_mhz | at least 10 MHz | 24.38 MHz | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| bw_ratio | trim.bw_ratio | at most 1.5 | 1.276 | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| bw_stretch | trim.bw_min_mhz | at least 20 MHz (stretch) | 24.38 MHz | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| im3 | im3.im3_dbc | at most -35 dBc | -56.66 dBc | tt | sign-off, schematic |
-| noise | noise.input_pa_rthz | at most 5 pA/rtHz (stretch) | 6.081 pA/rtHz | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| wakeup | wakeup.settle_us | at most 1 us | 0.4 us | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| active_power | power.active_mw | at most 4 mW | 2.003 mW | tt | sign-off, schematic |
-| pd_current | power.pd_current_ua | at most 1 uA | 0.008588 uA | ff_hot | sign-off, schematic |
-| function_sweep | sweep.gain_error_max_db | at most 1.5 dB | 0.0808 dB | tt | sign-off, schematic |
-| fine_clamp | sweep.clamp_error_db | at most 0.2 dB | 0 dB | tt | sign-off, schematic |
-| function_tone | tone.gain_error_max_db | at most 1.5 dB | 0.0711 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| output_cm | tone.out_cm_ua | at most 5 uA | 0.3102 uA | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| loop_pm | stability.loop_pm_deg | at least 45 deg | 69.85 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| cmfb_pm | stability.cmfb_pm_deg | at least 45 deg | 79 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| startup | startup.settle_us | at most 5 us | 0.1 us | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| model_gain | model.gain_error_max_db | at most 0.5 dB | not built | tt | pending |
-| iq_servo | power.iq_error_pct | at most 20 % | 9.057 % | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| csc_saturation | transconductor.sat_margin_min_mv | at least 50 mV | 59.17 mV | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| cm_loop_gain | stability.cm_gain_min_db | at least 40 dB | 53.06 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| cm_injection | tone.cm_inject_out_ua | at most 5 uA | 0.3102 uA | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| loop_pm_trim0 | stability.loop_pm_trim0_deg | at least 45 deg | 78.16 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| cmfb_pm_trim0 | stability.cmfb_pm_trim0_deg | at least 45 deg | 49.39 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| servo_pm | stability.servo_pm_deg | at least 45 deg | 68.82 deg | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| fine_step_corners | steps.fine_step_min_db | at least 1 dB (stretch) | 2.148 dB | tt, ss_cold, ss_hot, ff_hot, no mismatch | sign-off, schematic |
-| im3_corners | im3.im3_dbc | at most -35 dBc (stretch) | -55.5 dBc | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| function_sweep_corners | sweep.gain_error_max_db | at most 1.5 dB (stretch) | 0.0852 dB | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-| active_power_corners | power.active_mw | at most 4 mW (stretch) | 2.458 mW | tt, ss_cold, ss_hot, ff_hot | sign-off, schematic |
-
-Other figures of the same run are given in the following table. They carry
-no limit of the specification.
-
-| Figure                          | Value                                              | Corners |
-|---------------------------------|----------------------------------------------------|---------|
-| trim.code                       | 9 (tt), 8 (ss_cold), 13 (ss_hot), 10 (ff_hot)      | all     |
-| trim.untrimmed_bw_min_mhz       | 19.8 to 24.4 MHz at trim 8                         | all     |
-| trim.untrimmed_bw_ratio         | 1.15 to 1.26 at trim 8                             | all     |
-| trim.peaking_db                 | under 0.01 dB at maximum gain                      | all     |
-| steps.offset_ua, maximum gain   | mean 1.3 uA, sigma 47 uA, -66 to 154 uA            | tt, 30 samples |
-| power.iq_coarse_p_ua, trim 15   | 55.2 uA (57.5 uA intended)                         | tt      |
-| gain.fine_ratio_p, maximum gain | 7.00 (7 intended)                                  | tt      |
-
-The output offset at maximum gain is set by the division mismatch of the
-stages and is several times the signal of a 0.5 uA input, so the next stage
-must tolerate it or remove it. Start-up settles within the first 10 MHz cycle
-after the supply reaches 90 %, so 0.1 us is the resolution of that figure.
-The power bench was also run at tt with the supply at 3.0 and 3.6 V (`signoff
-sim signoff/ascrel.toml power --corner tt --at vdd=3.0,3.6`): I_Q is 55.1 and
-55.2 uA a half at trim 15.
-
-The model row is not met because the Verilog-A model is not built yet. The
-stretch noise row is missed. Both stand in signoff/pending with every other
-part not built yet (the model, the layout of the fine transconductors and
-its configurations, the layout fault, the fault that moves a model figure,
-and the datasheet).
+The stretch row noise is missed, and stands in signoff/pending with its
+three recorded attempts (design notes, section 20). It gates nothing. The
+two drawn networks pass their own configurations (signoff/transconductor_p3.toml
+and _n3.toml: DRC, LVS and a division error of 0.028 and 0.079 dB at most),
+and signoff/crossings.toml holds the saturation margin at two crossing
+corners. The datasheet (doc/datasheet.rst) gives the bandwidth before trim,
+the output offset over mismatch and the model's comparison by corner.
 
 ## 3. Pins
 
@@ -168,7 +157,11 @@ the following table.
 
 `.ci/run` installs the packages, runs make build, make model, make test, make
 layout and make centroid, and then `signoff run` on every configuration in
-signoff/. Only a last line of SIGNOFF PASS is signed off. A run that ends in
+signoff/. Only a last line of SIGNOFF PASS is signed off. On 8 cores the
+whole run took 41 minutes on a clean clone, above the 30-minute aim. The
+sign-off of signoff/ascrel.toml takes 33 minutes of it, most of that in the
+30 mismatch samples of the gain and steps benches, the stability benches
+and the two planted faults (7 minutes). A run that ends in
 SIGNOFF OPEN has every failure on the pending list (signoff/pending).
 
 ## 6. Stage models
@@ -241,7 +234,7 @@ The sources are laid out as follows.
 ## 9. Known weaknesses
 
 The output offset at maximum gain is set by the division mismatch of the
-stages. Its sigma over 30 samples at tt is about 54 uA, several times the
+stages. Its sigma over 30 samples at tt is 43.9 uA, several times the
 signal of a 0.5 uA input, so the next stage must tolerate it or remove it. A
 word change injects up to 129 fC of common-mode charge at ss_cold
 (wordchange bench on the schematic, not run in the sign-off), mostly the
