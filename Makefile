@@ -4,12 +4,30 @@
 
 CONFIG  := signoff/ascrel.toml
 CORNER  ?= tt
-TOOLS   := tclsh ngspice signoff
+TOOLS   := tclsh ngspice openvaf magic netgen klayout signoff
+PYTHON  ?= python3
 
-.PHONY: all build model test layout centroid pictures sim bench signoff crossings records \
-        record-runs pending clean
+# make sim leaves out the mismatch samples unless SAMPLES is given
+ifdef SAMPLES
+SAMPLE_FLAG := --samples $(SAMPLES)
+else
+SAMPLE_FLAG := --samples 0
+endif
+
+.PHONY: all setup build model test layout centroid pictures plots sim bench signoff crossings \
+        records record-runs pending clean
 
 all: build test
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+# The packages that the project installs itself. The simulators, the kit
+# and signoff come with the machine and are only checked by make build.
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 make > /dev/null
+	$(PYTHON) -m pip install --quiet matplotlib
 
 # ---------------------------------------------------------------------------
 # Build
@@ -56,22 +74,38 @@ centroid:
 	    tclsh tcl/centroid.tcl build/layout/$$cell.mag xm3 xm2 xm1 xm0 || exit 1; \
 	done
 
-pictures:
+# The pictures need KLayout's Python module, which the machine's
+# $$PYTHON_EXE carries.
+pictures: layout
+	@$(PYTHON_EXE) -c "import klayout.lay" || \
+	    { echo "make pictures needs PYTHON_EXE with the klayout module"; exit 1; }
 	@for cell in $(DRAWN); do \
 	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	done
 	$(PYTHON_EXE) layout/draw_pictures.py
 
 # ---------------------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------------------
+# doc/plots.py imports matplotlib, which is installed from PyPI when it is
+# missing. RUN names the sign-off folder that the plots are drawn from.
+RUN ?= build/signoff/ascrel
+
+plots:
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py $(RUN)
+
+# ---------------------------------------------------------------------------
 # Whole circuit at one corner: gain and bandwidth of every word
 # ---------------------------------------------------------------------------
-sim:
-	signoff sim $(CONFIG) gain --corner $(CORNER)
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+# Both targets simulate the drawn networks' extraction, so they draw the
+# layout first. Mismatch samples run only with SAMPLES set (SAMPLES=30).
+sim: build model layout
+	signoff sim $(CONFIG) gain trim --corner $(CORNER) $(SAMPLE_FLAG)
 
 # One bench at one corner, e.g. make bench BENCH=stability CORNER=ss_cold
-bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+bench: build model layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SAMPLE_FLAG)
 
 # ---------------------------------------------------------------------------
 # Crossings of the operating ranges, outside CI
@@ -82,7 +116,7 @@ bench:
 CROSSING_CORNERS := ss_cold ss_cold_hi ff_hot_lo ss_bcs ss_hot_bcs ff_wcs
 CROSSING_BENCHES := transconductor power gain tone startup wakeup trim
 
-crossings:
+crossings: build model layout
 	@mkdir -p build/crossings
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
@@ -108,7 +142,7 @@ RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 RECORD_TRIMS   := 0 8 15
 RECORD_BENCHES := transfer spectrum agc thd
 
-records: model
+records: model layout
 	rm -rf $(RECORDS)
 	mkdir -p $(RECORDS)
 	date +%s > $(RECORDS)/started

@@ -57,9 +57,9 @@ xppd     dpd      pd       pin_driver
 * ---------------------------------------------------------------------------
 * Common-mode step
 * ---------------------------------------------------------------------------
-* 2 uA into each input with 5 ns edges at 1 us, beside the source fixture
-icmp     vss      inp      dc 0  pwl(0 0 1u 0 1.005u 2u)
-icmn     vss      inn      dc 0  pwl(0 0 1u 0 1.005u 2u)
+* 2 uA into each input with 5 ns edges at 0.3 us, beside the source fixture
+icmp     vss      inp      dc 0  pwl(0 0 0.3u 0 0.305u 2u)
+icmn     vss      inn      dc 0  pwl(0 0 0.3u 0 0.305u 2u)
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -72,7 +72,7 @@ save v.xload.vsensep#branch v.xload.vsensen#branch
 foreach trim 1 0
   alterparam trim_level = $trim
   reset
-  tran 0.5n 2u 0 0.5n
+  tran 0.5n 1.3u 0 0.5n
   let out_cm = 0.5 * (i(v.xload.vsensep) + i(v.xload.vsensen))
   wrdata cmstep_t{$trim}.txt out_cm
   destroy

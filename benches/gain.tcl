@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# gain.tcl   Gain law error over the gain words
+# gain.tcl   Gain law error and fine steps over the words
 # ---------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -13,18 +13,10 @@ set codes [dict get $table scale]
 set gains [lindex [dict get $table columns] 0]
 
 # The words are written as 8 * coarse + fine, fine 0 to 6.
-set expected {0 1 2 3 4 5 6 8 9 10 11 12 13 14}
-set words {}
-foreach code $codes {
-    lappend words [expr {int(round($code))}]
+if {[llength $codes] != 14} {
+    error "gain_words.txt holds [llength $codes] words, expected 14"
 }
-if {$words ne $expected} {
-    error "gain_words.txt holds words {$words}, expected {$expected}"
-}
-
-set ideal {}
-foreach word $words {
-    lappend ideal [measure::ideal_gain_db [expr {$word / 8}] [expr {$word % 8}]]
-}
-lassign [measure::worst_abs_error $gains $ideal] error index
+lassign [measure::law_error $codes $gains] error word
 puts [format "error_max_db = %.4f" $error]
+puts [format "error_word = %d" $word]
+puts [format "fine_step_min_db = %.4f" [measure::fine_step_min $codes $gains]]

@@ -70,7 +70,9 @@ isign    vss      inn      dc 0  sin(0 -0.25u 10meg)
 set num_threads=1
 option method=gear reltol=1e-4
 save v.xload.vsensep#branch v.xload.vsensen#branch
-tran 1n 10u 0 1n
+* The record runs 5 us past the ramp, the start-up limit, plus the 1 us
+* of final cycles that the settling check takes as the settled amplitude.
+tran 1n 6u 0 1n
 let out_diff = i(v.xload.vsensep) - i(v.xload.vsensen)
 wrdata startup_out.txt out_diff
 .endc

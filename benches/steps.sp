@@ -1,6 +1,6 @@
 * Ascrel fine gain steps
 * ---------------------------------------------------------------------------
-* steps.sp   Fine gain steps and output offset
+* steps.sp   Gain words, fine steps and output offset
 * ---------------------------------------------------------------------------
 
 .include ../spice/ascrel.sp
@@ -70,39 +70,51 @@ isign    vss      inn      dc 0  ac 0.5 180
 set num_threads=1
 save v.xload.vsensep#branch v.xload.vsensen#branch
 
-* fine words at coarse 0
+* The operating point of each AC run is kept, so that the offset comes from
+* the last word, maximum gain, without a run of its own.
+option keepopinfo
+
+* every gain word
+set codes = ( )
 set gains = ( )
-foreach fine 0 1 2 3 4 5 6
-  let drive = ($fine % 2) * supply
-  alter vfine0 dc = $&drive
-  let drive = (floor($fine / 2) % 2) * supply
-  alter vfine1 dc = $&drive
-  let drive = floor($fine / 4) * supply
-  alter vfine2 dc = $&drive
-  ac lin 1 100k 100k
-  let gain_db = db(i(v.xload.vsensep) - i(v.xload.vsensen))
-  set gains = ( $gains "$&gain_db" )
+foreach coarse 0 1
+  foreach fine 0 1 2 3 4 5 6
+    let drive = $coarse * supply
+    alter vcoarse dc = $&drive
+    let drive = ($fine % 2) * supply
+    alter vfine0 dc = $&drive
+    let drive = (floor($fine / 2) % 2) * supply
+    alter vfine1 dc = $&drive
+    let drive = floor($fine / 4) * supply
+    alter vfine2 dc = $&drive
+    ac lin 1 100k 100k
+    let gain_db = db(i(v.xload.vsensep) - i(v.xload.vsensen))
+    let code = 8 * $coarse + $fine
+    set codes = ( $codes "$&code" )
+    set gains = ( $gains "$&gain_db" )
+  end
 end
 
-* offset at maximum gain
-alter vcoarse dc = $&supply
-alter vfine0 dc = 0
-alter vfine1 dc = $&supply
-alter vfine2 dc = $&supply
-op
+* offset at maximum gain, from the operating point of the last AC run
+setplot previous
 let offset_ua = 1e6 * (i(v.xload.vsensep) - i(v.xload.vsensen))
 echo "offset_ua = $&offset_ua"
 
-* fine step table
+* word table
 setplot new
-let fine = vector(7)
-let gain_db = vector(7)
+let code = vector(14)
+let gain_db = vector(14)
+let k = 0
+foreach value $codes
+  let code[k] = $value
+  let k = k + 1
+end
 let k = 0
 foreach value $gains
   let gain_db[k] = $value
   let k = k + 1
 end
-setscale fine
+setscale code
 wrdata steps_words.txt gain_db
 .endc
 

@@ -2,9 +2,9 @@
 # trim.tcl   Trim search at maximum gain, then bandwidth of every word
 # ---------------------------------------------------------------------------
 # The search takes the lowest trim code whose bandwidth at maximum gain is at
-# least 24 MHz, or code 15 when none is, and then measures the -3 dB
-# bandwidth of the 14 words at that code and, untrimmed, at code 8. It runs
-# at every corner and sample, and keeps nothing between runs.
+# least 24 MHz, or code 15 when none is, by bisection, and then measures the
+# -3 dB bandwidth of the 14 words at that code and, untrimmed, at code 8. It
+# runs at every corner and sample, and keeps nothing between runs.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl trim_search.tcl]
@@ -58,7 +58,9 @@ figure peaking_db $peaking
 figure untrimmed_bw_min_mhz [lindex [measure::lowest $bandwidths($untrimmed)] 0]
 figure untrimmed_bw_ratio   [measure::spread_ratio $bandwidths($untrimmed)]
 for {set code 0} {$code < 16} {incr code} {
-    figure search_t${code}_mhz [lindex $search $code]
+    if {[lindex $search $code] ne ""} {
+        figure search_t${code}_mhz [lindex $search $code]
+    }
 }
 foreach {coarse fine} $words bandwidth $bandwidths($picked) {
     figure word_${coarse}_${fine}_mhz $bandwidth

@@ -513,6 +513,64 @@ proc measure::worst_abs_error {measured ideal} {
     list $worst $worstIndex
 }
 
+# Word 8 * coarse + fine from a wrdata scale value, which is printed as a
+# float
+proc measure::Word {caller code} {
+    set word [expr {int(round($code))}]
+    if {abs($code - $word) > 1e-6} {
+        Fail $caller "word $code is not a whole number"
+    }
+    if {$word < 0 || $word > 15 || $word % 8 == 7} {
+        Fail $caller "word $word is not a gain word"
+    }
+    return $word
+}
+
+# Worst gain law error over words written as 8 * coarse + fine. Returns the
+# error in dB and the word where it is found.
+proc measure::law_error {codes gains} {
+    set codes [Numbers law_error codes $codes]
+    set gains [Numbers law_error gains $gains]
+    SameLength law_error codes $codes gains $gains
+    set ideal {}
+    set words {}
+    foreach code $codes {
+        set word [Word law_error $code]
+        if {$word in $words} {
+            Fail law_error "word $word appears twice"
+        }
+        lappend words $word
+        lappend ideal [ideal_gain_db [expr {$word / 8}] [expr {$word % 8}]]
+    }
+    lassign [worst_abs_error $gains $ideal] error index
+    list $error [lindex $words $index]
+}
+
+# Smallest adjacent step of the fine codes 0 to 6 at coarse 0, taken from a
+# word table in any order. A falling step stays negative.
+proc measure::fine_step_min {codes gains} {
+    set codes [Numbers fine_step_min codes $codes]
+    set gains [Numbers fine_step_min gains $gains]
+    SameLength fine_step_min codes $codes gains $gains
+    foreach code $codes gain $gains {
+        set word [Word fine_step_min $code]
+        if {[info exists table($word)]} {
+            Fail fine_step_min "word $word appears twice"
+        }
+        set table($word) $gain
+    }
+    set steps {}
+    for {set fine 1} {$fine <= 6} {incr fine} {
+        foreach word [list [expr {$fine - 1}] $fine] {
+            if {![info exists table($word)]} {
+                Fail fine_step_min "no gain for fine code $word at coarse 0"
+            }
+        }
+        lappend steps [expr {$table($fine) - $table([expr {$fine - 1}])}]
+    }
+    tcl::mathfunc::min {*}$steps
+}
+
 proc measure::pick_trim {bandwidths target} {
     set bandwidths [Numbers pick_trim bandwidths $bandwidths]
     set target     [Number pick_trim target $target]
@@ -528,6 +586,41 @@ proc measure::pick_trim {bandwidths target} {
         incr code
     }
     return 15
+}
+
+# Lowest trim code whose bandwidth reaches the target, or code 15, by
+# bisection on a bandwidth that rises with the code. evaluate is a command
+# prefix called with a code that returns its bandwidth. Returns the code and
+# a dict of every code evaluated with its bandwidth. Four or five codes are
+# evaluated, and the code returned is always one of them.
+proc measure::bisect_trim {evaluate target} {
+    set target [Number bisect_trim target $target]
+    set low  0
+    set high 16
+    set seen [dict create]
+    while {$low < $high} {
+        set code [expr {($low + $high) / 2}]
+        set bandwidth [Number bisect_trim "bandwidth at code $code" \
+            [{*}$evaluate $code]]
+        dict set seen $code $bandwidth
+        if {$bandwidth >= $target} {
+            set high $code
+        } else {
+            set low [expr {$code + 1}]
+        }
+    }
+
+    # A bandwidth that falls between two evaluated codes breaks the search.
+    set previous {}
+    foreach code [lsort -integer [dict keys $seen]] {
+        set bandwidth [dict get $seen $code]
+        if {$previous ne "" && $bandwidth < [lindex $previous 1]} {
+            Fail bisect_trim "bandwidth falls from [lindex $previous 1] at code\
+                [lindex $previous 0] to $bandwidth at code $code"
+        }
+        set previous [list $code $bandwidth]
+    }
+    list [expr {min($low, 15)}] $seen
 }
 
 proc measure::spread_ratio {values} {

@@ -151,22 +151,29 @@ proc trim::bandwidth_mhz {run file} {
 # ---------------------------------------------------------------------------
 
 # Lowest trim code whose bandwidth at maximum gain reaches the target, or
-# code 15. Returns a dict of code, the bandwidth of every code in MHz and
-# the peaking at the picked code.
+# code 15, by bisection with one macro run a code. Returns a dict of the
+# code, the bandwidth of every code in MHz (empty where a code was not
+# evaluated) and the peaking at the picked code.
 proc trim::search {run} {
     variable target_mhz
-    set control {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend control [ac_lines $code 1 6 search_t$code.txt]
-    }
-    simulate $run search [macro_deck "Ascrel trim search: search" [join $control \n]]
+    lassign [measure::bisect_trim [list trim::SearchPoint $run] $target_mhz] picked seen
 
     set bandwidths {}
     for {set code 0} {$code < 16} {incr code} {
-        lappend bandwidths [bandwidth_mhz $run search_t$code.txt]
+        if {[dict exists $seen $code]} {
+            lappend bandwidths [dict get $seen $code]
+        } else {
+            lappend bandwidths {}
+        }
     }
-    set picked [measure::pick_trim $bandwidths $target_mhz]
     set data [measure::read_wrdata [file join $run search_t$picked.txt]]
     set peaking [measure::peaking_db [lindex [dict get $data columns] 0]]
     dict create code $picked bandwidths $bandwidths peaking_db $peaking
+}
+
+# Bandwidth at maximum gain of one trim code, in MHz
+proc trim::SearchPoint {run code} {
+    simulate $run search_t$code [macro_deck "Ascrel trim search: code $code" \
+        [ac_lines $code 1 6 search_t$code.txt]]
+    bandwidth_mhz $run search_t$code.txt
 }

@@ -605,6 +605,100 @@ test worst_abs_error-2.3 {garbled value} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ---------------------------------------------------------------------------
+# law_error and fine_step_min
+# ---------------------------------------------------------------------------
+
+set allWords {0 1 2 3 4 5 6 8 9 10 11 12 13 14}
+set lawGains [lmap word $allWords {
+    measure::ideal_gain_db [expr {$word / 8}] [expr {$word % 8}]
+}]
+
+# Ideal table with one word moved by offset dB
+proc LawTable {word offset} {
+    global allWords lawGains
+    set gains $lawGains
+    set index [lsearch -exact $allWords $word]
+    lset gains $index [expr {[lindex $gains $index] + $offset}]
+    return $gains
+}
+
+test law_error-1.1 {ideal table has no error} -body {
+    lassign [measure::law_error $allWords $lawGains] error word
+    Within $error 0.0 1e-9
+} -result ok
+
+test law_error-1.2 {error found at maximum gain} -body {
+    lassign [measure::law_error $allWords [LawTable 14 -0.7]] error word
+    list [Within $error 0.7 1e-9] $word
+} -result {ok 14}
+
+test law_error-1.3 {larger of two errors, either order} -body {
+    set gains [LawTable 3 0.2]
+    lset gains 9 [expr {[lindex $gains 9] - 0.5}]
+    lassign [measure::law_error $allWords $gains] first firstWord
+    lassign [measure::law_error [lreverse $allWords] [lreverse $gains]] second secondWord
+    list [Within $first 0.5 1e-9] $firstWord [Within $second 0.5 1e-9] $secondWord
+} -result {ok 10 ok 10}
+
+test law_error-1.4 {float codes as wrdata prints them} -body {
+    lassign [measure::law_error {0.000000e+00 1.400000e+01} {0.0 33.0}] error word
+    list [Within $error [expr {[lindex $lawGains end] - 33.0}] 1e-9] $word
+} -result {ok 14}
+
+test law_error-2.1 {fine code 7 is no gain word} -body {
+    measure::law_error {0 7} {0.0 16.9}
+} -returnCodes error -match glob -result {*word 7 is not a gain word*}
+
+test law_error-2.2 {fractional code} -body {
+    measure::law_error {0 1.5} {0.0 2.0}
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test law_error-2.3 {garbled gain} -body {
+    measure::law_error {0 1} {0.0 two}
+} -returnCodes error -match glob -result {*not a number*}
+
+test law_error-2.5 {gain not finite} -body {
+    measure::law_error {0 1} {0.0 nan}
+} -returnCodes error -match glob -result {*not finite*}
+
+test law_error-2.6 {word given twice} -body {
+    measure::law_error {0 1 1} {0.0 2.2 2.2}
+} -returnCodes error -match glob -result {*word 1 appears twice*}
+
+test law_error-2.4 {unequal lengths} -body {
+    measure::law_error {0 1 2} {0.0 2.2}
+} -returnCodes error -match glob -result {*3 entries but gains has 2*}
+
+test fine_step_min-1.1 {ideal steps, smallest is the first} -body {
+    Within [measure::fine_step_min $allWords $lawGains] \
+        [measure::ideal_gain_db 0 1] 1e-9
+} -result ok
+
+test fine_step_min-1.2 {a falling step stays negative} -body {
+    Within [measure::fine_step_min $allWords [LawTable 4 -3.0]] \
+        [expr {[measure::ideal_gain_db 0 4] - 3.0 - [measure::ideal_gain_db 0 3]}] 1e-9
+} -result ok
+
+test fine_step_min-1.3 {order of the table does not matter} -body {
+    set gains [LawTable 5 -1.0]
+    Within [measure::fine_step_min [lreverse $allWords] [lreverse $gains]] \
+        [measure::fine_step_min $allWords $gains] 1e-12
+} -result ok
+
+test fine_step_min-1.4 {coarse words do not enter} -body {
+    Within [measure::fine_step_min $allWords [LawTable 9 -10.0]] \
+        [measure::ideal_gain_db 0 1] 1e-9
+} -result ok
+
+test fine_step_min-2.1 {missing fine code} -body {
+    measure::fine_step_min {0 1 2 4 5 6} {0 2 4 9 12 16}
+} -returnCodes error -match glob -result {*no gain for fine code 3*}
+
+test fine_step_min-2.2 {word given twice} -body {
+    measure::fine_step_min {0 1 1 2 3 4 5 6} {0 2 2 4 6 9 12 16}
+} -returnCodes error -match glob -result {*word 1 appears twice*}
+
+# ---------------------------------------------------------------------------
 # pick_trim
 # ---------------------------------------------------------------------------
 
@@ -646,6 +740,85 @@ test pick_trim-2.3 {garbled value} -body {
 test pick_trim-2.4 {empty input} -body {
     measure::pick_trim {} 12.0
 } -returnCodes error -match glob -result {*empty*}
+
+# ---------------------------------------------------------------------------
+# bisect_trim
+# ---------------------------------------------------------------------------
+
+proc TableBandwidth {table code} {
+    lindex $table $code
+}
+
+test bisect_trim-1.1 {rising bandwidths, target met exactly} -body {
+    lindex [measure::bisect_trim [list TableBandwidth $rising] 12.0] 0
+} -result 7
+
+test bisect_trim-1.2 {rising bandwidths, target between codes} -body {
+    lindex [measure::bisect_trim [list TableBandwidth $rising] 12.5] 0
+} -result 8
+
+test bisect_trim-1.3 {every code meets the target} -body {
+    lassign [measure::bisect_trim [list TableBandwidth $rising] 4.0] code seen
+    list $code [lsort -integer [dict keys $seen]]
+} -result {0 {0 1 2 4 8}}
+
+test bisect_trim-1.4 {no code meets the target} -body {
+    lassign [measure::bisect_trim [list TableBandwidth $rising] 21.0] code seen
+    list $code [lsort -integer [dict keys $seen]]
+} -result {15 {8 12 14 15}}
+
+test bisect_trim-1.5 {agrees with pick_trim on a rising table} -body {
+    set differ {}
+    for {set tenth 40} {$tenth <= 215} {incr tenth 5} {
+        set target [expr {$tenth / 10.0}]
+        set code [lindex [measure::bisect_trim [list TableBandwidth $rising] $target] 0]
+        if {$code != [measure::pick_trim $rising $target]} {
+            lappend differ $target
+        }
+    }
+    set differ
+} -result {}
+
+test bisect_trim-1.6 {returned code was evaluated, at most five codes} -body {
+    set bad {}
+    for {set tenth 40} {$tenth <= 215} {incr tenth 5} {
+        lassign [measure::bisect_trim [list TableBandwidth $rising] \
+            [expr {$tenth / 10.0}]] code seen
+        if {![dict exists $seen $code] || [dict size $seen] > 5} {
+            lappend bad $tenth
+        }
+    }
+    set bad
+} -result {}
+
+test bisect_trim-1.7 {returns the evaluated bandwidths} -body {
+    lassign [measure::bisect_trim [list TableBandwidth $rising] 12.0] code seen
+    Within [dict get $seen $code] 12.0 1e-12
+} -result ok
+
+test bisect_trim-2.1 {bandwidth falling between evaluated codes} -body {
+    measure::bisect_trim [list TableBandwidth {8 9 15 9 8 7 6 5 3 4 2 1 12 20 25 30}] 11.0
+} -returnCodes error -match glob -result {*bandwidth falls*}
+
+test bisect_trim-2.2 {garbled bandwidth} -body {
+    measure::bisect_trim [list TableBandwidth [lreplace $rising 8 8 n/a]] 12.0
+} -returnCodes error -match glob -result {*bandwidth at code 8 is not a number*}
+
+test bisect_trim-2.3 {garbled target} -body {
+    measure::bisect_trim [list TableBandwidth $rising] fast
+} -returnCodes error -match glob -result {*target is not a number*}
+
+test bisect_trim-2.4 {evaluation that fails} -body {
+    measure::bisect_trim [list error "ngspice failed"] 12.0
+} -returnCodes error -result {ngspice failed}
+
+# A hump between evaluated codes is not seen: the rule's answer here is
+# code 2, and the search returns 12. The trim bench prints the evaluated
+# codes so that a reader can see what was searched.
+test bisect_trim-3.1 {hump between evaluated codes} -body {
+    lindex [measure::bisect_trim \
+        [list TableBandwidth {10 10 30 10 10 10 10 10 10 10 10 10 26 27 28 29}] 25.0] 0
+} -result 2
 
 # ---------------------------------------------------------------------------
 # spread_ratio

@@ -134,22 +134,30 @@ size tried (design review, section 3).
 ## 5. Set-up and use
 
 The kit, ngspice, OpenVAF, Magic, netgen, KLayout and signoff come with the
-machine. The project needs Tcl and make besides, installed and checked by:
+machine. On a fresh clone the set-up, the main job and the tests are one
+command each:
 
-    apt-get install -y tcl8.6 make
-    make build
+    make setup
+    make sim
+    make test
 
-The test command is `make test`, which runs the tcltest suite of the
-project's own measurements (tests/all.tcl). The other targets are listed in
-the following table.
+make setup installs the packages that the project takes from the
+registries (tcl8.6 and make from Debian, matplotlib for the plots from
+PyPI). make sim checks the tools, compiles the models, draws the layout and
+simulates the gain and the bandwidth of every word at one corner (CORNER,
+default tt) on the extracted fine networks, without mismatch samples unless
+SAMPLES is set (SAMPLES=30 runs the 30 of the mismatch rows). make test runs
+the tcltest suite of the project's own measurements (tests/all.tcl). The
+other targets are listed in the following table.
 
 | Target          | Action                                                              |
 |-----------------|---------------------------------------------------------------------|
+| make build      | checks the tools and the configuration                              |
 | make model      | compiles the two Verilog-A stage models into build/model/           |
 | make layout     | draws transconductor_p3 and transconductor_n3 into build/layout/    |
 | make centroid   | checks the common centroid of every steering pair of both layouts   |
 | make pictures   | extracts both layouts and draws doc/transconductor_p3.png and _n3.png |
-| make sim        | gain and bandwidth of every word at CORNER (default tt)             |
+| make plots      | draws the datasheet plots from a sign-off run (RUN, default build/signoff/ascrel) |
 | make bench      | one bench at one corner, e.g. `make bench BENCH=stability CORNER=ss_cold` |
 | make signoff    | the whole sign-off of signoff/ascrel.toml                           |
 | make crossings  | the crossing corners of benches/crossings.toml, outside CI          |
