@@ -14,8 +14,18 @@ set run [trim::require_env]
 set pin_width 0.05
 
 # Stage words run for the fit, {coarse fine}. Every one of them is also a
-# macro word, because the neighbour stage is held at code 0.
-set fit_words {{0 0} {1 0} {0 1} {0 2} {0 4}}
+# macro word, because the neighbour stage is held at code 0. The gain bit
+# weights come from the single-bit words of fit_words alone, and the poles
+# and input branch of each stage from its response at every one of its own
+# words.
+set fit_words      {{0 0} {1 0} {0 1} {0 2} {0 4}}
+set response_words {{0 0} {1 0} {0 1} {0 2} {0 3} {0 4} {0 5} {0 6}}
+
+# Highest frequency of the response fits, about four times the cascade
+# bandwidth. The input impedance peaks near 100 MHz, past the reach of one
+# pole and zero, so its fit stops lower.
+set transfer_fmax  100e6
+set impedance_fmax 60e6
 
 proc figure {name value {format %.4g}} {
     puts [format "%s = $format" $name $value]
@@ -147,20 +157,34 @@ proc stage_word_lines {coarse fine} {
 }
 
 # ---------------------------------------------------------------------------
-# Stage runs: operating point and response at each fit word
+# Stage runs: operating point and response at each stage word
 # ---------------------------------------------------------------------------
-# Written vectors, all magnitudes: coarse transfer, coarse feedback
-# transconductance, coarse input resistance, then the same three of the
-# fine stage.
+# Written vectors: the magnitudes of the coarse transfer, coarse feedback
+# transconductance and coarse input resistance and the same three of the
+# fine stage, then the real and imaginary parts of the coarse transfer,
+# coarse input impedance, fine transfer and fine input impedance.
 set ac_lines {
-    let c_h   = mag((i(v.xdut.vmidp) - i(v.xdut.vmidn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn)))
+    let c_tf  = (i(v.xdut.vmidp) - i(v.xdut.vmidn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn))
+    let c_zin = (v(xdut.xcp) - v(xdut.xcn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn))
+    let f_tf  = (i(voutp) - i(voutn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn))
+    let f_zin = (v(xdut.xfp) - v(xdut.xfn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn))
+    let c_h   = mag(c_tf)
     let c_gfb = mag((i(v.xdut.vcfbp) - i(v.xdut.vcfbn)) / (v(xdut.xcoarse.ap) - v(xdut.xcoarse.an)))
-    let c_rin = mag((v(xdut.xcp) - v(xdut.xcn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn)))
-    let f_h   = mag((i(voutp) - i(voutn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn)))
+    let c_rin = mag(c_zin)
+    let f_h   = mag(f_tf)
     let f_gfb = mag((i(v.xdut.vffbp) - i(v.xdut.vffbn)) / (v(xdut.xfine.ap) - v(xdut.xfine.an)))
-    let f_rin = mag((v(xdut.xfp) - v(xdut.xfn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn)))
+    let f_rin = mag(f_zin)
+    let c_tf_re  = real(c_tf)
+    let c_tf_im  = imag(c_tf)
+    let c_zin_re = real(c_zin)
+    let c_zin_im = imag(c_zin)
+    let f_tf_re  = real(f_tf)
+    let f_tf_im  = imag(f_tf)
+    let f_zin_re = real(f_zin)
+    let f_zin_im = imag(f_zin)
 }
-set ac_names {c_h c_gfb c_rin f_h f_gfb f_rin}
+set ac_names {c_h c_gfb c_rin f_h f_gfb f_rin c_tf_re c_tf_im c_zin_re c_zin_im
+    f_tf_re f_tf_im f_zin_re f_zin_im}
 
 # Operating point: coarse vin, vout, icm, iq, then fine vin, vout, icm, iq
 set op_lines {
@@ -175,29 +199,12 @@ set op_lines {
 }
 set op_names {c_vin c_vout c_icm c_iq f_vin f_vout f_icm f_iq}
 
-set control {}
-foreach word $fit_words {
+set control [list [stage_word_lines 0 0] reset op [string trim $op_lines] \
+    "echo \"[join [lmap name $op_names {string cat {$&} $name}]]\" > op_0_0.txt" destroy]
+foreach word $response_words {
     lassign $word coarse fine
-    lappend control [stage_word_lines $coarse $fine] reset op [string trim $op_lines] \
-        "echo \"[join [lmap name $op_names {string cat {$&} $name}]]\" > op_${coarse}_${fine}.txt" \
-        "ac dec 20 1e5 1e9" [string trim $ac_lines] "wrdata ac_${coarse}_${fine}.txt $ac_names" \
-        destroy
-}
-
-# Fine code 6, outside the fit, for the pole that the cascade bandwidth
-# depends on at maximum gain
-lappend control [stage_word_lines 0 6] reset "ac dec 20 1e5 1e9" [string trim $ac_lines] \
-    "wrdata ac_0_6.txt $ac_names" destroy
-
-# Phase of both transfers, in radians, at the largest coarse word and at fine
-# code 6
-set phase_lines {
-    let c_ph = cph((i(v.xdut.vmidp) - i(v.xdut.vmidn)) / (i(v.xdut.vcinp) - i(v.xdut.vcinn)))
-    let f_ph = cph((i(voutp) - i(voutn)) / (i(v.xdut.vmidp) - i(v.xdut.vmidn)))
-}
-foreach {coarse fine} {1 0 0 6} {
     lappend control [stage_word_lines $coarse $fine] reset "ac dec 20 1e5 1e9" \
-        [string trim $phase_lines] "wrdata phase_${coarse}_${fine}.txt c_ph f_ph" destroy
+        [string trim $ac_lines] "wrdata ac_${coarse}_${fine}.txt [join $ac_names]" destroy
 }
 
 # Output resistance at code 0, one stage output driven at a time
@@ -322,10 +329,10 @@ trim::simulate $run stage_changes [stage_deck "Ascrel model bench: stage word ch
 # ---------------------------------------------------------------------------
 # Fit
 # ---------------------------------------------------------------------------
-# Columns of each fit word's response and its value at 100 kHz
-foreach word $fit_words {
+# Columns of each stage word's response and its value at 100 kHz
+foreach word $response_words {
     lassign $word coarse fine
-    lassign [checked {modelfit::read_response [file join $run ac_${coarse}_${fine}.txt] 6}] \
+    lassign [checked {modelfit::read_response [file join $run ac_${coarse}_${fine}.txt] 14}] \
         freqs columns
     set response($coarse,$fine) [list $freqs $columns]
     set low($coarse,$fine) [lmap column $columns {lindex $column 0}]
@@ -337,7 +344,27 @@ proc stage_pole {coarse fine column} {
     checked {modelfit::pole_hz $freqs [lindex $columns $column]}
 }
 
-# coarse stage: columns 0 to 2
+# Two poles of a stage transfer and the branches of its input, from the
+# real part at column and the imaginary part beside it
+proc stage_dynamics {coarse fine transfer impedance} {
+    global response transfer_fmax impedance_fmax
+    lassign $response($coarse,$fine) freqs columns
+    set poles [checked {modelfit::two_poles $freqs [lindex $columns $transfer] \
+        [lindex $columns $transfer+1] $transfer_fmax}]
+    set input [checked {modelfit::pole_zero $freqs [lindex $columns $impedance] \
+        [lindex $columns $impedance+1] $impedance_fmax}]
+    set branch [checked {modelfit::input_branch {*}[lrange $input 0 2]}]
+    dict create tau_a [lindex $poles 1] tau_x [lindex $poles 2] residual [lindex $poles 3] \
+        gx [lindex $branch 0] gl [lindex $branch 1] tl [lindex $branch 2] \
+        input_residual [lindex $input 3]
+}
+
+# Per-bit terms {t0 t1 ...} of one fitted quantity over a stage's words
+proc stage_terms {dynamics bits key} {
+    checked {modelfit::bit_terms $bits [lmap fit $dynamics {dict get $fit $key}]}
+}
+
+# coarse stage gain: columns 0 to 2
 set c_gain  [lindex $low(1,0) 0]
 set c_x     [checked {modelfit::bit_x $c_gain}]
 set c_wc    [checked {modelfit::bit_weight $c_gain 4}]
@@ -345,46 +372,83 @@ set c_gm_fb [lindex $low(0,0) 1]
 set c_gm_c1 [lindex $low(1,0) 1]
 set c_pole0 [stage_pole 0 0 0]
 set c_pole1 [stage_pole 1 0 0]
-set c_ca0   [checked {modelfit::node_capacitance $c_gm_fb 0.0 $c_pole0}]
-set c_cc1   [expr {[checked {modelfit::node_capacitance $c_gm_fb $c_x $c_pole1}] - $c_ca0}]
 set c_rin   [lindex $low(0,0) 2]
 
-# fine stage: columns 3 to 5
+# fine stage gain: columns 3 to 5
 set f_gm_fb [lindex $low(0,0) 4]
 set f_pole0 [stage_pole 0 0 3]
-set f_ca0   [checked {modelfit::node_capacitance $f_gm_fb 0.0 $f_pole0}]
 foreach bit {0 1 2} fine {1 2 4} {
     set f_gain($bit) [lindex $low(0,$fine) 3]
     set f_x($bit)    [checked {modelfit::bit_x $f_gain($bit)}]
     set f_w($bit)    [checked {modelfit::bit_weight $f_gain($bit) 8}]
     set f_gm($bit)   [lindex $low(0,$fine) 4]
     set f_pole($bit) [stage_pole 0 $fine 3]
-    set f_cf($bit)   [expr {[checked {modelfit::node_capacitance $f_gm_fb $f_x($bit) \
-        $f_pole($bit)}] - $f_ca0}]
 }
 set f_rin [lindex $low(0,0) 5]
 
-# pole checks at maximum gain
-# The fine pole at code 6 comes from the capacitances of single-bit words in
-# the model. Both stages are also read as single poles at the -3 dB point of
-# their product, the neighbour-loaded estimate of the macro bandwidth, once
-# from the magnitude there and once from the phase.
-lassign [checked {modelfit::read_response [file join $run ac_0_6.txt] 6}] freqs columns
-set response(0,6) [list $freqs $columns]
-set f_pole6 [stage_pole 0 6 3]
-set f_x6    [expr {($f_w(1) + $f_w(2)) / 8.0}]
-set f_pole6_model [expr {$f_gm_fb * (1.0 - $f_x6) / (2.0 * acos(-1.0)
-    * ($f_ca0 + $f_cf(1) + $f_cf(2)))}]
-set coarse_mags [lindex $response(1,0) 1 0]
-set fine_mags   [lindex $columns 3]
+# coarse stage dynamics at both codes: columns 6 to 9
+# C_A is taken at the model's own x of each word, so that the model gives
+# the fitted node-A pole back with its fitted bit weights.
+set c_words {{0 0} {1 0}}
+set c_bits  {{0} {1}}
+set c_dynamics {}
+foreach word $c_words bits $c_bits {
+    set fit [stage_dynamics {*}$word 6 8]
+    set x [expr {$c_wc * [lindex $bits 0] / 4.0}]
+    dict set fit ca [expr {$c_gm_fb * (1.0 - $x) * [dict get $fit tau_a]}]
+    lappend c_dynamics $fit
+}
+lassign [stage_terms $c_dynamics $c_bits ca] c_ca0 c_cc1
+lassign [stage_terms $c_dynamics $c_bits tau_x] c_tx0 c_txc1
+lassign [stage_terms $c_dynamics $c_bits gl] c_gl0 c_glc1
+lassign [stage_terms $c_dynamics $c_bits tl] c_tl0 c_tlc1
+set c_gx [expr {[tcl::mathop::+ {*}[lmap fit $c_dynamics {dict get $fit gx}]] / 2.0}]
+
+# fine stage dynamics at codes 0 to 6: columns 10 to 13
+set f_codes {0 1 2 3 4 5 6}
+set f_bits [lmap code $f_codes {list [expr {$code & 1}] [expr {($code >> 1) & 1}] \
+    [expr {$code >> 2}]}]
+set f_dynamics {}
+foreach code $f_codes bits $f_bits {
+    set fit [stage_dynamics 0 $code 10 12]
+    lassign $bits e0 d1 d2
+    set x [expr {($f_w(0) * $e0 + $f_w(1) * $d1 + $f_w(2) * $d2) / 8.0}]
+    dict set fit ca [expr {$f_gm_fb * (1.0 - $x) * [dict get $fit tau_a]}]
+    lappend f_dynamics $fit
+}
+lassign [stage_terms $f_dynamics $f_bits ca] f_ca0 f_cf(0) f_cf(1) f_cf(2)
+lassign [stage_terms $f_dynamics $f_bits tau_x] f_tx0 f_txf(0) f_txf(1) f_txf(2)
+lassign [stage_terms $f_dynamics $f_bits gl] f_gl0 f_glf(0) f_glf(1) f_glf(2)
+lassign [stage_terms $f_dynamics $f_bits tl] f_tl0 f_tlf(0) f_tlf(1) f_tlf(2)
+set f_gx [expr {[tcl::mathop::+ {*}[lmap fit $f_dynamics {dict get $fit gx}]] / 7.0}]
+
+# The time constants must stay positive at every word, or the model's
+# state equations have no meaning there.
+foreach stage {coarse fine} terms [list [list $c_tx0 $c_txc1] \
+        [list $f_tx0 $f_txf(0) $f_txf(1) $f_txf(2)]] loop [list [list $c_tl0 $c_tlc1] \
+        [list $f_tl0 $f_tlf(0) $f_tlf(1) $f_tlf(2)]] bits [list $c_bits $f_bits] {
+    foreach word $bits {
+        foreach what {X-pole loop} values [list $terms $loop] {
+            set value [lindex $values 0]
+            foreach bit $word term [lrange $values 1 end] {
+                set value [expr {$value + $bit * $term}]
+            }
+            if {$value <= 0.0} {
+                puts stderr "model.tcl: the $stage $what time constant is $value s at bits $word"
+                exit 1
+            }
+        }
+    }
+}
+
+# Product of the two stage responses at maximum gain, the neighbour-loaded
+# estimate of the macro bandwidth without the source fixture
+lassign $response(1,0) freqs columns
+set coarse_mags [lindex $columns 0]
+set fine_mags   [lindex $response(0,6) 1 3]
 set product [lmap c $coarse_mags f $fine_mags {expr {$c * $f}}]
 set product_bw [checked {modelfit::pole_hz $freqs $product}]
-set c_pole_cross [checked {modelfit::pole_at $freqs $coarse_mags $product_bw}]
-set f_pole_cross [checked {modelfit::pole_at $freqs $fine_mags $product_bw}]
-lassign [checked {modelfit::read_response [file join $run phase_1_0.txt] 2}] freqs columns
-set c_pole_phase [checked {modelfit::pole_from_phase $freqs [lindex $columns 0] $product_bw}]
-lassign [checked {modelfit::read_response [file join $run phase_0_6.txt] 2}] freqs columns
-set f_pole_phase [checked {modelfit::pole_from_phase $freqs [lindex $columns 1] $product_bw}]
+set f_pole6 [stage_pole 0 6 3]
 
 # output resistance
 set c_rout [lindex [lindex [lindex [checked {modelfit::read_response \
@@ -535,13 +599,40 @@ figure fine_pole_code0_mhz [expr {1e-6 * $f_pole0}]
 foreach bit {0 1 2} fine {1 2 4} {
     figure fine_pole_code${fine}_mhz [expr {1e-6 * $f_pole($bit)}]
 }
-figure fine_pole_code6_mhz       [expr {1e-6 * $f_pole6}]
-figure fine_pole_code6_model_mhz [expr {1e-6 * $f_pole6_model}]
-figure stage_product_bw_mhz      [expr {1e-6 * $product_bw}]
-figure coarse_pole_cross_mhz     [expr {1e-6 * $c_pole_cross}]
-figure fine_pole_code6_cross_mhz [expr {1e-6 * $f_pole_cross}]
-figure coarse_pole_phase_mhz     [expr {1e-6 * $c_pole_phase}]
-figure fine_pole_code6_phase_mhz [expr {1e-6 * $f_pole_phase}]
+figure fine_pole_code6_mhz  [expr {1e-6 * $f_pole6}]
+figure stage_product_bw_mhz [expr {1e-6 * $product_bw}]
+
+# fitted poles and input branches of every stage word
+foreach stage {coarse fine} codes [list {0 1} $f_codes] dynamics [list $c_dynamics $f_dynamics] {
+    set worst 0.0
+    set worst_input 0.0
+    foreach code $codes fit $dynamics {
+        figure ${stage}_tau_a_code${code}_ns [expr {1e9 * [dict get $fit tau_a]}]
+        figure ${stage}_tau_x_code${code}_ns [expr {1e9 * [dict get $fit tau_x]}]
+        figure ${stage}_loop_ms_code${code}  [expr {1e3 * [dict get $fit gl]}]
+        figure ${stage}_loop_tau_code${code}_ns [expr {1e9 * [dict get $fit tl]}]
+        set worst [expr {max($worst, [dict get $fit residual])}]
+        set worst_input [expr {max($worst_input, [dict get $fit input_residual])}]
+    }
+    figure ${stage}_transfer_residual $worst
+    figure ${stage}_input_residual    $worst_input
+}
+figure coarse_tx0_ns  [expr {1e9 * $c_tx0}]
+figure coarse_txc1_ns [expr {1e9 * $c_txc1}]
+figure coarse_gx_ms   [expr {1e3 * $c_gx}]
+figure coarse_gl0_ms  [expr {1e3 * $c_gl0}]
+figure coarse_glc1_ms [expr {1e3 * $c_glc1}]
+figure coarse_tl0_ns  [expr {1e9 * $c_tl0}]
+figure coarse_tlc1_ns [expr {1e9 * $c_tlc1}]
+figure fine_tx0_ns    [expr {1e9 * $f_tx0}]
+figure fine_gx_ms     [expr {1e3 * $f_gx}]
+figure fine_gl0_ms    [expr {1e3 * $f_gl0}]
+figure fine_tl0_ns    [expr {1e9 * $f_tl0}]
+foreach bit {0 1 2} {
+    figure fine_txf${bit}_ns [expr {1e9 * $f_txf($bit)}]
+    figure fine_glf${bit}_ms [expr {1e3 * $f_glf($bit)}]
+    figure fine_tlf${bit}_ns [expr {1e9 * $f_tlf($bit)}]
+}
 figure fine_rin_ohm     $f_rin
 figure fine_vin_v       $f_vin
 figure fine_rout_kohm   [expr {1e-3 * $f_rout}]
@@ -557,7 +648,8 @@ foreach stage {coarse fine} {
     }
 }
 puts "tau and qinj of both models are fitted from the change up"
-puts "fit words (coarse fine): [join $fit_words {, }]"
+puts "gain fit words (coarse fine): [join $fit_words {, }]"
+puts "response fit words (coarse fine): [join $response_words {, }]"
 figure fit_words [llength $fit_words]
 
 # ---------------------------------------------------------------------------
@@ -574,13 +666,19 @@ foreach module {coarse_stage fine_stage} {
 set params [dict create \
     coarse_wc    $c_wc      coarse_iq    $c_iq      coarse_k3    $k3(coarse) \
     coarse_gm_fb $c_gm_fb   coarse_ca0   $c_ca0     coarse_cc1   $c_cc1 \
-    coarse_rin   $c_rin     coarse_vin   $c_vin     coarse_rout  $c_rout \
+    coarse_tx0   $c_tx0     coarse_txc1  $c_txc1    coarse_gx    $c_gx \
+    coarse_gl0   $c_gl0     coarse_glc1  $c_glc1    coarse_tl0   $c_tl0 \
+    coarse_tlc1  $c_tlc1    coarse_vin   $c_vin     coarse_rout  $c_rout \
     coarse_vout  $c_vout    coarse_icm   $c_icm     coarse_tau   $tau(coarse,up) \
     coarse_qinj  $qinj(coarse,up)                   coarse_vsw   $pin_width \
     fine_w0      $f_w(0)    fine_w1      $f_w(1)    fine_w2      $f_w(2) \
     fine_iq      $f_iq      fine_k3      $k3(fine)  fine_gm_fb   $f_gm_fb \
     fine_ca0     $f_ca0     fine_cf0     $f_cf(0)   fine_cf1     $f_cf(1) \
-    fine_cf2     $f_cf(2)   fine_rin     $f_rin     fine_vin     $f_vin \
+    fine_cf2     $f_cf(2)   fine_tx0     $f_tx0     fine_txf0    $f_txf(0) \
+    fine_txf1    $f_txf(1)  fine_txf2    $f_txf(2)  fine_gx      $f_gx \
+    fine_gl0     $f_gl0     fine_glf0    $f_glf(0)  fine_glf1    $f_glf(1) \
+    fine_glf2    $f_glf(2)  fine_tl0     $f_tl0     fine_tlf0    $f_tlf(0) \
+    fine_tlf1    $f_tlf(1)  fine_tlf2    $f_tlf(2)  fine_vin     $f_vin \
     fine_rout    $f_rout    fine_vout    $f_vout    fine_icm     $f_icm \
     fine_tau     $tau(fine,up)                      fine_qinj    $qinj(fine,up) \
     fine_vsw     $pin_width]
@@ -650,5 +748,6 @@ foreach word $words model $model_db macro $macro_db {
 }
 figure model_bw_mhz $model_bw_mhz
 figure macro_bw_mhz $macro_bw_mhz
+figure bw_error_pct [expr {100.0 * abs($model_bw_mhz - $macro_bw_mhz) / $macro_bw_mhz}] %.3f
 figure model_im3_dbc $model_im3 %.2f
 figure macro_im3_dbc $macro_im3 %.2f

@@ -27,22 +27,26 @@ xload    outp     outn     mid      vss      load_fixture
 * ---------------------------------------------------------------------------
 .model coarse_stage coarse_stage
 + wc={coarse_wc} gm_fb={coarse_gm_fb} ca0={coarse_ca0} cc1={coarse_cc1}
-+ iq={coarse_iq} k3={coarse_k3} vin={coarse_vin} rin={coarse_rin}
++ tx0={coarse_tx0} txc1={coarse_txc1} iq={coarse_iq} k3={coarse_k3}
++ vin={coarse_vin} gx={coarse_gx} gl0={coarse_gl0} glc1={coarse_glc1}
++ tl0={coarse_tl0} tlc1={coarse_tlc1}
 + vout={coarse_vout} rout={coarse_rout} icm={coarse_icm}
 + tau={coarse_tau} qinj={coarse_qinj} vsw={coarse_vsw}
 
 .model fine_stage fine_stage
 + w0={fine_w0} w1={fine_w1} w2={fine_w2} gm_fb={fine_gm_fb} ca0={fine_ca0}
-+ cf0={fine_cf0} cf1={fine_cf1} cf2={fine_cf2} iq={fine_iq} k3={fine_k3}
-+ vin={fine_vin} rin={fine_rin} vout={fine_vout} rout={fine_rout}
++ cf0={fine_cf0} cf1={fine_cf1} cf2={fine_cf2} tx0={fine_tx0}
++ txf0={fine_txf0} txf1={fine_txf1} txf2={fine_txf2} iq={fine_iq} k3={fine_k3}
++ vin={fine_vin} gx={fine_gx} gl0={fine_gl0} glf0={fine_glf0}
++ glf1={fine_glf1} glf2={fine_glf2} tl0={fine_tl0} tlf0={fine_tlf0}
++ tlf1={fine_tlf1} tlf2={fine_tlf2} vout={fine_vout} rout={fine_rout}
 + icm={fine_icm} tau={fine_tau} qinj={fine_qinj} vsw={fine_vsw}
 
 ncoarse  vdd vss inp  inn  midp midn coarse pd             coarse_stage
 nfine    vdd vss midp midn outp outn fine0 fine1 fine2 pd  fine_stage
 
-* wire loads of ascrel.sp between the stages
-cwmp     midp     vss      50f
-cwmn     midn     vss      50f
+* The wire loads of ascrel.sp between the stages are left out, because the
+* coarse fit is taken at the fine stage's input, past them.
 
 * ---------------------------------------------------------------------------
 * Pins

@@ -374,7 +374,7 @@ set macro_bws {}
 foreach corner $corners {
     set figures [model_figures model.$corner $corner]
     if {![ok model.$corner] || ![dict exists $figures macro_bw_mhz]} {
-        lappend rows [list $corner - - - - -]
+        lappend rows [list $corner - - - - - -]
         miss "The model bench at $corner failed or printed no bandwidth. [failure model.$corner]"
         continue
     }
@@ -384,12 +384,14 @@ foreach corner $corners {
     lappend macro_bws $macro_bw
     set ratio [expr {$model_bw / $macro_bw}]
     lappend rows [list $corner [value $figures code %d] [format %.2f $model_bw] \
-        [format %.2f $macro_bw] [format %.3f $ratio] [value $figures gain_error_max_db]]
+        [format %.2f $macro_bw] [format %.3f $ratio] [value $figures bw_error_pct %.2f] \
+        [value $figures gain_error_max_db]]
     lappend csv [list $corner [value $figures code %d] [format %.3f $model_bw] \
-        [format %.3f $macro_bw] [value $figures gain_error_max_db]]
+        [format %.3f $macro_bw] [value $figures bw_error_pct %.3f] \
+        [value $figures gain_error_max_db]]
 }
 set channel [open [file join $runs corners.csv] w]
-puts $channel corner,trim_code,model_bw_mhz,macro_bw_mhz,gain_error_max_db
+puts $channel corner,trim_code,model_bw_mhz,macro_bw_mhz,bw_error_pct,gain_error_max_db
 foreach row $csv {
     puts $channel [join $row ,]
 }
@@ -397,10 +399,12 @@ close $channel
 publish corners "model bench at every locked corner" [llength $csv]
 put "The model bench (\`$model_command C\` for each corner C) searches the trim\
 code on the transistors, fits the stage models there, and gives the\
-bandwidth at maximum gain of both. Its worst gain difference between model\
-and transistors over every word is given as well." ""
+bandwidth at maximum gain of both. The bandwidth error is the figure of\
+the model_bandwidth row (model.bw_error_pct), held to 5 % at tt, and its\
+worst gain difference between model and transistors over every word is\
+given as well." ""
 put [table {Corner {Trim code} {Model (MHz)} {Transistors (MHz)} {Model / transistors} \
-    {Gain difference (dB)}} $rows] ""
+    {Bandwidth error (%)} {Gain difference (dB)}} $rows] ""
 if {[llength $macro_bws] > 1} {
     put "Over these corners the bandwidth spreads by a ratio of\
 [format %.3f [measure::spread_ratio $macro_bws]] on the transistors and\
@@ -408,14 +412,14 @@ if {[llength $macro_bws] > 1} {
 }
 set off {}
 foreach row $rows {
-    lassign $row corner code model_bw macro_bw ratio
-    if {$ratio ne "-" && abs($ratio - 1.0) > 0.1} {
+    lassign $row corner code model_bw macro_bw ratio error
+    if {$error ne "-" && $error > 5.0} {
         lappend off "$model_bw against $macro_bw MHz at $corner"
     }
 }
 if {[llength $off]} {
     miss "The model's bandwidth at maximum gain is off that of the transistors by\
-more than 10 %: [join $off {, }] (section 5)."
+more than 5 %: [join $off {, }] (section 5)."
 }
 
 # 6. Misses ---------------------------------------------------------------------

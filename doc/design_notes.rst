@@ -375,7 +375,7 @@ in transistors at tt. The fine pole at code 6, built from single-bit
 capacitances, is 11 % below the transistors' (30.6 against 34.4 MHz), and
 the product of the two stage responses measured in transistors reaches only
 23.2 MHz, so one pole a stage cannot close the gap. Both figures are printed
-and the gap stays open.
+and the gap stays open. Section 23 closes it.
 
 The word-change time constant and charge come from a single-bit change of
 each stage under 2 uA of DC input. The charge of a change up is used (17.7
@@ -434,3 +434,38 @@ The smallest margin, 57.3 mV at ff_wcs, is the driven N pair of note 14,
 which is kept as row csc_saturation_crossing in signoff/crossings.toml at
 ss_hot_bcs and ff_wcs. The run logs are in build/crossings, which is not
 committed.
+
+23. Model bandwidth
+===================
+
+The model cascade of section 21 was 14 to 18 % below the transistors'
+bandwidth at maximum gain at every corner (20.82 against 24.70 MHz at tt,
+19.84 against 24.22 MHz at ss_hot, `make records` on the extracted fine
+networks). Two causes were found in the stage runs of the model bench at tt.
+The stage transfer is not one pole. Its inverse is a quadratic in s to
+within 1 % up to 100 MHz, the node-A pole of the follower loop together
+with the pole at X. The input is not a resistor either. The coarse input
+rises from 247 Ohm at DC to 698 Ohm at 31.6 MHz at code 1, and against the
+source fixture's 1 pF that lifts the response near the band edge. The
+product of both stage responses with the divider formed by the measured
+input impedance and the source fixture gives 24.77 MHz, against 24.70 MHz
+for the macro.
+
+Each stage is now fitted at every one of its own words (coarse codes 0 and
+1, fine codes 0 to 6), with the neighbour held at code 0. The complex
+transfer up to 100 MHz is fitted as two real poles, and the complex input
+impedance up to 60 MHz as one pole and one zero, both by Levy's linearised
+least squares with Sanathanan-Koerner weights. The impedance is written as
+the X node's own conductance beside the loop's conductance behind the
+loop's time constant. The node-A capacitance, the X-pole time constant and
+both loop terms are then fitted as per-bit terms over all words, while the
+gain bit weights still come from the single-bit words alone. A pole and zero
+was also tried for the transfer and placed the fine pole too low (20.15 MHz
+for the cascade estimate), so it was dropped. The wire loads between the
+stages are left out of the model cascade, because the coarse response is
+taken past them.
+
+The common-mode charge of a coarse word change still stops at the fine
+model's input, because the fine model carries no common-mode path. It stays
+a listed miss.
+

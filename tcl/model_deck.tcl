@@ -11,16 +11,22 @@ namespace eval model {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Ideal stages, 30 MHz poles
+    # Ideal stages, 30 MHz node-A poles, 1.6 GHz X poles and 200 Ohm inputs
     variable defaults {
         coarse_wc      3
         coarse_gm_fb   0.45e-3
         coarse_ca0     2.4e-12
         coarse_cc1     -1.8e-12
+        coarse_tx0     0.1e-9
+        coarse_txc1    0
         coarse_iq      42.5e-6
         coarse_k3      0
         coarse_vin     1.68
-        coarse_rin     200
+        coarse_gx      0
+        coarse_gl0     5e-3
+        coarse_glc1    0
+        coarse_tl0     0.1e-9
+        coarse_tlc1    0
         coarse_vout    1.65
         coarse_rout    1e7
         coarse_icm     0
@@ -35,10 +41,22 @@ namespace eval model {
         fine_cf0       -0.3e-12
         fine_cf1       -0.6e-12
         fine_cf2       -1.2e-12
+        fine_tx0       0.1e-9
+        fine_txf0      0
+        fine_txf1      0
+        fine_txf2      0
         fine_iq        42.5e-6
         fine_k3        0
         fine_vin       1.68
-        fine_rin       200
+        fine_gx        0
+        fine_gl0       5e-3
+        fine_glf0      0
+        fine_glf1      0
+        fine_glf2      0
+        fine_tl0       0.1e-9
+        fine_tlf0      0
+        fine_tlf1      0
+        fine_tlf2      0
         fine_vout      1.65
         fine_rout      1e7
         fine_icm       0

@@ -8,9 +8,10 @@ package provide model_fit 1.0
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval modelfit {
-    namespace export bit_x bit_weight node_capacitance pole_hz pole_at pole_from_phase odd_fit \
-        k3_term tone_phasor im3_ratio k3_from_im3 step_moment change_charge \
-        gain_lag change_tau injection read_numbers read_response gain_errors
+    namespace export bit_x bit_weight pole_hz odd_fit \
+        k3_term two_poles pole_zero input_branch bit_terms tone_phasor im3_ratio \
+        k3_from_im3 step_moment change_charge gain_lag change_tau injection \
+        read_numbers read_response gain_errors
 
     variable pi [expr {acos(-1.0)}]
 }
@@ -52,7 +53,7 @@ proc modelfit::bit_weight {gain scale} {
 }
 
 # ---------------------------------------------------------------------------
-# Pole and node capacitance
+# Pole
 # ---------------------------------------------------------------------------
 
 # Pole of a stage response: the -3 dB frequency against its first point
@@ -61,93 +62,6 @@ proc modelfit::pole_hz {freqs mags} {
         Fail pole_hz $pole
     }
     return $pole
-}
-
-# Single pole that gives a response's magnitude at freq, against its first
-# point, the magnitude taken between grid points on log scales
-proc modelfit::pole_at {freqs mags freq} {
-    if {[catch {measure::Frequencies pole_at $freqs} freqs]} {
-        Fail pole_at $freqs
-    }
-    if {[catch {measure::Numbers pole_at magnitudes $mags} mags]} {
-        Fail pole_at $mags
-    }
-    if {[llength $freqs] != [llength $mags]} {
-        Fail pole_at "[llength $freqs] frequencies but [llength $mags] magnitudes"
-    }
-    set freq [Number pole_at frequency $freq]
-    set first [lindex $mags 0]
-    if {$first <= 0.0} {
-        Fail pole_at "the first magnitude is not positive: $first"
-    }
-    for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
-        set f0 [lindex $freqs $k]
-        set f1 [lindex $freqs $k+1]
-        if {$freq < $f0 || $freq > $f1} {
-            continue
-        }
-        set m0 [expr {[lindex $mags $k] / $first}]
-        set m1 [expr {[lindex $mags $k+1] / $first}]
-        if {$m0 <= 0.0 || $m1 <= 0.0} {
-            Fail pole_at "the magnitude is not positive near $freq Hz"
-        }
-        set weight [expr {log($freq / $f0) / log($f1 / $f0)}]
-        set m [expr {exp(log($m0) + $weight * (log($m1) - log($m0)))}]
-        if {$m >= 1.0} {
-            Fail pole_at "the response has not fallen at $freq Hz"
-        }
-        return [expr {$freq / sqrt(1.0 / ($m * $m) - 1.0)}]
-    }
-    Fail pole_at "$freq Hz lies outside the sweep"
-}
-
-# Single pole that gives a response's phase lag at freq, against its first
-# point, the phase in radians taken between grid points
-proc modelfit::pole_from_phase {freqs phases freq} {
-    if {[catch {measure::Frequencies pole_from_phase $freqs} freqs]} {
-        Fail pole_from_phase $freqs
-    }
-    if {[catch {measure::Numbers pole_from_phase phases $phases} phases]} {
-        Fail pole_from_phase $phases
-    }
-    if {[llength $freqs] != [llength $phases]} {
-        Fail pole_from_phase "[llength $freqs] frequencies but [llength $phases] phases"
-    }
-    set freq [Number pole_from_phase frequency $freq]
-    set first [lindex $phases 0]
-    for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
-        set f0 [lindex $freqs $k]
-        set f1 [lindex $freqs $k+1]
-        if {$freq < $f0 || $freq > $f1} {
-            continue
-        }
-        set weight [expr {log($freq / $f0) / log($f1 / $f0)}]
-        set lag [expr {$first - [lindex $phases $k]
-            - $weight * ([lindex $phases $k+1] - [lindex $phases $k])}]
-        if {$lag <= 0.0 || $lag >= acos(0.0)} {
-            Fail pole_from_phase "a lag of $lag rad at $freq Hz fits no single pole"
-        }
-
-        # The first point already lags by about f0/f_p, which is added back.
-        set lag [expr {$lag + [lindex $freqs 0] * tan($lag) / $freq}]
-        return [expr {$freq / tan($lag)}]
-    }
-    Fail pole_from_phase "$freq Hz lies outside the sweep"
-}
-
-# C_A = gm_fb (1-x) / (2 pi f_p)
-proc modelfit::node_capacitance {gm_fb x pole} {
-    variable pi
-    set gm_fb [Number node_capacitance gm_fb $gm_fb]
-    set x     [Number node_capacitance x $x]
-    set pole  [Number node_capacitance pole $pole]
-    if {$gm_fb <= 0.0 || $pole <= 0.0} {
-        Fail node_capacitance "gm_fb and the pole must be positive: $gm_fb, $pole"
-    }
-    if {$x < 0.0 || $x >= 1.0} {
-        Fail node_capacitance "x lies outside 0 to 1: $x"
-    }
-    expr {$gm_fb * (1.0 - $x) / (2.0 * $pi * $pole)}
 }
 
 # ---------------------------------------------------------------------------
@@ -213,6 +127,211 @@ proc modelfit::k3_term {a1 a3 iq} {
         Fail k3_term "a1 must not be zero and iq must be positive: $a1, $iq"
     }
     expr {$a3 * $iq * $iq / $a1}
+}
+
+# ---------------------------------------------------------------------------
+# Stage response and input impedance
+# ---------------------------------------------------------------------------
+
+# Least-squares solution of rows {coefficients... rhs weight}, by the
+# normal equations and Gaussian elimination with partial pivoting
+proc modelfit::Solve {caller rows count} {
+    set matrix [lrepeat $count [lrepeat $count 0.0]]
+    set vector [lrepeat $count 0.0]
+    foreach row $rows {
+        set weight [lindex $row end]
+        set rhs    [lindex $row end-1]
+        for {set i 0} {$i < $count} {incr i} {
+            set ci [lindex $row $i]
+            for {set j 0} {$j < $count} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $weight * $ci * [lindex $row $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] + $weight * $ci * $rhs}]
+        }
+    }
+    set scale 0.0
+    foreach line $matrix {
+        foreach value $line {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set pivot $i
+        for {set r [expr {$i + 1}]} {$r < $count} {incr r} {
+            if {abs([lindex $matrix $r $i]) > abs([lindex $matrix $pivot $i])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $matrix $pivot $i]) <= 1e-12 * $scale} {
+            Fail $caller "the data do not fix every term"
+        }
+        set line [lindex $matrix $i]
+        lset matrix $i [lindex $matrix $pivot]
+        lset matrix $pivot $line
+        set value [lindex $vector $i]
+        lset vector $i [lindex $vector $pivot]
+        lset vector $pivot $value
+        for {set r [expr {$i + 1}]} {$r < $count} {incr r} {
+            set factor [expr {[lindex $matrix $r $i] / [lindex $matrix $i $i]}]
+            for {set c $i} {$c < $count} {incr c} {
+                lset matrix $r $c [expr {[lindex $matrix $r $c] - $factor * [lindex $matrix $i $c]}]
+            }
+            lset vector $r [expr {[lindex $vector $r] - $factor * [lindex $vector $i]}]
+        }
+    }
+    set solution [lrepeat $count 0.0]
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set c [expr {$i + 1}]} {$c < $count} {incr c} {
+            set sum [expr {$sum - [lindex $matrix $i $c] * [lindex $solution $c]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $solution
+}
+
+# Checked points {omega re im} of a complex response up to fmax, with
+# omega in units of 2 pi fmax so that the normal equations stay balanced
+proc modelfit::Points {caller freqs reals imags fmax} {
+    variable pi
+    if {[catch {measure::Frequencies $caller $freqs} freqs]} {
+        Fail $caller $freqs
+    }
+    foreach what {reals imags} {
+        if {[catch {measure::Numbers $caller $what [set $what]} $what]} {
+            Fail $caller [set $what]
+        }
+    }
+    if {[llength $freqs] != [llength $reals] || [llength $freqs] != [llength $imags]} {
+        Fail $caller "[llength $freqs] frequencies but [llength $reals] real and\
+            [llength $imags] imaginary parts"
+    }
+    set fmax [Number $caller fmax $fmax]
+    set points {}
+    foreach freq $freqs re $reals im $imags {
+        if {$freq <= $fmax} {
+            lappend points [list [expr {$freq / $fmax}] $re $im]
+        }
+    }
+    if {[llength $points] < 6} {
+        Fail $caller "only [llength $points] points lie below $fmax Hz"
+    }
+    list $points [expr {2.0 * $pi * $fmax}]
+}
+
+# RMS of |fit - data| over the points, against the fit's DC value
+proc modelfit::Residual {points numerator denominator} {
+    set sum 0.0
+    foreach point $points {
+        lassign $point w re im
+        lassign $numerator n0 n1
+        lassign $denominator d1 d2
+        set fit [measure::Div residual [list $n0 [expr {$n1 * $w}]] \
+            [list [expr {1.0 - $d2 * $w * $w}] [expr {$d1 * $w}]]]
+        set sum [expr {$sum + ([lindex $fit 0] - $re) ** 2 + ([lindex $fit 1] - $im) ** 2}]
+    }
+    expr {sqrt($sum / [llength $points]) / abs($n0)}
+}
+
+# Stage transfer H = G / ((1 + s tau1)(1 + s tau2)) from its complex
+# response up to fmax. Levy's linearised fit is repeated with the weights of
+# Sanathanan and Koerner, so that the high end does not dominate. Returns
+# {gain tau1 tau2 residual}, tau1 the larger, or fails on complex poles.
+proc modelfit::two_poles {freqs reals imags fmax} {
+    lassign [Points two_poles $freqs $reals $imags $fmax] points scale
+    set a1 0.0
+    set a2 0.0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set rows {}
+        foreach point $points {
+            lassign $point w re im
+            set weight [expr {1.0 / ((1.0 - $a2 * $w * $w) ** 2 + ($a1 * $w) ** 2)}]
+            lappend rows [list 1.0 [expr {$w * $im}] [expr {$w * $w * $re}] $re $weight] \
+                [list 0.0 [expr {-$w * $re}] [expr {$w * $w * $im}] $im $weight]
+        }
+        lassign [Solve two_poles $rows 3] gain a1 a2
+    }
+    if {$gain == 0.0 || $a1 <= 0.0 || $a2 <= 0.0} {
+        Fail two_poles "the response is not low-pass of second order:\
+            a1 $a1, a2 $a2 (units of 1/(2 pi fmax))"
+    }
+    set discriminant [expr {$a1 * $a1 - 4.0 * $a2}]
+    if {$discriminant < 0.0} {
+        Fail two_poles "the fitted poles are complex: a1 [expr {$a1 / $scale}] s,\
+            a2 [expr {$a2 / $scale / $scale}] s2"
+    }
+    set root [expr {sqrt($discriminant)}]
+    set tau1 [expr {($a1 + $root) / 2.0 / $scale}]
+    set tau2 [expr {($a1 - $root) / 2.0 / $scale}]
+    list $gain $tau1 $tau2 [Residual $points [list $gain 0.0] [list $a1 $a2]]
+}
+
+# Impedance Z = r0 (1 + s tauz) / (1 + s taup) from its complex values up to
+# fmax, by the same weighted fit. Returns {r0 tauz taup residual}.
+proc modelfit::pole_zero {freqs reals imags fmax} {
+    lassign [Points pole_zero $freqs $reals $imags $fmax] points scale
+    set taup 0.0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set rows {}
+        foreach point $points {
+            lassign $point w re im
+            set weight [expr {1.0 / (1.0 + ($taup * $w) ** 2)}]
+            lappend rows [list 1.0 0.0 [expr {$w * $im}] $re $weight] \
+                [list 0.0 $w [expr {-$w * $re}] $im $weight]
+        }
+        lassign [Solve pole_zero $rows 3] r0 r0tauz taup
+    }
+    if {$r0 <= 0.0 || $taup <= 0.0 || $r0tauz <= 0.0} {
+        Fail pole_zero "no positive pole and zero fit: r0 $r0, zero [expr {$r0tauz / $r0}],\
+            pole $taup (units of 1/(2 pi fmax))"
+    }
+    set tauz [expr {$r0tauz / $r0}]
+    list $r0 [expr {$tauz / $scale}] [expr {$taup / $scale}] \
+        [Residual $points [list $r0 $r0tauz] [list $taup 0.0]]
+}
+
+# Input of a follower stage as a circuit, from r0, tauz and taup of its
+# impedance: the X node's own conductance gx, in parallel with the loop's
+# conductance gl behind its time constant tl, Y = gx + gl / (1 + s tl).
+# The impedance must rise with frequency (tauz > taup). Returns {gx gl tl}.
+proc modelfit::input_branch {r0 tauz taup} {
+    set r0   [Number input_branch r0 $r0]
+    set tauz [Number input_branch tauz $tauz]
+    set taup [Number input_branch taup $taup]
+    if {$r0 <= 0.0 || $taup <= 0.0} {
+        Fail input_branch "r0 and taup must be positive: $r0, $taup"
+    }
+    if {$tauz <= $taup} {
+        Fail input_branch "the impedance does not rise: tauz $tauz s, taup $taup s"
+    }
+    set gx [expr {$taup / ($r0 * $tauz)}]
+    list $gx [expr {1.0 / $r0 - $gx}] $tauz
+}
+
+# Least-squares terms t0 + t1 b1 + ... of a value over words, each word
+# given by its bits. Returns {t0 t1 ...}.
+proc modelfit::bit_terms {words values} {
+    if {[catch {measure::Numbers bit_terms values $values} values]} {
+        Fail bit_terms $values
+    }
+    if {[llength $words] != [llength $values]} {
+        Fail bit_terms "[llength $words] words but [llength $values] values"
+    }
+    set count [expr {[llength [lindex $words 0]] + 1}]
+    if {[llength $words] < $count} {
+        Fail bit_terms "[llength $words] words cannot fix $count terms"
+    }
+    set rows {}
+    foreach word $words value $values {
+        if {[catch {measure::Numbers bit_terms bits $word} bits]} {
+            Fail bit_terms $bits
+        }
+        if {[llength $bits] != $count - 1} {
+            Fail bit_terms "word \"$word\" does not have [expr {$count - 1}] bits"
+        }
+        lappend rows [concat 1.0 $bits [list $value 1.0]]
+    }
+    Solve bit_terms $rows $count
 }
 
 # ---------------------------------------------------------------------------

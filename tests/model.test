@@ -175,8 +175,8 @@ test model-pd-1 {power-down leaves no signal} -body {
     expr {[dict get [Figures $idealLog] pd_leak] < 1e-6}
 } -result 1
 
-# Two 29.84 MHz poles give 19.21 MHz in cascade. The fixture takes less
-# than 0.2 % off.
+# Two 29.84 MHz node-A poles give 19.21 MHz in cascade. The X poles at
+# 1.6 GHz and the fixture take less than 0.2 % off.
 test model-bandwidth-1 {the bandwidth is that of two equal poles} -body {
     set pole [expr {0.45e-3 / (2.0 * acos(-1.0) * 2.4e-12) / 1e6}]
     set expected [expr {$pole * sqrt(sqrt(2.0) - 1.0)}]
@@ -205,6 +205,41 @@ test model-bandwidth-2 {doubling ca0 halves the bandwidth at word 0} -body {
     Simulate doubled {coarse_ca0 4.8e-12 fine_ca0 4.8e-12} \
         [join [list $save [ResponseLines 0 0]] \n]
     Within [expr {[BandwidthMhz 0 0] / $single}] 0.5 0.005
+} -result ok
+
+# X poles equal to the node-A poles make four poles at 29.84 MHz, so the
+# cascade falls 3 dB at 29.84 sqrt(2^(1/4) - 1) MHz.
+test model-bandwidth-3 {the X pole of each stage is in the cascade} -body {
+    set pole [expr {0.45e-3 / (2.0 * acos(-1.0) * 2.4e-12) / 1e6}]
+    set tau [expr {2.4e-12 / 0.45e-3}]
+    Simulate xpoles [list coarse_tx0 $tau fine_tx0 $tau] \
+        [join [list $save [ResponseLines 0 0]] \n]
+    Within [BandwidthMhz 0 0] [expr {$pole * sqrt(2.0 ** 0.25 - 1.0)}] 0.05
+} -result ok
+
+# An input of 250 Ohm and 5 uH on each side, behind the source's 100 kOhm
+# and 1 pF, changes the response at 20 MHz by the ratio of the two current
+# dividers against the default 200 Ohm and 20 nH. The source resistors of
+# the kit carry some capacitance of their own, hence the 1 % tolerance.
+proc Divider {resistance inductance freq} {
+    set w [expr {2.0 * acos(-1.0) * $freq}]
+    set source [measure::Div test {100.01e3 0.0} [list 1.0 [expr {$w * 1e-12 * 100.01e3}]]]
+    set total [list [expr {[lindex $source 0] + $resistance}] \
+        [expr {[lindex $source 1] + $w * $inductance}]]
+    measure::Magnitude [measure::Div test $source $total]
+}
+
+test model-input-1 {the loop branch sets the input impedance} -body {
+    Simulate plain {} [join [list $save [ResponseLines 0 0]] \n]
+    lassign [Response 0 0] freqs mags
+    set index [lsearch -real -sorted -bisect $freqs 20e6]
+    set freq [lindex $freqs $index]
+    set before [lindex $mags $index]
+    Simulate inductive {coarse_gl0 4e-3 coarse_tl0 20e-9} \
+        [join [list $save [ResponseLines 0 0]] \n]
+    lassign [Response 0 0] freqs mags
+    set expected [expr {[Divider 250.0 5e-6 $freq] / [Divider 200.0 20e-9 $freq]}]
+    Within [expr {[lindex $mags $index] / $before}] $expected 0.01
 } -result ok
 
 # The third-order term gives 3/4 k3 (i/iq)^2 of each tone, i being the

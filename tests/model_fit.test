@@ -154,7 +154,7 @@ test bit_weight-2.1 {zero scale refused} -body {
 } -returnCodes error -match glob -result {*scale must be positive*}
 
 # ---------------------------------------------------------------------------
-# Pole and node capacitance
+# Pole
 # ---------------------------------------------------------------------------
 
 test pole-1.1 {one-pole response at 35 MHz, 20 points a decade} -body {
@@ -176,72 +176,208 @@ test pole-2.2 {a garbled magnitude is refused} -body {
     modelfit::pole_hz {1e5 1e6 1e7} {1.0 abc 0.1}
 } -returnCodes error -match glob -result {modelfit::pole_hz:*}
 
-test pole_at-1.1 {a one-pole response gives its pole at any frequency} -body {
+# ---------------------------------------------------------------------------
+# Stage response and input impedance
+# ---------------------------------------------------------------------------
+
+# Real and imaginary parts of (n0 + s n1) / (1 + s d1 + s^2 d2) on a grid
+proc Rational {freqs n0 n1 d1 d2} {
+    global pi
+    set reals {}
+    set imags {}
+    foreach freq $freqs {
+        set w [expr {2.0 * $pi * $freq}]
+        set nr $n0
+        set ni [expr {$n1 * $w}]
+        set dr [expr {1.0 - $d2 * $w * $w}]
+        set di [expr {$d1 * $w}]
+        set norm [expr {$dr * $dr + $di * $di}]
+        lappend reals [expr {($nr * $dr + $ni * $di) / $norm}]
+        lappend imags [expr {($ni * $dr - $nr * $di) / $norm}]
+    }
+    list $reals $imags
+}
+
+# G / ((1 + s tau1)(1 + s tau2))
+proc TwoPoles {freqs gain tau1 tau2} {
+    Rational $freqs $gain 0.0 [expr {$tau1 + $tau2}] [expr {$tau1 * $tau2}]
+}
+
+proc WithinAll {values expected relative} {
+    set checks [lmap value $values want $expected {WithinRelative $value $want $relative}]
+    if {[lsort -unique $checks] eq "ok"} {
+        return ok
+    }
+    return $checks
+}
+
+test two_poles-1.1 {node A and X poles of a stage recovered} -body {
     set freqs [LogGrid 1e5 1e9 20]
-    set mags [OnePole $freqs 7.0 35e6]
-    list [WithinRelative [modelfit::pole_at $freqs $mags 24e6] 35e6 0.005] \
-        [WithinRelative [modelfit::pole_at $freqs $mags 60e6] 35e6 0.005]
+    lassign [TwoPoles $freqs 7.0 4e-9 1.2e-9] reals imags
+    WithinAll [lrange [modelfit::two_poles $freqs $reals $imags 100e6] 0 2] \
+        {7.0 4e-9 1.2e-9} 1e-6
+} -result ok
+
+test two_poles-1.2 {the larger time constant comes first in either order} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [Rational $freqs 1.0 0.0 5.2e-9 4.8e-18] reals imags
+    set first [lrange [modelfit::two_poles $freqs $reals $imags 100e6] 1 2]
+    lassign [TwoPoles $freqs 1.0 1.2e-9 4e-9] reals imags
+    set second [lrange [modelfit::two_poles $freqs $reals $imags 100e6] 1 2]
+    list [WithinAll $first {4e-9 1.2e-9} 1e-6] [WithinAll $second {4e-9 1.2e-9} 1e-6]
 } -result {ok ok}
 
-# Two poles at 50 and 200 MHz read higher below their -3 dB point.
-test pole_at-1.2 {a second pole moves the equivalent pole with frequency} -body {
-    set freqs [LogGrid 1e5 1e9 40]
-    set mags [lmap f $freqs {expr {1.0 / sqrt((1.0 + ($f/50e6)**2) * (1.0 + ($f/200e6)**2))}}]
-    expr {[modelfit::pole_at $freqs $mags 10e6] > [modelfit::pole_at $freqs $mags 40e6]}
-} -result 1
-
-test pole_at-2.1 {a frequency outside the sweep fails} -body {
+test two_poles-1.3 {a pole at half the frequency gives twice the time constant} -body {
     set freqs [LogGrid 1e5 1e9 20]
-    modelfit::pole_at $freqs [OnePole $freqs 1.0 35e6] 2e9
-} -returnCodes error -match glob -result {*outside the sweep*}
-
-test pole_at-2.2 {a garbled magnitude fails} -body {
-    modelfit::pole_at {1e5 1e6 1e7} {1 0.9 x} 5e6
-} -returnCodes error -match glob -result {modelfit::pole_at: *}
-
-test pole_from_phase-1.1 {a one-pole phase gives its pole} -body {
-    set freqs [LogGrid 1e5 1e9 20]
-    set phases [lmap f $freqs {expr {-atan($f / 35e6)}}]
-    WithinRelative [modelfit::pole_from_phase $freqs $phases 24e6] 35e6 0.005
+    lassign [TwoPoles $freqs 1.0 8e-9 1.2e-9] reals imags
+    WithinRelative [lindex [modelfit::two_poles $freqs $reals $imags 100e6] 1] 8e-9 1e-6
 } -result ok
 
-# An inverting stage starts at pi, so only the lag counts.
-test pole_from_phase-1.2 {an inverting stage gives the same pole} -body {
+test two_poles-1.4 {an inverting stage keeps its sign and its poles} -body {
     set freqs [LogGrid 1e5 1e9 20]
-    set phases [lmap f $freqs {expr {acos(-1.0) - atan($f / 35e6)}}]
-    WithinRelative [modelfit::pole_from_phase $freqs $phases 24e6] 35e6 0.005
+    lassign [TwoPoles $freqs -3.0 4e-9 1.2e-9] reals imags
+    WithinAll [lrange [modelfit::two_poles $freqs $reals $imags 100e6] 0 2] \
+        {-3.0 4e-9 1.2e-9} 1e-6
 } -result ok
 
-test pole_from_phase-2.1 {a lead fits no pole} -body {
-    modelfit::pole_from_phase {1e5 1e6 1e7} {0 0.1 0.2} 5e6
-} -returnCodes error -match glob -result {*fits no single pole*}
-
-test pole_from_phase-2.2 {a garbled phase fails} -body {
-    modelfit::pole_from_phase {1e5 1e6 1e7} {0 -0.1 x} 5e6
-} -returnCodes error -match glob -result {modelfit::pole_from_phase: *}
-
-test capacitance-1.1 {C_A from gm_fb, x and the pole} -body {
-    set expected [expr {1e-3 * 0.25 / (2.0 * $pi * 35e6)}]
-    WithinRelative [modelfit::node_capacitance 1e-3 0.75 35e6] $expected 1e-12
-} -result ok
-
-test capacitance-1.2 {pole of a synthetic stage gives its C_A back} -body {
-    set gm 0.9e-3
-    set capacitance 0.6e-12
-    set x 0.5
-    set pole [expr {$gm * (1.0 - $x) / (2.0 * $pi * $capacitance)}]
+# A third pole at 300 MHz shows in the residual, and the sum of the two
+# fitted time constants keeps the first moment of all three within 3 %.
+test two_poles-1.5 {a third pole leaves a residual} -body {
     set freqs [LogGrid 1e5 1e9 20]
-    set fitted [modelfit::pole_hz $freqs [OnePole $freqs 3.0 $pole]]
-    WithinRelative [modelfit::node_capacitance $gm $x $fitted] $capacitance 0.005
+    lassign [TwoPoles $freqs 1.0 4e-9 1.2e-9] reals imags
+    set thirdRe {}
+    set thirdIm {}
+    foreach freq $freqs re $reals im $imags {
+        set product [measure::Div test [list $re $im] [list 1.0 [expr {$freq / 300e6}]]]
+        lappend thirdRe [lindex $product 0]
+        lappend thirdIm [lindex $product 1]
+    }
+    set fit [modelfit::two_poles $freqs $thirdRe $thirdIm 100e6]
+    set moment [expr {4e-9 + 1.2e-9 + 1.0 / (2.0 * $pi * 300e6)}]
+    list [WithinRelative [expr {[lindex $fit 1] + [lindex $fit 2]}] $moment 0.03] \
+        [expr {[lindex $fit 3] > 1e-3}] \
+        [expr {[lindex [modelfit::two_poles $freqs $reals $imags 100e6] 3] < 1e-6}]
+} -result {ok 1 1}
+
+test two_poles-2.1 {complex poles are refused} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [Rational $freqs 1.0 0.0 2e-9 4e-18] reals imags
+    modelfit::two_poles $freqs $reals $imags 100e6
+} -returnCodes error -match glob -result {*poles are complex*}
+
+test two_poles-2.2 {a garbled point fails} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [TwoPoles $freqs 1.0 4e-9 1.2e-9] reals imags
+    lset reals 5 0.9x
+    modelfit::two_poles $freqs $reals $imags 100e6
+} -returnCodes error -match glob -result {modelfit::two_poles: *}
+
+test two_poles-2.3 {unequal lists fail} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [TwoPoles $freqs 1.0 4e-9 1.2e-9] reals imags
+    modelfit::two_poles $freqs [lrange $reals 1 end] $imags 100e6
+} -returnCodes error -match glob -result {*frequencies but*}
+
+test two_poles-2.4 {too few points below fmax fail} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [TwoPoles $freqs 1.0 4e-9 1.2e-9] reals imags
+    modelfit::two_poles $freqs $reals $imags 1.5e5
+} -returnCodes error -match glob -result {*points lie below*}
+
+test two_poles-2.5 {a response that rises is refused} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [Rational $freqs 1.0 0.0 -4e-9 1e-18] reals imags
+    modelfit::two_poles $freqs $reals $imags 100e6
+} -returnCodes error -match glob -result {*not low-pass*}
+
+test pole_zero-1.1 {zero and pole of a follower input recovered} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [Rational $freqs 250.0 [expr {250.0 * 20e-9}] 6e-9 0.0] reals imags
+    WithinAll [lrange [modelfit::pole_zero $freqs $reals $imags 60e6] 0 2] \
+        {250.0 20e-9 6e-9} 1e-6
 } -result ok
 
-test capacitance-2.1 {x of 1 refused} -body {
-    modelfit::node_capacitance 1e-3 1.0 35e6
-} -returnCodes error -match glob -result {*outside 0 to 1*}
+test pole_zero-1.2 {zero and pole swapped are told apart} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [Rational $freqs 250.0 [expr {250.0 * 6e-9}] 20e-9 0.0] reals imags
+    WithinAll [lrange [modelfit::pole_zero $freqs $reals $imags 60e6] 0 2] \
+        {250.0 6e-9 20e-9} 1e-6
+} -result ok
 
-test capacitance-2.2 {negative gm refused} -body {
-    modelfit::node_capacitance -1e-3 0.5 35e6
-} -returnCodes error -match glob -result {*must be positive*}
+test pole_zero-2.1 {a garbled point fails} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [Rational $freqs 250.0 [expr {250.0 * 20e-9}] 6e-9 0.0] reals imags
+    lset imags 3 NaN
+    modelfit::pole_zero $freqs $reals $imags 60e6
+} -returnCodes error -match glob -result {modelfit::pole_zero: *}
+
+test pole_zero-2.2 {a negative resistance fits no input} -body {
+    set freqs [LogGrid 1e5 1e9 20]
+    lassign [Rational $freqs -250.0 [expr {-250.0 * 20e-9}] 6e-9 0.0] reals imags
+    modelfit::pole_zero $freqs $reals $imags 60e6
+} -returnCodes error -match glob -result {*no positive pole and zero*}
+
+test input_branch-1.1 {X conductance and loop branch of a known input} -body {
+    WithinAll [modelfit::input_branch 250.0 20e-9 6e-9] {1.2e-3 2.8e-3 20e-9} 1e-9
+} -result ok
+
+# The branches give 1/Z back at 30 MHz.
+test input_branch-1.2 {the branches have the fitted impedance} -body {
+    lassign [modelfit::input_branch 250.0 20e-9 6e-9] gx gl tl
+    set w [expr {2.0 * $pi * 30e6}]
+    set branch [measure::Div test [list $gl 0.0] [list 1.0 [expr {$w * $tl}]]]
+    set admittance [list [expr {$gx + [lindex $branch 0]}] [lindex $branch 1]]
+    set impedance [measure::Div test [list 250.0 [expr {250.0 * 20e-9 * $w}]] \
+        [list 1.0 [expr {6e-9 * $w}]]]
+    set product [measure::Mul $admittance $impedance]
+    list [Within [lindex $product 0] 1.0 1e-9] [Within [lindex $product 1] 0.0 1e-9]
+} -result {ok ok}
+
+test input_branch-2.1 {an impedance that falls is refused} -body {
+    modelfit::input_branch 250.0 6e-9 20e-9
+} -returnCodes error -match glob -result {*does not rise*}
+
+test input_branch-2.2 {a garbled resistance fails} -body {
+    modelfit::input_branch 25O 20e-9 6e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Fine words 0 to 6 as bits {e0 d1 d2}
+set fineBits {{0 0 0} {1 0 0} {0 1 0} {1 1 0} {0 0 1} {1 0 1} {0 1 1}}
+
+test bit_terms-1.1 {capacitor array terms of the fine stage recovered} -body {
+    set values [lmap bits $fineBits {
+        lassign $bits e0 d1 d2
+        expr {2.4e-12 - 0.3e-12 * $e0 - 0.6e-12 * $d1 - 1.2e-12 * $d2}
+    }]
+    WithinAll [modelfit::bit_terms $fineBits $values] {2.4e-12 -0.3e-12 -0.6e-12 -1.2e-12} 1e-9
+} -result ok
+
+test bit_terms-1.2 {two coarse words fix both terms exactly} -body {
+    WithinAll [modelfit::bit_terms {{0} {1}} {2.4e-12 0.6e-12}] {2.4e-12 -1.8e-12} 1e-12
+} -result ok
+
+# Word 0 lies 0.7 off. t0 moves by 5/8 of that, the first diagonal term of
+# the inverse normal matrix of the seven fine words.
+test bit_terms-1.3 {an outlying word is spread by least squares} -body {
+    set values [lmap bits $fineBits {expr {[lsort -unique $bits] eq "0" ? 1.7 : 1.0}}]
+    WithinRelative [lindex [modelfit::bit_terms $fineBits $values] 0] [expr {1.0 + 0.7 * 5.0 / 8.0}] 1e-9
+} -result ok
+
+test bit_terms-2.1 {fewer words than terms fail} -body {
+    modelfit::bit_terms {{0 0 0} {1 0 0} {0 1 0}} {1 2 3}
+} -returnCodes error -match glob -result {*cannot fix*}
+
+test bit_terms-2.2 {words that never set a bit fail} -body {
+    modelfit::bit_terms {{0 0 0} {1 0 0} {0 1 0} {1 1 0}} {1 2 3 4}
+} -returnCodes error -match glob -result {*do not fix every term*}
+
+test bit_terms-2.3 {a garbled value fails} -body {
+    modelfit::bit_terms {{0} {1}} {1.0 x}
+} -returnCodes error -match glob -result {modelfit::bit_terms: *}
+
+test bit_terms-2.4 {a word of the wrong width fails} -body {
+    modelfit::bit_terms {{0} {1 0}} {1.0 2.0}
+} -returnCodes error -match glob -result {*does not have 1 bits*}
 
 # ---------------------------------------------------------------------------
 # Odd-order transfer

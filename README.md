@@ -167,12 +167,13 @@ SIGNOFF OPEN has every failure on the pending list (signoff/pending).
 ## 6. Stage models
 
 model/coarse_stage.va and model/fine_stage.va describe one stage each: the
-gain law with fitted bit weights, one pole a word from the feedback
-transconductance and the node-A capacitance, the class-AB transfer with an
-odd-order term about I_Q, input and output resistance, the output
-common-mode current, and the word change as a first-order settling with its
-injected charge. Each model decodes its own pin word, the fine clamp
-included. `make model` compiles both with OpenVAF into build/model/.
+gain law with fitted bit weights, the follower loop as two poles (node A and
+X) whose time constants follow the word, the input as the X node's own
+conductance beside the loop's conductance behind its time constant, the
+class-AB transfer with an odd-order term about I_Q, output resistance, the
+output common-mode current, and the word change as a first-order settling
+with its injected charge. Each model decodes its own pin word, the fine
+clamp included. `make model` compiles both with OpenVAF into build/model/.
 
 The model bench (benches/model.tcl) fits every parameter at each corner from
 transistor runs of each stage with its real neighbour, at the trim code that
@@ -193,9 +194,9 @@ loads the models in its .control section and takes the parameters on the
     .endc
 
 benches/model_cascade.sp is the complete deck, and tcl/model_deck.tcl writes
-it. The model meets the gain row against the transistors. Its bandwidth at
-maximum gain is about 15 % below the transistors' and its IM3 about 3 dB
-better (design notes, section 21).
+it. The model meets the gain row and the bandwidth row (model_bandwidth)
+against the transistors, and its IM3 is about 3 dB better (design notes,
+sections 21 and 23).
 
 ## 7. Tools
 
