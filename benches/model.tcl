@@ -409,8 +409,8 @@ set f_codes {0 1 2 3 4 5 6}
 set f_bits [lmap code $f_codes {list [expr {$code & 1}] [expr {($code >> 1) & 1}] \
     [expr {$code >> 2}]}]
 set f_dynamics {}
-foreach code $f_codes bits $f_bits {
-    set fit [stage_dynamics 0 $code 10 12]
+foreach fine $f_codes bits $f_bits {
+    set fit [stage_dynamics 0 $fine 10 12]
     lassign $bits e0 d1 d2
     set x [expr {($f_w(0) * $e0 + $f_w(1) * $d1 + $f_w(2) * $d2) / 8.0}]
     dict set fit ca [expr {$f_gm_fb * (1.0 - $x) * [dict get $fit tau_a]}]
@@ -606,11 +606,11 @@ figure stage_product_bw_mhz [expr {1e-6 * $product_bw}]
 foreach stage {coarse fine} codes [list {0 1} $f_codes] dynamics [list $c_dynamics $f_dynamics] {
     set worst 0.0
     set worst_input 0.0
-    foreach code $codes fit $dynamics {
-        figure ${stage}_tau_a_code${code}_ns [expr {1e9 * [dict get $fit tau_a]}]
-        figure ${stage}_tau_x_code${code}_ns [expr {1e9 * [dict get $fit tau_x]}]
-        figure ${stage}_loop_ms_code${code}  [expr {1e3 * [dict get $fit gl]}]
-        figure ${stage}_loop_tau_code${code}_ns [expr {1e9 * [dict get $fit tl]}]
+    foreach stage_code $codes fit $dynamics {
+        figure ${stage}_tau_a_code${stage_code}_ns [expr {1e9 * [dict get $fit tau_a]}]
+        figure ${stage}_tau_x_code${stage_code}_ns [expr {1e9 * [dict get $fit tau_x]}]
+        figure ${stage}_loop_ms_code${stage_code}  [expr {1e3 * [dict get $fit gl]}]
+        figure ${stage}_loop_tau_code${stage_code}_ns [expr {1e9 * [dict get $fit tl]}]
         set worst [expr {max($worst, [dict get $fit residual])}]
         set worst_input [expr {max($worst_input, [dict get $fit input_residual])}]
     }

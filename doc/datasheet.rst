@@ -345,13 +345,15 @@ model is compared with the transistors in the following table.
      - 21.21
      - 25.35
 
-The tt line is the sign-off's (row model_gain), the other corners come from
-`make records` (doc/records/records.rst, section 5). At tt the model's IM3
-with two 0.25 uA tones at 5 and 6 MHz is -73.4 dBc against -70.8 dBc in
-transistors. The model's bandwidth is 14 to 18 % low, because one pole a
-stage cannot follow the transistors' response (design notes, section 21).
-The model of a coarse word change leaves out the common-mode charge that
-reaches the output through the fine stage.
+The tt line comes from the model bench at tt (rows model_gain and
+model_bandwidth), the other corners from `make records` (doc/records/records.rst,
+section 5) on the earlier one-pole model, which was 14 to 18 % low. The
+stage models now carry two poles a word and the input impedance of each
+stage (design notes, section 23), and those corners have not been rerun
+with them. At tt the model's IM3 with two 0.25 uA tones at 5 and 6 MHz is
+-73.4 dBc against -70.8 dBc in transistors. The model of a coarse word
+change leaves out the common-mode charge that reaches the output through
+the fine stage.
 
 The long records of doc/records/records.rst were made on the models with
 `make records`. THD at 10 MHz and maximum gain against the input amplitude
