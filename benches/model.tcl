@@ -406,8 +406,8 @@ set c_gx [expr {[tcl::mathop::+ {*}[lmap fit $c_dynamics {dict get $fit gx}]] / 
 
 # fine stage dynamics at codes 0 to 6: columns 10 to 13
 set f_codes {0 1 2 3 4 5 6}
-set f_bits [lmap code $f_codes {list [expr {$code & 1}] [expr {($code >> 1) & 1}] \
-    [expr {$code >> 2}]}]
+set f_bits [lmap fine $f_codes {list [expr {$fine & 1}] [expr {($fine >> 1) & 1}] \
+    [expr {$fine >> 2}]}]
 set f_dynamics {}
 foreach fine $f_codes bits $f_bits {
     set fit [stage_dynamics 0 $fine 10 12]
