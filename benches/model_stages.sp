@@ -18,15 +18,15 @@
 * Bias
 * ---------------------------------------------------------------------------
 xbias   vdd vss iref trim0 trim1 trim2 trim3 pd pdb vbp1 vbp2 vbp3 vbn1 vbn2 vbn3
-+       vcg vbn vbp vbpc ar vls vls bias_generator
++       vcg vbn vbp vbpc ar vls vls pra prb hold holdb bias_generator
 
 * ---------------------------------------------------------------------------
 * Stages
 * ---------------------------------------------------------------------------
 xcoarse vdd vss xcp xcn midp midn fcp fcn cmoc cmoc c cb pd pdb
-+       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar coarse_stage
++       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar pra prb hold holdb coarse_stage
 xfine   vdd vss xfp xfn outp outn ffp ffn cmof cmof f0 f0b f1 f1b f2 f2b pd pdb
-+       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar fine_stage_sensed
++       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar pra prb hold holdb fine_stage_sensed
 
 * ---------------------------------------------------------------------------
 * Wire loads

@@ -13,22 +13,22 @@
 * Fine stage
 * ---------------------------------------------------------------------------
 .subckt fine_stage_sensed vdd vss inp inn outp outn fbp fbn cmo cmi f0 f0b f1 f1b f2 f2b pd pdb
-+ vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar
++ vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar pra prb hold holdb
 
 * half P, input inp, output outn
-xfolp vdd vss inp ap bp vcg vbn vbp vbpc vls cmi pd pdb current_follower branch=2
+xfolp vdd vss inp ap bp vcg vbn vbp vbpc vls cmi pd pra prb hold holdb current_follower branch=2
 xtpp  vdd vss ap vbp1 vbp2 vbp3 tpp2 tpp3 f0 f0b f1 f1b f2 f2b transconductor_p3
 xtnp  vdd vss bp vbn1 vbn2 vbn3 tnp2 tnp3 f0 f0b f1 f1b f2 f2b transconductor_n3
 xcapp ap  vss f0b f1b f2b comp_array3
 
 * half N, input inn, output outp
-xfoln vdd vss inn an bn vcg vbn vbp vbpc vls cmi pd pdb current_follower branch=2
+xfoln vdd vss inn an bn vcg vbn vbp vbpc vls cmi pd pra prb hold holdb current_follower branch=2
 xtpn  vdd vss an vbp1 vbp2 vbp3 tpn2 tpn3 f0 f0b f1 f1b f2 f2b transconductor_p3
 xtnn  vdd vss bn vbn1 vbn2 vbn3 tnn2 tnn3 f0 f0b f1 f1b f2 f2b transconductor_n3
 xcapn an  vss f0b f1b f2b comp_array3
 
 * common-mode feedback
-xcm   vdd vss ap an ar cmo vbn vbpc pdb cmfb
+xcm   vdd vss ap an ar cmo vbn vbpc pdb holdb cmfb
 
 * wire loads
 cwxp  inp  vss 20f
@@ -56,13 +56,13 @@ vtnn3 fbn  tnn3 0
 * decoder and bias
 xdec    vdd vss coarse fine0 fine1 fine2 pd c cb f0 f0b f1 f1b f2 f2b pdi pdbi gain_decoder
 xbias   vdd vss iref trim0 trim1 trim2 trim3 pdi pdbi vbp1 vbp2 vbp3 vbn1 vbn2 vbn3
-+       vcg vbn vbp vbpc ar vls vls bias_generator
++       vcg vbn vbp vbpc ar vls vls pra prb hold holdb bias_generator
 
 * stages
 xcoarse vdd vss inp inn midp midn inp inn cmoc cmoc c cb pdi pdbi
-+       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar coarse_stage
++       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar pra prb hold holdb coarse_stage
 xfine   vdd vss midp midn outp outn midp midn cmof cmof f0 f0b f1 f1b f2 f2b pdi pdbi
-+       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar fine_stage_sensed
++       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar pra prb hold holdb fine_stage_sensed
 
 * wire loads
 cwmp    midp vss 50f

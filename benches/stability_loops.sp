@@ -61,11 +61,11 @@ xppd    pd_d     pd     pin_driver
 * ---------------------------------------------------------------------------
 xdec    vdd 0 coarse fine0 fine1 fine2 pd c cb f0 f0b f1 f1b f2 f2b pdi pdbi gain_decoder
 xbias   vdd 0 iref trim0 trim1 trim2 trim3 pdi pdbi vbp1 vbp2 vbp3 vbn1 vbn2 vbn3
-+       vcg vbn vbp vbpc ar nps vls bias_generator
++       vcg vbn vbp vbpc ar nps vls pra prb hold holdb bias_generator
 xcoarse vdd 0 inp inn midp midn npcp npcn npcc cmic c cb pdi pdbi
-+       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar coarse_stage
++       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar pra prb hold holdb coarse_stage
 xfine   vdd 0 midp midn outp outn npfp npfn npfc cmif f0 f0b f1 f1b f2 f2b pdi pdbi
-+       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar fine_stage
++       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar pra prb hold holdb fine_stage
 cwmp    midp 0 50f
 cwmn    midn 0 50f
 

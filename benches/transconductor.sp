@@ -31,7 +31,7 @@ xpt     trim  trimp pin_driver
 xpp     pdd   pd    pin_driver
 xpb     pdbd  pdb   pin_driver
 xbias   vdd 0 iref trimp trimp trimp trimp pd pdb vbp1 vbp2 vbp3 vbn1 vbn2 vbn3
-+       vcg vbn vbp vbpc ar vls vls bias_generator
++       vcg vbn vbp vbpc ar vls vls pra prb hold holdb bias_generator
 
 * ---------------------------------------------------------------------------
 * Devices under test, word D = 6

@@ -19,6 +19,17 @@
 .include fixture.sp
 
 * ---------------------------------------------------------------------------
+* Trim code and history
+* ---------------------------------------------------------------------------
+* history 0 starts from the power-down operating point and releases at 1 us.
+* history 1 starts active with the tone running, enters power-down at 0.5 us
+* and releases 2 us later.
+.param trim    = 0
+.param history = 0
+.csparam release = {1u + 1.5u*history}
+.csparam stop    = {3.5u + 1.5u*history}
+
+* ---------------------------------------------------------------------------
 * Supply and fixture
 * ---------------------------------------------------------------------------
 vdd      vdd      0        dc {vdd}
@@ -39,11 +50,12 @@ vcoarse  dcoarse  0        dc {vdd}
 vfine0   dfine0   0        dc 0
 vfine1   dfine1   0        dc {vdd}
 vfine2   dfine2   0        dc {vdd}
-vtrim0   dtrim0   0        dc 0
-vtrim1   dtrim1   0        dc 0
-vtrim2   dtrim2   0        dc 0
-vtrim3   dtrim3   0        dc 0
-vpd      dpd      0        pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vtrim0   dtrim0   0        dc {vdd*(trim - 2*floor(trim/2))}
+vtrim1   dtrim1   0        dc {vdd*(floor(trim/2) - 2*floor(trim/4))}
+vtrim2   dtrim2   0        dc {vdd*(floor(trim/4) - 2*floor(trim/8))}
+vtrim3   dtrim3   0        dc {vdd*floor(trim/8)}
+vpd      dpd      0        pwl(0 {vdd*(1 - history)} 0.5u {vdd*(1 - history)} 0.501u {vdd}
++        {1u + 1.5u*history} {vdd} {1.001u + 1.5u*history} 0)
 
 xpcoarse dcoarse  coarse   pin_driver
 xpfine0  dfine0   fine0    pin_driver
@@ -72,10 +84,13 @@ option method=gear reltol=1e-4
 * operating point converges with the circuit off.
 option rshunt=1e12
 save v.xload.vsensep#branch v.xload.vsensen#branch outp outn vdd
-tran 1n 6u 0 1n
+* The record ends 2.5 us after release, which leaves 20 cycles after a
+* 0.5 us settling for the final amplitude.
+tran 1n $&stop 0 1n
 let out_diff = i(v.xload.vsensep) - i(v.xload.vsensen)
 let out_cm   = 0.5 * (i(v.xload.vsensep) + i(v.xload.vsensen))
-wrdata wakeup_out.txt out_diff
+let released = 0 * out_cm + release
+wrdata wakeup_out.txt out_diff released
 wrdata wakeup_cm.txt out_cm v(outp) v(outn) v(vdd)
 .endc
 

@@ -260,11 +260,16 @@ target, which saves supply current at tt, ss_cold and ff_hot.
 
 With PD high the bias generator and both stages are off, node A of each
 follower is clamped to VSS, and the supply current is that of leakage (row
-pd_current). After PD falls, each follower holds nodes A and B at preset
-levels, and each cmfb holds its output, for about 0.26 us while the bias
-lines settle, and then the loops close. The output pins stay inside 1.3 V to
-VDD - 1.3 V throughout (row wakeup_compliance), and the gain is within 0.5
-dB of its settled value after the time of row wakeup. The wake-up at tt and
+pd_current). After PD falls, the bias generator holds nodes A and B of
+every follower at preset levels that follow the trimmed replica, and each
+cmfb holds its output, until one hold of the macro ends about 0.4 us after
+the PD edge. The hold counts from the moment vbp is up, and the common-gate
+divider is boosted during it so that the bias lines have settled when the
+loops close. The output pins stay inside 1.3 V to VDD - 1.3 V throughout
+(rows wakeup_compliance and wakeup_compliance_trims, trim 0, 8 and 15, from
+a power-down operating point and from a power-down entered during a tone),
+and the gain is within 0.5 dB of its settled value after the time of rows
+wakeup and wakeup_trims. The wake-up at tt and
 maximum gain with a 10 MHz, 0.5 uA tone is plotted below.
 
 .. image:: wakeup.png

@@ -434,3 +434,74 @@ The smallest margin, 57.3 mV at ff_wcs, is the driven N pair of note 14,
 which is kept as row csc_saturation_crossing in signoff/crossings.toml at
 ss_hot_bcs and ff_wcs. The run logs are in build/crossings, which is not
 committed.
+
+23. Wake-up at every trim code
+==============================
+
+The presets of note 17 were diodes sized so that A sat at ar at trim 8, and
+six timers released the four followers and the two cmfbs. With the trim
+bits high, the first version of the parametrized wakeup deck (trim 15,
+power-down entered during the tone and released 2 us later, ss_cold) gave
+230 uA of output common mode and 7.8 ns outside compliance on the
+extracted fine networks.
+
+The bias generator now makes the preset levels and the one hold of the
+macro. pra is a diode-connected copy of one driven P pair, fed by a copy of
+the trim DAC at four times the servo's units, and prb is a diode-connected
+copy of one driven N pair fed by a mirror of pra, so both follow the
+(8 + T)/16 servo reference at every code. The hold timer charges 0.4 pF from
+a quarter vbp unit, so it counts from the moment vbp is up. Three inverters
+give holdb (the A switches and the cmfb switch), then hold (the B switches),
+then the signal that turns the preset copy off. The followers and cmfbs
+hold no timer of their own. Release comes about 0.4 us after the PD edge.
+At the end of the hold pra was within 4 mV of ar and prb within 3 mV of B.
+
+Three faults were met on the way, all on the same ss_cold run at trim 15.
+
+=============================================  ============  ===============
+Version                                        CM peak (uA)  Pins (V)
+=============================================  ============  ===============
+pra and prb copies of the replica, fed from ar 823           up to 2.55
+DAC-fed presets with cascodes on vbp1          615           1.42 to 2.31
+No cascodes, branches cut at their drains      181           1.41 to 1.74
+Copy turned off at its gates, divider boost    75            1.40 to 1.56
+=============================================  ============  ===============
+
+Presets fed from ar were late, because ar and br only settle with the
+servo, and the shifters then pushed prb up by 1 V. Cascodes on vbp1 kept
+pra at VSS until vbp1 came down, so the A nodes were low when the P pairs
+turned on. Cutting the preset branches at their drains dropped vbn through
+the DAC's overlap capacitance, so vbp moved by 23 mV and vbpc by 81 mV at
+release. The copy's gates are now switched off vbn one gate delay after the
+hold ends.
+
+vcg settled through the 75 kOhm of the divider tap into its 1 pF and was
+still 0.08 V low at release (note 17 had the same). A 40 kOhm pair, switched
+on the rail side, now joins the tap during the hold, and vcg has settled
+to within 20 mV at release.
+
+The rows wakeup_trims and wakeup_compliance_trims run the deck at trims 0,
+8 and 15 with both histories. The figures below come from `signoff sim
+signoff/ascrel.toml wakeup --corner CORNER` with the fine networks
+extracted. Settling is read to the end of a 0.1 us cycle.
+
+=======  =======  ==============  ================  ========
+Corner   History  Settling (us)   CM peak (uA)      Outside
+                  trim 0, 8, 15   trim 0, 8, 15     (us)
+=======  =======  ==============  ================  ========
+tt       0        0.5, 0.4, 0.4   57, 66, 88        0
+tt       1        0.5, 0.4, 0.4   45, 66, 87        0
+ss_cold  0        0.5, 0.4, 0.4   78, 70, 75        0
+ss_cold  1        0.5, 0.4, 0.4   56, 50, 61        0
+ss_hot   0        0.5, 0.5, 0.5   50, 48, 53        0
+ss_hot   1        0.5, 0.5, 0.5   44, 46, 54        0
+ff_hot   0        0.5, 0.4, 0.4   104, 111, 144     0
+ff_hot   1        0.5, 0.4, 0.4   101, 110, 145     0
+=======  =======  ==============  ================  ========
+
+The common-mode peak is taken from the PD edge, so it includes the hold.
+At ss_cold and ss_hot it comes about 0.25 us into the hold, while the
+servo starts (ar falls to about 0.3 V at ss_cold). At tt and ff_hot it is
+a spike of a few ns at release, in which A and B both rise by tens of mV,
+and it grows with the trim code (-145 uA at ff_hot and trim 15, with the
+pins at 1.64 to 1.90 V). The pins stay inside compliance in both.

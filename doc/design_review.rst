@@ -184,13 +184,16 @@ listed in the following table with the repair that was made.
        into the next stage and took the output pins out of 1.3 V to
        VDD - 1.3 V for up to 0.5 us.
      - high
-     - Each follower holds nodes A and B at preset voltages, and each cmfb
-       holds its output, for a hold time after release, set by a current
-       into a small capacitor, so that the bias lines settle before the
-       loops close (design notes, section 17).
+     - The bias generator holds nodes A and B of every follower at preset
+       voltages that follow the trimmed replica, and each cmfb holds its
+       output, until one hold ends, timed from the moment vbp is up, so
+       that the bias lines settle before the loops close (design notes,
+       sections 17 and 23).
      - wakeup.outside_compliance_us, edges interpolated between time points
-       (row wakeup_compliance, 0 us), and wakeup.settle_us (row wakeup,
-       at most 1 us), at every corner.
+       (rows wakeup_compliance and wakeup_compliance_trims, 0 us), and
+       wakeup.settle_us (rows wakeup and wakeup_trims, at most 1 us), at
+       every corner, the trims rows at trim 0, 8 and 15 from both
+       histories.
    * - R11
      - gain.sp, power.sp and transconductor.sp read devices inside the fine
        division networks by name, which voids every run once the networks

@@ -14,15 +14,15 @@
 * ---------------------------------------------------------------------------
 xdec    vdd vss coarse fine0 fine1 fine2 pd c cb f0 f0b f1 f1b f2 f2b pdi pdbi gain_decoder
 xbias   vdd vss iref trim0 trim1 trim2 trim3 pdi pdbi vbp1 vbp2 vbp3 vbn1 vbn2 vbn3
-+       vcg vbn vbp vbpc ar vls vls bias_generator
++       vcg vbn vbp vbpc ar vls vls pra prb hold holdb bias_generator
 
 * ---------------------------------------------------------------------------
 * Stages
 * ---------------------------------------------------------------------------
 xcoarse vdd vss inp inn midp midn inp inn cmoc cmoc c cb pdi pdbi
-+       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar coarse_stage
++       vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar pra prb hold holdb coarse_stage
 xfine   vdd vss midp midn outp outn midp midn cmof cmof f0 f0b f1 f1b f2 f2b pdi pdbi
-+       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar fine_stage
++       vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc vls ar pra prb hold holdb fine_stage
 
 * ---------------------------------------------------------------------------
 * Wire loads

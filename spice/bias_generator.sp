@@ -10,6 +10,7 @@
 
 .subckt bias_generator vdd vss iref trim0 trim1 trim2 trim3 pd pdb
 + vbp1 vbp2 vbp3 vbn1 vbn2 vbn3 vcg vbn vbp vbpc ar servo_out servo_in
++ pra prb hold holdb
 
 * ---------------------------------------------------------------------------
 * Reference and power-down gating
@@ -123,5 +124,64 @@ xd2   servo_out trim2 nt2  vss sg13_hv_nmos w=2u l=0.45u      $ trim bit 2 switc
 xu2   nt2  vbn  vss  vss  sg13_hv_nmos w=4.4u l=8u ng=4       $ four units
 xd3   servo_out trim3 nt3  vss sg13_hv_nmos w=2u l=0.45u      $ trim bit 3 switch
 xu3   nt3  vbn  vss  vss  sg13_hv_nmos w=8.8u l=8u ng=8       $ eight units
+
+* ---------------------------------------------------------------------------
+* Wake-up preset levels
+* ---------------------------------------------------------------------------
+* pra is a diode copy of one real P pair, fed by a copy of the trim DAC at
+* four times the servo's units, so it sits at ar at every trim code. prb is
+* a copy of one real N pair, diode-connected and fed by a mirror of pra.
+* Both come from vbn alone, so they are up long before the servo.
+* The copy is turned off at its gates, which are switched off vbn one gate
+* delay after the hold ends. Cutting its drains instead dropped vbn through their
+* overlap capacitance, and every bias line moved at release.
+xap1  pra  pra  vdd  vdd  sg13_hv_pmos w=64u l=0.4u ng=16 $ one driven P pair, diode-connected
+xaf   pra  dg   vss  vss  sg13_hv_nmos w=35.2u l=8u ng=8  $ eight units of 4.4/8, four times the servo DAC unit
+xas0  pra  trim0 qa4 vss  sg13_hv_nmos w=2u  l=0.45u      $ trim bit 0 switch
+xau0  qa4  dg   vss  vss  sg13_hv_nmos w=4.4u l=8u ng=1   $ one unit
+xas1  pra  trim1 qa5 vss  sg13_hv_nmos w=2u  l=0.45u      $ trim bit 1 switch
+xau1  qa5  dg   vss  vss  sg13_hv_nmos w=8.8u l=8u ng=2   $ two units
+xas2  pra  trim2 qa6 vss  sg13_hv_nmos w=4u  l=0.45u      $ trim bit 2 switch
+xau2  qa6  dg   vss  vss  sg13_hv_nmos w=17.6u l=8u ng=4  $ four units
+xas3  pra  trim3 qa7 vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ trim bit 3 switch
+xau3  qa7  dg   vss  vss  sg13_hv_nmos w=35.2u l=8u ng=8  $ eight units
+xbp1  prb  pra  vdd  vdd  sg13_hv_pmos w=64u l=0.4u ng=16 $ mirror of xap1
+xbn1  prb  prb  vss  vss  sg13_hv_nmos w=32u l=0.45u ng=8 $ one driven N pair, diode-connected
+xdg   dg   hold vbn  vss  sg13_hv_nmos w=1u  l=0.45u      $ passes vbn to the copy during the hold
+xdgo  dg   done vss  vss  sg13_hv_nmos w=1u  l=0.45u      $ holds the copy off after the hold
+xpra  pra  hold vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ turns the mirror off after the hold
+xprb  prb  done vss  vss  sg13_hv_nmos w=0.5u l=1u        $ defines prb after the hold
+
+* ---------------------------------------------------------------------------
+* Wake-up divider boost
+* ---------------------------------------------------------------------------
+* vcg settles through the 75 kOhm of the divider tap into its 1 pF, about
+* 0.5 us at ss_cold, and X follows it. A 40 kOhm pair joins the tap during
+* the hold so that vcg and X have settled at release. The switch widths keep
+* the 3.3 ratio of xpdt to xndb, so the tap stays at VDD/2.
+xbt1  bt1  pd   vdd  vdd  sg13_hv_pmos w=16u l=0.4u       $ off in power-down
+xbt2  bt2  holdb bt1 vdd  sg13_hv_pmos w=16u l=0.4u       $ on during the hold
+xrb1  bt2  vmid vss  rppd w=0.5u l=78.4u b=0              $ 40 kOhm
+xrb2  vmid bt3  vss  rppd w=0.5u l=78.4u b=0              $ 40 kOhm
+xbt3  bt3  hold bt4  vss  sg13_hv_nmos w=4.8u l=0.45u     $ on during the hold
+xbt4  bt4  pdb  vss  vss  sg13_hv_nmos w=4.8u l=0.45u     $ off in power-down
+
+* ---------------------------------------------------------------------------
+* Wake-up hold timer
+* ---------------------------------------------------------------------------
+* The timer charges from a vbp unit, so the hold counts from the moment the
+* slowest bias line is up rather than from the PD edge. A supply ramp starts
+* with the timer empty and so also begins with a hold.
+xtr   tm   pd   vss  vss  sg13_hv_nmos w=0.5u l=1u        $ empties the timer in power-down
+xtc   tm   vss  cap_cmim w=16.3u l=16.3u                  $ 0.4 pF
+xts   tm   vbp  vdd  vdd  sg13_hv_pmos w=4u   l=1u        $ quarter unit, about 0.25 us to the inverter threshold
+xti1  tmb   tm   vss  vss  sg13_hv_nmos w=1u   l=0.45u    $ first inverter, sharpens the slow timer ramp
+xti2  tmb   tm   vdd  vdd  sg13_hv_pmos w=2u   l=0.4u     $ first inverter
+xti3  holdb tmb  vss  vss  sg13_hv_nmos w=2u   l=0.45u    $ drives every P hold switch
+xti4  holdb tmb  vdd  vdd  sg13_hv_pmos w=4u   l=0.4u     $ drives every P hold switch
+xti5  hold  holdb vss vss  sg13_hv_nmos w=2u   l=0.45u    $ drives every N hold switch
+xti6  hold  holdb vdd vdd  sg13_hv_pmos w=4u   l=0.4u     $ drives every N hold switch
+xti7  done  hold vss  vss  sg13_hv_nmos w=0.5u l=0.45u    $ one stage later, so the preset copy stops after every switch has opened
+xti8  done  hold vdd  vdd  sg13_hv_pmos w=1u   l=0.4u     $ pull-up of the last inverter
 
 .ends bias_generator

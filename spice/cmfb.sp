@@ -6,7 +6,7 @@
 * sources of both halves, so the stage's common-mode output current is held
 * at zero whatever the load. cmo holds the loop's dominant pole.
 
-.subckt cmfb vdd vss ap an ar cmo vbn vbpc pdb
+.subckt cmfb vdd vss ap an ar cmo vbn vbpc pdb holdb
 
 * ---------------------------------------------------------------------------
 * Sense pairs
@@ -48,11 +48,6 @@ xpd   cmo  pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ holds the I_B source
 * carries both tails over two devices and so sits at the vbp level. Left
 * free, cmo ran to a rail during the hold and the pins left compliance for
 * 17 ns at ss_cold after release.
-xtr   rc   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ resets the timer in power-down
-xtc   rc   vdd  cap_cmim w=16.3u l=16.3u                  $ 0.4 pF, twin of the followers' timer
-xts   rc   vbn  vss  vss  sg13_hv_nmos w=1.1u l=2u        $ quarter unit, twin of the followers' timer
-xti1  holdb rc  vss  vss  sg13_hv_nmos w=0.5u l=0.45u   $ minimum inverter, drives the small hold switches
-xti2  holdb rc  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u   $ minimum inverter, drives the small hold switches
 xqc   cmo  holdb p   vdd  sg13_hv_pmos w=4u  l=0.4u        $ ties cmo to the load diode until release
 
 .ends cmfb

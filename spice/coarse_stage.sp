@@ -8,12 +8,12 @@
 * plan sketch of one stage (node A and X 100 um, outputs 150 um).
 
 .subckt coarse_stage vdd vss inp inn outp outn fbp fbn cmo cmi c cb pd pdb
-+ vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar
++ vbp1 vbp2 vbn1 vbn2 vcg vbn vbp vbpc vls ar pra prb hold holdb
 
 * ---------------------------------------------------------------------------
 * Half P, input inp, output outn
 * ---------------------------------------------------------------------------
-xfolp vdd vss inp ap bp vcg vbn vbp vbpc vls cmi pd pdb current_follower branch=5
+xfolp vdd vss inp ap bp vcg vbn vbp vbpc vls cmi pd pra prb hold holdb current_follower branch=5
 xtpp  vdd vss ap vbp1 vbp2 outn fbp c cb transconductor_p2
 xtnp  vdd vss bp vbn1 vbn2 outn fbp c cb transconductor_n2
 xcapp ap  vss cb comp_array2
@@ -21,7 +21,7 @@ xcapp ap  vss cb comp_array2
 * ---------------------------------------------------------------------------
 * Half N, input inn, output outp
 * ---------------------------------------------------------------------------
-xfoln vdd vss inn an bn vcg vbn vbp vbpc vls cmi pd pdb current_follower branch=5
+xfoln vdd vss inn an bn vcg vbn vbp vbpc vls cmi pd pra prb hold holdb current_follower branch=5
 xtpn  vdd vss an vbp1 vbp2 outp fbn c cb transconductor_p2
 xtnn  vdd vss bn vbn1 vbn2 outp fbn c cb transconductor_n2
 xcapn an  vss cb comp_array2
@@ -29,7 +29,7 @@ xcapn an  vss cb comp_array2
 * ---------------------------------------------------------------------------
 * Common-mode feedback
 * ---------------------------------------------------------------------------
-xcm   vdd vss ap an ar cmo vbn vbpc pdb cmfb
+xcm   vdd vss ap an ar cmo vbn vbpc pdb holdb cmfb
 
 * ---------------------------------------------------------------------------
 * Wire loads
