@@ -505,3 +505,30 @@ servo starts (ar falls to about 0.3 V at ss_cold). At tt and ff_hot it is
 a spike of a few ns at release, in which A and B both rise by tens of mV,
 and it grows with the trim code (-145 uA at ff_hot and trim 15, with the
 pins at 1.64 to 1.90 V). The pins stay inside compliance in both.
+
+The benches that the hold touches were run again on the extracted fine
+networks, and every row they print was met. Their figures are given in the
+following table. Power-down current at ff_hot rose from 0.0164 uA, because
+the preset copy and the timer add leakage, and active power at tt was
+2.156 mW before.
+
+====================  =======  =========
+Row                   Corner   After
+====================  =======  =========
+pd_current            ff_hot   0.0208 uA
+active_power          tt       2.157 mW
+iq_servo              tt       3.9 %
+startup               ss_cold  0.1 us
+function_tone         ss_cold  0.034 dB
+output_cm             ss_cold  0.18 uA
+loop_pm_trim0         ss_cold  77.6 deg
+cmfb_pm_trim0         ss_cold  90.9 deg
+servo_pm_trim0        ss_cold  78.0 deg
+follower_cm_pm_trim0  ss_cold  83.9 deg
+cm_loop_gain_trim0    ss_cold  61.6 dB
+====================  =======  =========
+
+One wakeup run at ss_cold, trim 0, from the power-down operating point took
+48 s of CPU time, extraction of the fine networks included, and the 28 runs
+of the four corners (the default run and the six trims rows at each) took
+24.8 CPU minutes.
