@@ -132,8 +132,8 @@ xu3   nt3  vbn  vss  vss  sg13_hv_nmos w=8.8u l=8u ng=8       $ eight units
 * four times the servo's units, so it sits at ar at every trim code. prb is
 * a copy of one real N pair, diode-connected and fed by a mirror of pra.
 * Both come from vbn alone, so they are up long before the servo.
-* The copy is turned off at its gates, which are switched off vbn one gate
-* delay after the hold ends. Cutting its drains instead dropped vbn through their
+* The copy is turned off at its gates, which leave vbn one gate delay after
+* the hold ends. Cutting its drains instead pulled vbn down through their
 * overlap capacitance, and every bias line moved at release.
 xap1  pra  pra  vdd  vdd  sg13_hv_pmos w=64u l=0.4u ng=16 $ one driven P pair, diode-connected
 xaf   pra  dg   vss  vss  sg13_hv_nmos w=35.2u l=8u ng=8  $ eight units of 4.4/8, four times the servo DAC unit
