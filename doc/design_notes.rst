@@ -525,6 +525,11 @@ cmfb_pm_trim0         ss_cold  90.9 deg
 servo_pm_trim0        ss_cold  78.0 deg
 follower_cm_pm_trim0  ss_cold  83.9 deg
 cm_loop_gain_trim0    ss_cold  61.6 dB
+loop_pm               ss_cold  72.0 deg
+cmfb_pm               ss_cold  93.4 deg
+servo_pm              ss_cold  75.7 deg
+follower_cm_pm        ss_cold  72.9 deg
+cm_loop_gain          ss_cold  56.2 dB
 cmstep_peak           ss_cold  50.4 uA
 cmstep_lobes          ss_cold  2
 gain_error            ss_cold  0.065 dB
