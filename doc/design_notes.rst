@@ -535,6 +535,8 @@ cmstep_lobes          ss_cold  2
 gain_error            ss_cold  0.065 dB
 gain_max              ss_cold  33.77 dB
 noise (stretch)       ss_cold  5.507 pA/rtHz
+csc_saturation        ss_cold  74.8 mV
+csc_saturation        ss_hot   69.3 mV
 ====================  =======  =============
 
 One wakeup run at ss_cold, trim 0, from the power-down operating point took
