@@ -83,7 +83,7 @@ xrd1  dtop vmid vss  rppd w=0.5u l=294u b=0             $ 150 kOhm
 xrd2  vmid dbot vss  rppd w=0.5u l=294u b=0             $ 150 kOhm
 xndb  dbot pdb  vss  vss  sg13_hv_nmos w=1.2u l=0.45u   $ divider switch, the on-resistance of xpdt
 xm2r  vcg  vcg  vmid vss  sg13_hv_nmos w=24u l=0.45u ng=10 $ common-gate replica at 20 uA, the follower density
-xscg  vcg  vbp  vdd  vdd  sg13_hv_pmos w=32u l=1u ng=2  $ two 10 uA units, charge the decoupled line in about 0.15 us
+xscg  vcg  vbp  vdd  vdd  sg13_hv_pmos w=32u l=1u ng=2  $ two 10 uA units, charge the decoupled line in about 0.2 us
 xrcg  vmid vbn  vss  vss  sg13_hv_nmos w=8.8u l=2u ng=2 $ two 10 uA units, return the replica current
 xdcg  vcg  pd   vss  vss  sg13_hv_nmos w=0.5u l=1u      $ power-down pull-down
 xccg  vcg  vss  cap_cmim w=25.8u l=25.8u                $ 1 pF, keeps the common gates still in common mode
