@@ -537,6 +537,8 @@ gain_max              ss_cold  33.77 dB
 noise (stretch)       ss_cold  5.507 pA/rtHz
 csc_saturation        ss_cold  74.8 mV
 csc_saturation        ss_hot   69.3 mV
+bw_min (trim 5)       ss_cold  23.43 MHz
+bw_ratio              ss_cold  1.075
 ====================  =======  =============
 
 One wakeup run at ss_cold, trim 0, from the power-down operating point took
