@@ -456,7 +456,9 @@ then the signal that turns the preset copy off. The followers and cmfbs
 hold no timer of their own. Release comes about 0.4 us after the PD edge.
 At the end of the hold pra was within 4 mV of ar and prb within 3 mV of B.
 
-Three faults were met on the way, all on the same ss_cold run at trim 15.
+Three faults were met on the way, on copies of the ss_cold wakeup deck at
+trim 15 with the fine networks extracted. The first three rows come from the
+tone history and the last from the power-down operating point.
 
 =============================================  ============  ===============
 Version                                        CM peak (uA)  Pins (V)
