@@ -436,7 +436,8 @@ ss_hot_bcs and ff_wcs. The run logs are in build/crossings, which is not
 committed.
 
 23. Model bandwidth
-===================
+============
+
 
 The model cascade of section 21 was 14 to 18 % below the transistors'
 bandwidth at maximum gain at every corner (20.82 against 24.70 MHz at tt,
@@ -478,4 +479,169 @@ run with the new fit.
 The common-mode charge of a coarse word change still stops at the fine
 model's input, because the fine model carries no common-mode path. It stays
 a listed miss.
+=======
+24. Wake-up at every trim code
+==============================
+
+The presets of note 17 were diodes sized so that A sat at ar at trim 8, and
+six timers released the four followers and the two cmfbs. With the trim
+bits high, the first version of the parametrized wakeup deck (trim 15,
+power-down entered during the tone and released 2 us later, ss_cold) gave
+230 uA of output common mode and 7.8 ns outside compliance on the
+extracted fine networks.
+
+The bias generator now makes the preset levels and the one hold of the
+macro. pra is a diode-connected copy of one driven P pair, fed by a copy of
+the trim DAC at four times the servo's units, and prb is a diode-connected
+copy of one driven N pair fed by a mirror of pra, so both follow the
+(8 + T)/16 servo reference at every code. The hold timer charges 0.4 pF from
+a quarter vbp unit, so it counts from the moment vbp is up. Three inverters
+give holdb (the A switches and the cmfb switch), then hold (the B switches),
+then the signal that turns the preset copy off. The followers and cmfbs
+hold no timer of their own. Release comes about 0.4 us after the PD edge.
+At the end of the hold pra was within 4 mV of ar and prb within 3 mV of B.
+
+Three faults were met on the way, on copies of the ss_cold wakeup deck at
+trim 15 with the fine networks extracted. The first three rows come from the
+tone history and the last from the power-down operating point.
+
+=============================================  ============  ===============
+Version                                        CM peak (uA)  Pins (V)
+=============================================  ============  ===============
+pra and prb copies of the replica, fed from ar 823           up to 2.55
+DAC-fed presets with cascodes on vbp1          615           1.42 to 2.31
+No cascodes, branches cut at their drains      181           1.41 to 1.74
+Copy turned off at its gates, divider boost    75            1.40 to 1.56
+=============================================  ============  ===============
+
+Presets fed from ar were late, because ar and br only settle with the
+servo, and the shifters then pushed prb up by 1 V. Cascodes on vbp1 kept
+pra at VSS until vbp1 came down, so the A nodes were low when the P pairs
+turned on. Cutting the preset branches at their drains dropped vbn through
+the DAC's overlap capacitance, so vbp moved by 23 mV and vbpc by 81 mV at
+release. The copy's gates are now switched off vbn one gate delay after the
+hold ends.
+
+vcg settled through the 75 kOhm of the divider tap into its 1 pF and was
+still 0.08 V low at release (note 17 had the same). A 40 kOhm pair, switched
+on the rail side, now joins the tap during the hold, and vcg has settled
+to within 20 mV at release.
+
+The rows wakeup_trims and wakeup_compliance_trims run the deck at trims 0,
+8 and 15 with both histories. The figures below come from `signoff sim
+signoff/ascrel.toml wakeup --corner CORNER` with the fine networks
+extracted. Settling is read to the end of a 0.1 us cycle.
+
+=======  =======  ==============  ================  ========
+Corner   History  Settling (us)   CM peak (uA)      Outside
+                  trim 0, 8, 15   trim 0, 8, 15     (us)
+=======  =======  ==============  ================  ========
+tt       0        0.5, 0.4, 0.4   57, 66, 88        0
+tt       1        0.5, 0.4, 0.4   45, 66, 87        0
+ss_cold  0        0.5, 0.4, 0.4   78, 70, 75        0
+ss_cold  1        0.5, 0.4, 0.4   56, 50, 61        0
+ss_hot   0        0.5, 0.5, 0.5   50, 48, 53        0
+ss_hot   1        0.5, 0.5, 0.5   44, 46, 54        0
+ff_hot   0        0.5, 0.4, 0.4   104, 111, 144     0
+ff_hot   1        0.5, 0.4, 0.4   101, 110, 145     0
+=======  =======  ==============  ================  ========
+
+The common-mode peak is taken from the PD edge, so it includes the hold.
+At ss_cold and ss_hot it comes about 0.25 us into the hold, while the
+servo starts (ar falls to about 0.3 V at ss_cold). At tt and ff_hot it is
+a spike of a few ns at release, in which A and B both rise by tens of mV,
+and it grows with the trim code (-145 uA at ff_hot and trim 15, with the
+pins at 1.64 to 1.90 V). The pins stay inside compliance in both.
+
+The benches that the hold touches were run again on the extracted fine
+networks, and every row they print was met except the noise stretch row,
+which is missed as before. Their figures are given in the following table. The last sign-off gave 0.0164 uA of power-down current
+at ff_hot and 2.156 mW of active power at tt.
+
+====================  =======  =============
+Row                   Corner   Figure
+====================  =======  =============
+pd_current            ff_hot   0.0208 uA
+active_power          tt       2.157 mW
+iq_servo              tt       3.9 %
+startup               ss_cold  0.1 us
+function_tone         ss_cold  0.034 dB
+output_cm             ss_cold  0.18 uA
+loop_pm_trim0         ss_cold  77.6 deg
+cmfb_pm_trim0         ss_cold  90.9 deg
+servo_pm_trim0        ss_cold  78.0 deg
+follower_cm_pm_trim0  ss_cold  83.9 deg
+cm_loop_gain_trim0    ss_cold  61.6 dB
+loop_pm               ss_cold  72.0 deg
+cmfb_pm               ss_cold  93.4 deg
+servo_pm              ss_cold  75.7 deg
+follower_cm_pm        ss_cold  72.9 deg
+cm_loop_gain          ss_cold  56.2 dB
+cmstep_peak           ss_cold  50.4 uA
+cmstep_lobes          ss_cold  2
+gain_error            ss_cold  0.065 dB
+gain_max              ss_cold  33.77 dB
+noise (stretch)       ss_cold  5.507 pA/rtHz
+csc_saturation        ss_cold  74.8 mV
+csc_saturation        ss_hot   69.3 mV
+bw_min (trim 5)       ss_cold  23.43 MHz
+bw_ratio              ss_cold  1.075
+====================  =======  =============
+
+One wakeup run at ss_cold, trim 0, from the power-down operating point took
+48 s of CPU time, extraction of the fine networks included, and the 28 runs
+of the four corners (the default run and the six trims rows at each) took
+24.7 CPU minutes.
+
+25. Input noise on the sequenced wake-up
+========================================
+
+Version B of note 20 (resistor source xr5 under the cascode and sink xm1
+degenerated by 60 kOhm a unit, with its gate on vbnd from a degenerated twin
+in bias_generator) was tried again on the wake-up of note 24. Its noise on
+the extracted fine networks is given in the following table, from `signoff
+sim signoff/ascrel.toml noise --corner CORNER`.
+
+=======  ================  =================
+Corner   First cut         Version B
+         (pA/rtHz)         (pA/rtHz)
+=======  ================  =================
+tt       5.867             4.019
+ss_cold  5.507             no operating point
+ss_hot   6.012             4.115
+ff_hot   6.083             4.281
+=======  ================  =================
+
+The first-cut figures are those of note 20, from before the hold moved into
+the bias generator. The kept circuit gives the same 5.507 pA/rtHz at
+ss_cold.
+
+The single release holds the outputs of version B inside compliance. The
+wakeup bench at ss_cold gave 0 us outside compliance and 0.4 us of settling
+from the power-down operating point at trims 0, 8 and 15 (84, 81 and 78 uA
+of common mode), and from the tone history at trim 15 (58 uA).
+
+The active operating point at ss_cold did not converge. Dynamic gmin, true
+gmin and source stepping all failed, and the transient operating point ended
+with a time step too small, in the noise deck and in the wakeup deck's tone
+history at trims 0 and 8. On the circuit of note 24 the tone history of the
+wakeup deck, the tone deck, the trim 0 stability deck and the noise deck
+(5.507 pA/rtHz, as before) converge at ss_cold by dynamic gmin stepping. A
+copy of the noise deck at ss_cold with the sink
+degeneration shorted (version A) failed in the same way, so the resistor
+source goes with the failure. The same operating point with each resistor
+source drawn 0.5 um wide and shortened to the same resistance also failed,
+so the width of the rppd is not the cause. The note 20 runs of version B,
+made before the wake-up hold moved into the bias generator, did converge at
+ss_cold. The steps bench at tt on version B also fell back from dynamic gmin
+stepping in its first samples and was stopped, so its output offset over the
+30 seeds was not measured.
+
+The output offset at maximum gain on the kept circuit of note 24, from
+`signoff sim signoff/ascrel.toml steps --corner tt` (30 seeds, fine networks
+extracted), has a mean of 0.10 uA and a sigma of 35.9 uA (-58.1 to
+65.9 uA). Version B is not kept, and the input branch stays the first cut.
+The best noise figure that holds every row is still 5.51 to 6.08 pA/rtHz
+over the corners. Version B would need an operating point that converges at
+ss_cold with the sequenced hold before it can be taken.
 
