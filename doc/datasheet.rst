@@ -266,11 +266,12 @@ cmfb holds its output, until one hold of the macro ends about 0.4 us after
 the PD edge. The hold counts from the moment vbp is up, and the common-gate
 divider is boosted during it so that the bias lines have settled when the
 loops close. The output pins stay inside 1.3 V to VDD - 1.3 V throughout
-(rows wakeup_compliance and wakeup_compliance_trims, trim 0, 8 and 15, from
-a power-down operating point and from a power-down entered during a tone),
-and the gain is within 0.5 dB of its settled value after the time of rows
-wakeup and wakeup_trims. The wake-up at tt and
-maximum gain with a 10 MHz, 0.5 uA tone is plotted below.
+at trim 0, 8 and 15, from a power-down operating point (rows
+wakeup_compliance and wakeup_compliance_trims) and from a power-down entered
+during a tone (row wakeup_compliance_tone). The gain is within 0.5 dB of its
+settled value after the time of rows wakeup, wakeup_trims and wakeup_tone.
+The wake-up at tt and maximum gain with a 10 MHz, 0.5 uA tone is plotted
+below.
 
 .. image:: wakeup.png
 

@@ -527,8 +527,11 @@ still 0.08 V low at release (note 17 had the same). A 40 kOhm pair, switched
 on the rail side, now joins the tap during the hold, and vcg has settled
 to within 20 mV at release.
 
-The rows wakeup_trims and wakeup_compliance_trims run the deck at trims 0,
-8 and 15 with both histories. The figures below come from `signoff sim
+The rows wakeup and wakeup_compliance run the deck's defaults (trim 0,
+history 0), wakeup_trims and wakeup_compliance_trims run it at trims 8 and
+15 from the power-down operating point, and wakeup_tone and
+wakeup_compliance_tone at trims 0, 8 and 15 after a power-down entered
+during the tone. The figures below come from `signoff sim
 signoff/ascrel.toml wakeup --corner CORNER` with the fine networks
 extracted. Settling is read to the end of a 0.1 us cycle.
 

@@ -190,10 +190,10 @@ listed in the following table with the repair that was made.
        that the bias lines settle before the loops close (design notes,
        sections 17 and 24).
      - wakeup.outside_compliance_us, edges interpolated between time points
-       (rows wakeup_compliance and wakeup_compliance_trims, 0 us), and
-       wakeup.settle_us (rows wakeup and wakeup_trims, at most 1 us), at
-       every corner, the trims rows at trim 0, 8 and 15 from both
-       histories.
+       (rows wakeup_compliance, wakeup_compliance_trims and
+       wakeup_compliance_tone, 0 us), and wakeup.settle_us (rows wakeup,
+       wakeup_trims and wakeup_tone, at most 1 us), at every corner, at
+       trim 0, 8 and 15 from both histories.
    * - R11
      - gain.sp, power.sp and transconductor.sp read devices inside the fine
        division networks by name, which voids every run once the networks
