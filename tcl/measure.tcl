@@ -903,6 +903,47 @@ proc measure::step_lobes {times values t_step fraction} {
     list $peak $count
 }
 
+# step_lobes over several edges of one waveform. edges is a list of
+# {t_edge t_end} windows, each measured from its own edge up to its end.
+# Returns {peak lobes}: the signed peak of largest magnitude over the edges,
+# and the highest lobe count of any edge.
+proc measure::edge_lobes {times values edges fraction} {
+    lassign [Waveform edge_lobes $times $values] times values
+    if {[catch {llength $edges} count] || $count == 0} {
+        Fail edge_lobes "edges is empty or not a list"
+    }
+    set peak  0.0
+    set lobes 0
+    set index 0
+    foreach edge $edges {
+        if {[catch {llength $edge} size] || $size != 2} {
+            Fail edge_lobes "edge $index is not a pair {t_edge t_end}: \"$edge\""
+        }
+        set start [Number edge_lobes "edge $index start" [lindex $edge 0]]
+        set stop  [Number edge_lobes "edge $index end" [lindex $edge 1]]
+        if {$stop <= $start} {
+            Fail edge_lobes "edge $index ends before it starts"
+        }
+        if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+            Fail edge_lobes "edge $index lies outside the data"
+        }
+
+        # Window from the sample at or before the edge
+        set first [Locate $times $start]
+        set last  [expr {[Locate $times $stop] + 1}]
+        set windowTimes  [lrange $times $first $last]
+        set windowValues [lrange $values $first $last]
+        lassign [step_lobes $windowTimes $windowValues $start $fraction] \
+            edgePeak edgeLobes
+        if {abs($edgePeak) > abs($peak)} {
+            set peak $edgePeak
+        }
+        set lobes [expr {max($lobes, $edgeLobes)}]
+        incr index
+    }
+    list $peak $lobes
+}
+
 # Time after t_start during which any of the waveforms lies outside low to
 # high, with the edges found by linear interpolation. waveforms is a list of
 # value lists on the one time scale.

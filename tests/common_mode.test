@@ -412,4 +412,73 @@ test time_outside-2.5 {start after the data} -body {
     measure::time_outside {0 1 2} {{0 1 2}} 1 2 5
 } -returnCodes error -match glob -result {*outside the data*}
 
+# ---------------------------------------------------------------------------
+# edge_lobes
+# ---------------------------------------------------------------------------
+
+proc TwoEdges {times first second} {
+    lmap a [DampedStep $times 0.0 {*}$first 100e-9] \
+         b [DampedStep $times 0.0 {*}$second 500e-9] {
+        expr {$a + $b}
+    }
+}
+
+test edge_lobes-1.1 {larger second edge sets the peak, ringing first edge the count} -body {
+    set times [LinearGrid 0.0 1e-6 0.2e-9]
+    set values [TwoEdges $times {3e-6 10e6 0.5} {-5e-6 10e6 0.15}]
+    lassign [measure::edge_lobes $times $values {{100e-9 500e-9} {500e-9 1e-6}} 0.1] \
+        peak lobes
+    list [WithinRelative $peak [expr {-[DampedPeak 5e-6 10e6 0.15]}] 1e-2] $lobes
+} -result {ok 4}
+
+test edge_lobes-1.2 {edges swapped give the same worst} -body {
+    set times [LinearGrid 0.0 1e-6 0.2e-9]
+    set values [TwoEdges $times {-5e-6 10e6 0.15} {3e-6 10e6 0.5}]
+    lassign [measure::edge_lobes $times $values {{100e-9 500e-9} {500e-9 1e-6}} 0.1] \
+        peak lobes
+    list [WithinRelative $peak [expr {-[DampedPeak 5e-6 10e6 0.15]}] 1e-2] $lobes
+} -result {ok 4}
+
+test edge_lobes-1.3 {a window stops at its end} -body {
+    set times [LinearGrid 0.0 1e-6 0.2e-9]
+    set values [TwoEdges $times {3e-6 10e6 0.5} {-5e-6 10e6 0.15}]
+    lassign [measure::edge_lobes $times $values {{100e-9 500e-9}} 0.1] peak lobes
+    list [WithinRelative $peak [DampedPeak 3e-6 10e6 0.5] 1e-3] $lobes
+} -result {ok 4}
+
+test edge_lobes-1.4 {one edge agrees with step_lobes} -body {
+    set times [LinearGrid 0.0 1e-6 0.2e-9]
+    set values [DampedStep $times 1e-6 2e-6 15e6 0.3 200e-9]
+    expr {[measure::edge_lobes $times $values {{200e-9 1e-6}} 0.1] eq
+          [measure::step_lobes $times $values 200e-9 0.1]}
+} -result 1
+
+test edge_lobes-2.1 {no edges} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {} 0.1
+} -returnCodes error -match glob -result {*empty*}
+
+test edge_lobes-2.2 {edge that is not a pair} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {{1 2 3}} 0.1
+} -returnCodes error -match glob -result {*not a pair*}
+
+test edge_lobes-2.3 {edge past the data} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {{1 5}} 0.1
+} -returnCodes error -match glob -result {*outside the data*}
+
+test edge_lobes-2.4 {edge that ends before it starts} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {{2 1}} 0.1
+} -returnCodes error -match glob -result {*ends before*}
+
+test edge_lobes-2.5 {garbled value} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 x 1} {{1 3}} 0.1
+} -returnCodes error -match glob -result {*not a number*}
+
+test edge_lobes-2.6 {garbled edge time} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {{1 y}} 0.1
+} -returnCodes error -match glob -result {*not a number*}
+
+test edge_lobes-2.7 {flat window} -body {
+    measure::edge_lobes {0 1 2 3 4} {0 1 1 1 1} {{2 4}} 0.1
+} -returnCodes error -match glob -result {*never leaves*}
+
 cleanupTests
