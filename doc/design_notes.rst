@@ -434,3 +434,87 @@ The smallest margin, 57.3 mV at ff_wcs, is the driven N pair of note 14,
 which is kept as row csc_saturation_crossing in signoff/crossings.toml at
 ss_hot_bcs and ff_wcs. The run logs are in build/crossings, which is not
 committed.
+
+23. Supply step
+===============
+
+The supply bench (benches/supply.tcl) steps VDD by 100 mV with 10 ns edges
+towards the middle of the supply range at 0.4 us and back at 0.9 us, under a
+1 MHz tone of 0.5 uA at maximum gain. It runs at the trim code of the trim
+search and at trim 15, in one ngspice run, and counts the lobes of each edge
+above 10 % of that edge's own peak. Before any change it gave 90.2 uA at tt
+(trim 15, first version of the bench with edges at 0.6 and 1.2 us) and
+81.4 uA at ss_cold (trim 15), with three lobes on every edge and code at
+both corners. Every figure of this note comes from the schematic with the
+fine networks extracted.
+
+Each edge gave the same sequence: a lobe during the edge itself, an opposite
+lobe of about 20 ns, and a slow lobe of about 150 ns. The path was found on
+a bench copy of the supply deck (tt, trim 15, the falling edge alone), in
+which one bias line at a time was held to its own rail by 1 uF. The results
+are given in the following table.
+
+==================  ==================  ==========  =====
+Line held           Rail                Peak (uA)   Lobes
+==================  ==================  ==========  =====
+none                                    -63.9       3
+vbp                 VDD                 -65.5       3
+vbpc                VDD                 -65.0       3
+vbp1 to vbp3        VDD                 -62.9       3
+vcg                 VSS                 -69.6       3
+vbn                 VSS                 -60.8       3
+vbn1 to vbn3        VSS                 -65.0       3
+vls                 VSS                 38.2        2
+cmoc and cmof       VDD                 102.9       1
+==================  ==================  ==========  =====
+
+Only vls, the shifter bias that the class-AB servo sets, carries the step.
+With vls held, the second lobe fell from -63.6 to -21.1 uA and the output
+stayed within 1.6 uA after 50 ns. Holding both cmfb outputs stopped the
+correction altogether, and holding ar wound the servo up, so neither is a
+path. The node waveforms showed why. The replica's P pair is a diode, so ar
+followed VDD within about 16 ns, and the mirror of the servo saw the lag as
+an error current that moved vls by 20 mV within the edge. The replica's
+level shifter also had no bypass capacitor, while each follower's shifter
+has 0.4 pF, so the replica and the halves answered the step at different
+speeds. Node A of the fine stage then followed ar only through its cmfb,
+whose output swung by 0.13 V before it settled.
+
+The candidates were tried on the same bench copy, with the results in the
+following table.
+
+=================================================  ==========  =====
+Change                                             Peak (uA)   Lobes
+=================================================  ==========  =====
+servo capacitor 2 to 8 pF                          41.2        3
+0.4 pF bypass on the replica shifter               57.5        3
+both of the above                                  44.1        2
+bypass and a 4 pF or 6 pF servo capacitor          48.2, 45.5  3
+cmfb capacitor 2 to 1 pF or 4 pF                   -89.6, 50.9 3
+20 ns low-pass on ar inside each cmfb              -60.9       3
+50 or 200 ns low-pass on vls at each stage         -105.6      3
+=================================================  ==========  =====
+
+The bias generator now carries both changes: the replica shifter has the
+0.4 pF bypass of its twins (xc9r), and the servo capacitor xcs is 8 pF. The
+third lobe on the falling edge at tt is 4.1 uA against 4.4 uA allowed, so
+the margin is small. The supply bench then gave the figures in the
+following table.
+
+=======  ====  =========  ===========  =========  ===========
+Corner   Code  Before     Before       After      After
+               peak (uA)  lobes        peak (uA)  lobes
+=======  ====  =========  ===========  =========  ===========
+tt       5     73.7       3            77.0       2
+tt       15    90.2       3            93.5       2
+ss_cold  5     69.4       3            74.7       3
+ss_cold  15    81.4       3            86.5       2
+=======  ====  =========  ===========  =========  ===========
+
+The figures at tt before the change come from the first version of the
+bench, with its edges at 0.6 and 1.2 us and a 0.5 ns time step. The peak
+rose by 3 to 5 uA, and the lobes are still missed at ss_cold and
+trim 5, on the rising edge back to 3.0 V, whose own peak is only 18.8 uA.
+The slower servo also lengthened the wake-up at ss_cold from 0.4 to 0.5 us,
+with 102.9 uA of common-mode peak after release, inside compliance. The
+search and both transients took 2 min 47 s of CPU at ss_cold.

@@ -100,6 +100,7 @@ xrna  vnd  br   vss  vss  sg13_hv_nmos w=8u  l=0.45u ng=2 $ quarter of the drive
 xr9   d9r  ar   n9r  vss  sg13_hv_nmos w=4u   l=0.45u     $ level-shifter follower, twin of the follower's
 xr9s  d9r  pd   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u      $ power-down switch, twin of the follower's
 xrr9  n9r  br   vss  rppd w=0.5u l=98u b=0                $ 50 kOhm, twin of the follower's
+xc9r  n9r  br   cap_cmim w=16.3u l=16.3u                  $ 0.4 pF bypass, twin of the follower's, so br follows ar as B follows A
 xr10  br   servo_in vss vss sg13_hv_nmos w=4u l=2u        $ shifter sink, twin of the follower's
 xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up
 
@@ -108,7 +109,7 @@ xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up
 * ---------------------------------------------------------------------------
 xmpa  vmd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ mirror of the replica P pair
 xmpc  servo_out vbp1 vmd vmd sg13_hv_pmos w=16u l=0.4u ng=4 $ mirror of the replica cascode
-xcs   servo_out vss cap_cmim w=36.5u l=36.5u              $ 2 pF, the servo's dominant pole, 50 deg or more at trim 15
+xcs   servo_out vss cap_cmim w=73u l=73u                  $ 8 pF, the servo's dominant pole; at 2 pF a supply step moved vls within 20 ns
 xsoff servo_out pd  vss  vss sg13_hv_nmos w=0.5u l=1u     $ power-down pull-down
 
 * Trim DAC: (8 + T) units of 0.625 uA, a sixteenth of the bias unit each,
