@@ -518,3 +518,9 @@ trim 5, on the rising edge back to 3.0 V, whose own peak is only 18.8 uA.
 The slower servo also lengthened the wake-up at ss_cold from 0.4 to 0.5 us,
 with 102.9 uA of common-mode peak after release, inside compliance. The
 search and both transients took 2 min 47 s of CPU at ss_cold.
+
+The stability bench at ss_cold (trim 15) gave 56.6 deg of servo margin at
+4.8 MHz, against at least 68.5 deg at every corner before the change, so the
+servo keeps its row with less margin. Its other figures at ss_cold were
+72.0 deg for the follower loops, 93.4 deg for the cmfb loops, 56.2 dB of
+common-mode loop gain and 72.5 deg for the follower loops in common mode.
