@@ -524,3 +524,5 @@ The stability bench at ss_cold (trim 15) gave 56.6 deg of servo margin at
 servo keeps its row with less margin. Its other figures at ss_cold were
 72.0 deg for the follower loops, 93.4 deg for the cmfb loops, 56.2 dB of
 common-mode loop gain and 72.5 deg for the follower loops in common mode.
+The power bench at tt gave 2.157 mW of active power and 3.94 % of
+quiescent-current error, as before the change.
