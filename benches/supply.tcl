@@ -56,8 +56,7 @@ trim::simulate $run steps [trim::macro_deck "Ascrel supply steps" \
 # Peak and lobes of each code
 # ---------------------------------------------------------------------------
 set windows [list [list $first $back] [list $back $stop]]
-set peak  0.0
-set lobes 0
+set waveforms {}
 foreach code $codes {
     set table [measure::read_wrdata [file join $run supply_t$code.txt]]
     set times [dict get $table scale]
@@ -68,17 +67,33 @@ foreach code $codes {
             [lindex $times end] s"
         exit 1
     }
+    dict set waveforms $code [list $times [lindex [dict get $table columns] 0]]
+}
 
-    lassign [measure::edge_lobes $times [lindex [dict get $table columns] 0] \
-        $windows $fraction] codePeak codeLobes
-    set codePeak [expr {1e6 * abs($codePeak)}]
-    puts [format "peak_t%d_ua = %.4g" $code $codePeak]
+# Overall peak, over both edges and codes
+set peak 0.0
+foreach code $codes {
+    lassign [measure::edge_lobes {*}[dict get $waveforms $code] $windows \
+        $fraction] codePeak
+    set peak [expr {max($peak, abs($codePeak))}]
+}
+
+# Lobes of every edge above a tenth of that peak
+set lobes 0
+foreach code $codes {
+    lassign [measure::edge_lobes {*}[dict get $waveforms $code] $windows \
+        $fraction $peak] codePeak codeLobes perEdge
+    puts [format "peak_t%d_ua = %.4g" $code [expr {1e6 * abs($codePeak)}]]
     puts [format "lobes_t%d = %d" $code $codeLobes]
-    set peak  [expr {max($peak, $codePeak)}]
+    foreach name {away back} edge $perEdge {
+        lassign $edge edgePeak edgeLobes
+        puts [format "peak_t%d_%s_ua = %.4g" $code $name [expr {1e6 * $edgePeak}]]
+        puts [format "lobes_t%d_%s = %d" $code $name $edgeLobes]
+    }
     set lobes [expr {max($lobes, $codeLobes)}]
 }
 
 puts [format "code = %d" $picked]
 puts [format "step_v = %.3g" $step]
-puts [format "peak_ua = %.4g" $peak]
+puts [format "peak_ua = %.4g" [expr {1e6 * $peak}]]
 puts [format "lobes = %d" $lobes]

@@ -841,18 +841,29 @@ proc measure::loop_crossings {run1 run2} {
 # only by a small one, count once.
 proc measure::step_lobes {times values t_step fraction} {
     lassign [Waveform step_lobes $times $values] times values
-    set t_step   [Number step_lobes t_step $t_step]
-    set fraction [Number step_lobes fraction $fraction]
+    set fraction [Fraction step_lobes $fraction]
+    set lobes [LobeList step_lobes $times $values $t_step]
+    set peak  [LargestLobe $lobes]
+    list $peak [CountLobes $lobes [expr {$fraction * abs($peak)}]]
+}
+
+proc measure::Fraction {caller fraction} {
+    set fraction [Number $caller fraction $fraction]
     if {$fraction <= 0.0 || $fraction >= 1.0} {
-        Fail step_lobes "fraction must lie between 0 and 1: $fraction"
+        Fail $caller "fraction must lie between 0 and 1: $fraction"
     }
+    return $fraction
+}
+
+# Signed extreme of every lobe after t_step, measured from the value there
+proc measure::LobeList {caller times values t_step} {
+    set t_step [Number $caller t_step $t_step]
     if {$t_step < [lindex $times 0] || $t_step >= [lindex $times end]} {
-        Fail step_lobes "t_step $t_step s lies outside the data"
+        Fail $caller "t_step $t_step s lies outside the data"
     }
     set index [Locate $times $t_step]
     set base  [ValueAt $times $values $index $t_step]
 
-    # Lobes after the step
     set lobes {}
     set sign 0
     set size 0.0
@@ -878,16 +889,23 @@ proc measure::step_lobes {times values t_step fraction} {
         lappend lobes [expr {$sign * $size}]
     }
     if {![llength $lobes]} {
-        Fail step_lobes "the waveform never leaves its value at t_step"
+        Fail $caller "the waveform never leaves its value at t_step"
     }
+    return $lobes
+}
 
+proc measure::LargestLobe {lobes} {
     set peak 0.0
     foreach lobe $lobes {
         if {abs($lobe) > abs($peak)} {
             set peak $lobe
         }
     }
-    set limit [expr {$fraction * abs($peak)}]
+    return $peak
+}
+
+# Alternating lobes above limit
+proc measure::CountLobes {lobes limit} {
     set count 0
     set lastSign 0
     foreach lobe $lobes {
@@ -900,20 +918,30 @@ proc measure::step_lobes {times values t_step fraction} {
             set lastSign $lobeSign
         }
     }
-    list $peak $count
+    return $count
 }
 
-# step_lobes over several edges of one waveform. edges is a list of
-# {t_edge t_end} windows, each measured from its own edge up to its end.
-# Returns {peak lobes}: the signed peak of largest magnitude over the edges,
-# and the highest lobe count of any edge.
-proc measure::edge_lobes {times values edges fraction} {
+# Lobes of several edges of one waveform. edges is a list of {t_edge t_end}
+# windows, each measured from its own edge up to its end. The lobes of every
+# edge are counted above fraction of one common peak: the largest excursion
+# of any edge, or reference when that is larger, so that a small edge is not
+# judged against its own small peak. Returns {peak lobes perEdge}: the signed
+# peak of largest magnitude, the highest count of any edge, and a
+# {peak lobes} pair for each edge in order.
+proc measure::edge_lobes {times values edges fraction {reference 0.0}} {
     lassign [Waveform edge_lobes $times $values] times values
+    set fraction  [Fraction edge_lobes $fraction]
+    set reference [Number edge_lobes reference $reference]
+    if {$reference < 0.0} {
+        Fail edge_lobes "reference must not be negative: $reference"
+    }
     if {[catch {llength $edges} count] || $count == 0} {
         Fail edge_lobes "edges is empty or not a list"
     }
+
+    # Lobes of each window
+    set edgeLobeLists {}
     set peak  0.0
-    set lobes 0
     set index 0
     foreach edge $edges {
         if {[catch {llength $edge} size] || $size != 2} {
@@ -931,17 +959,26 @@ proc measure::edge_lobes {times values edges fraction} {
         # Window from the sample at or before the edge
         set first [Locate $times $start]
         set last  [expr {[Locate $times $stop] + 1}]
-        set windowTimes  [lrange $times $first $last]
-        set windowValues [lrange $values $first $last]
-        lassign [step_lobes $windowTimes $windowValues $start $fraction] \
-            edgePeak edgeLobes
+        set lobes [LobeList edge_lobes [lrange $times $first $last] \
+            [lrange $values $first $last] $start]
+        lappend edgeLobeLists $lobes
+        set edgePeak [LargestLobe $lobes]
         if {abs($edgePeak) > abs($peak)} {
             set peak $edgePeak
         }
-        set lobes [expr {max($lobes, $edgeLobes)}]
         incr index
     }
-    list $peak $lobes
+
+    # Count against the common peak
+    set limit [expr {$fraction * max(abs($peak), $reference)}]
+    set worst 0
+    set perEdge {}
+    foreach lobes $edgeLobeLists {
+        set count [CountLobes $lobes $limit]
+        set worst [expr {max($worst, $count)}]
+        lappend perEdge [list [LargestLobe $lobes] $count]
+    }
+    list $peak $worst $perEdge
 }
 
 # Time after t_start during which any of the waveforms lies outside low to

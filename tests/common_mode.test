@@ -423,34 +423,62 @@ proc TwoEdges {times first second} {
     }
 }
 
-test edge_lobes-1.1 {larger second edge sets the peak, ringing first edge the count} -body {
+# The small edge halves each lobe (1, 0.5, 0.25, 0.125 of its peak) and the
+# large edge, three times its size, keeps 0.4 of each lobe (1, 0.4, 0.16,
+# 0.064). Against 10 % of the large peak the small edge has two lobes and
+# the large edge three; against its own peak the small edge would have four.
+set smallEdge {1e-6 10e6 0.5}
+set largeEdge {-3e-6 10e6 0.4}
+set twoWindows {{100e-9 500e-9} {500e-9 1e-6}}
+
+test edge_lobes-1.1 {larger edge sets the threshold of both} -body {
     set times [LinearGrid 0.0 1e-6 0.2e-9]
-    set values [TwoEdges $times {3e-6 10e6 0.5} {-5e-6 10e6 0.15}]
-    lassign [measure::edge_lobes $times $values {{100e-9 500e-9} {500e-9 1e-6}} 0.1] \
-        peak lobes
-    list [WithinRelative $peak [expr {-[DampedPeak 5e-6 10e6 0.15]}] 1e-2] $lobes
-} -result {ok 4}
+    set values [TwoEdges $times $smallEdge $largeEdge]
+    lassign [measure::edge_lobes $times $values $twoWindows 0.1] \
+        peak lobes perEdge
+    lassign $perEdge small large
+    list [WithinRelative $peak [expr {-[DampedPeak 3e-6 10e6 0.4]}] 1e-2] \
+        $lobes [WithinRelative [lindex $small 0] [DampedPeak 1e-6 10e6 0.5] 1e-2] \
+        [lindex $small 1] [lindex $large 1]
+} -result {ok 3 ok 2 3}
 
 test edge_lobes-1.2 {edges swapped give the same worst} -body {
     set times [LinearGrid 0.0 1e-6 0.2e-9]
-    set values [TwoEdges $times {-5e-6 10e6 0.15} {3e-6 10e6 0.5}]
-    lassign [measure::edge_lobes $times $values {{100e-9 500e-9} {500e-9 1e-6}} 0.1] \
-        peak lobes
-    list [WithinRelative $peak [expr {-[DampedPeak 5e-6 10e6 0.15]}] 1e-2] $lobes
-} -result {ok 4}
+    set values [TwoEdges $times $largeEdge $smallEdge]
+    lassign [measure::edge_lobes $times $values $twoWindows 0.1] \
+        peak lobes perEdge
+    list [WithinRelative $peak [expr {-[DampedPeak 3e-6 10e6 0.4]}] 1e-2] \
+        $lobes [lindex $perEdge 0 1] [lindex $perEdge 1 1]
+} -result {ok 3 3 2}
 
-test edge_lobes-1.3 {a window stops at its end} -body {
+test edge_lobes-1.3 {small edge alone is judged against its own peak} -body {
     set times [LinearGrid 0.0 1e-6 0.2e-9]
-    set values [TwoEdges $times {3e-6 10e6 0.5} {-5e-6 10e6 0.15}]
+    set values [TwoEdges $times $smallEdge $largeEdge]
     lassign [measure::edge_lobes $times $values {{100e-9 500e-9}} 0.1] peak lobes
-    list [WithinRelative $peak [DampedPeak 3e-6 10e6 0.5] 1e-3] $lobes
+    list [WithinRelative $peak [DampedPeak 1e-6 10e6 0.5] 1e-3] $lobes
 } -result {ok 4}
 
-test edge_lobes-1.4 {one edge agrees with step_lobes} -body {
+test edge_lobes-1.4 {a larger reference raises the threshold} -body {
+    set times [LinearGrid 0.0 1e-6 0.2e-9]
+    set values [TwoEdges $times $smallEdge $largeEdge]
+    set reference [expr {2.0 * [DampedPeak 3e-6 10e6 0.4]}]
+    lassign [measure::edge_lobes $times $values $twoWindows 0.1 $reference] \
+        peak lobes perEdge
+    list $lobes [lindex $perEdge 0 1] [lindex $perEdge 1 1]
+} -result {2 1 2}
+
+test edge_lobes-1.5 {a smaller reference changes nothing} -body {
+    set times [LinearGrid 0.0 1e-6 0.2e-9]
+    set values [TwoEdges $times $smallEdge $largeEdge]
+    expr {[measure::edge_lobes $times $values $twoWindows 0.1 1e-7] eq
+          [measure::edge_lobes $times $values $twoWindows 0.1]}
+} -result 1
+
+test edge_lobes-1.6 {one edge agrees with step_lobes} -body {
     set times [LinearGrid 0.0 1e-6 0.2e-9]
     set values [DampedStep $times 1e-6 2e-6 15e6 0.3 200e-9]
-    expr {[measure::edge_lobes $times $values {{200e-9 1e-6}} 0.1] eq
-          [measure::step_lobes $times $values 200e-9 0.1]}
+    lassign [measure::edge_lobes $times $values {{200e-9 1e-6}} 0.1] peak lobes
+    expr {[list $peak $lobes] eq [measure::step_lobes $times $values 200e-9 0.1]}
 } -result 1
 
 test edge_lobes-2.1 {no edges} -body {
@@ -480,5 +508,17 @@ test edge_lobes-2.6 {garbled edge time} -body {
 test edge_lobes-2.7 {flat window} -body {
     measure::edge_lobes {0 1 2 3 4} {0 1 1 1 1} {{2 4}} 0.1
 } -returnCodes error -match glob -result {*never leaves*}
+
+test edge_lobes-2.8 {garbled reference} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {{1 3}} 0.1 z
+} -returnCodes error -match glob -result {*not a number*}
+
+test edge_lobes-2.9 {negative reference} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {{1 3}} 0.1 -1e-6
+} -returnCodes error -match glob -result {*negative*}
+
+test edge_lobes-2.10 {fraction out of range} -body {
+    measure::edge_lobes {0 1 2 3} {0 1 2 1} {{1 3}} 1.5
+} -returnCodes error -match glob -result {*between 0 and 1*}
 
 cleanupTests
