@@ -14,6 +14,7 @@
 * Half P, input inp, output outn
 * ---------------------------------------------------------------------------
 xfolp vdd vss inp ap bp vcg vbn vbp vbpc vls cmi pd pra prb hold holdb current_follower branch=5
++     supply_side=8.457u
 xtpp  vdd vss ap vbp1 vbp2 outn fbp c cb transconductor_p2
 xtnp  vdd vss bp vbn1 vbn2 outn fbp c cb transconductor_n2
 xcapp ap  vss cb comp_array2
@@ -22,6 +23,7 @@ xcapp ap  vss cb comp_array2
 * Half N, input inn, output outp
 * ---------------------------------------------------------------------------
 xfoln vdd vss inn an bn vcg vbn vbp vbpc vls cmi pd pra prb hold holdb current_follower branch=5
++     supply_side=8.457u
 xtpn  vdd vss an vbp1 vbp2 outp fbn c cb transconductor_p2
 xtnn  vdd vss bn vbn1 vbn2 outp fbn c cb transconductor_n2
 xcapn an  vss cb comp_array2

@@ -10,7 +10,7 @@
 
 * The rest of node a holds 0.24 pF at tt, measured at 0.6 to 1.2 GHz on the
 * schematic with its wire estimate and the array removed.
-Xfixed    a       vss                cap_cmim      w=15.44u  l=15.44u         $ 0.36 pF: 0.6 pF less 0.24 pF of node a
+Xfixed    a       vss                cap_cmim      w=12.918u l=12.918u        $ 0.252 pF: 0.6 pF less 0.24 pF of node a and the follower's 0.108 pF to VDD
 
 * ---------------------------------------------------------------------------
 * Switched unit

@@ -12,7 +12,7 @@
 * the drawn P network extracted and the array removed: 17 fF of its wiring,
 * the rest device capacitance of the schematic blocks. Rerun that
 * measurement when a block on node a changes.
-Xfixed    a       vss                cap_cmim      w=9.365u  l=9.365u         $ 0.133 pF: 0.3 pF less 0.167 pF of node a
+Xfixed    a       vss                cap_cmim      w=7.835u  l=7.835u         $ 0.093 pF: 0.3 pF less 0.167 pF of node a and the follower's 0.04 pF to VDD
 
 * ---------------------------------------------------------------------------
 * Binary units

@@ -8,6 +8,7 @@
 * one is trimmed by the common-mode loop.
 
 .subckt current_follower vdd vss x a b vcg vbn vbp vbpc vls cmi pd pra prb hold holdb branch=2
++ supply_side=5.129u
 
 * ---------------------------------------------------------------------------
 * Input branch
@@ -26,6 +27,16 @@ xm9s  d9   pd   vdd  vdd  sg13_hv_pmos w=4u   l=0.4u    $ cuts the follower in p
 xr9   n9   b    vss  rppd w=0.5u l=98u b=0             $ 50 kOhm, so 5 to 25 uA of servoed current spans every corner's shift
 xc9   n9   b    cap_cmim w=16.3u l=16.3u                $ 0.4 pF bypass, so B follows A above a few MHz
 xm10  b    vls  vss  vss  sg13_hv_nmos w=4u   l=2u      $ shifter sink, the servo replica's twin
+
+* ---------------------------------------------------------------------------
+* Supply share of node A
+* ---------------------------------------------------------------------------
+* 30 % of the stage's fixed capacitance at A is tied to VDD here and the
+* rest to VSS in the compensation array, so that a supply step moves the
+* P and N pairs' currents by about the same amount. With all of it on VSS,
+* A lagged a 100 mV step by 60 mV at ss_hot and the output common mode
+* took the whole difference.
+xcav  a    vdd  cap_cmim w={supply_side} l={supply_side} $ 0.04 pF fine, 0.108 pF coarse (supply_side=8.457u)
 
 * ---------------------------------------------------------------------------
 * Power-down clamps
