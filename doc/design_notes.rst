@@ -512,8 +512,11 @@ pins at 1.64 to 1.90 V). The pins stay inside compliance in both.
 The supply bench (benches/supply.tcl) steps VDD by 100 mV with 10 ns edges
 towards the middle of the supply range at 0.4 us and back at 0.9 us, under a
 1 MHz tone of 0.5 uA at maximum gain. It runs at the trim code of the trim
-search and at trim 15, in one ngspice run, and counts the lobes of each edge
-above 10 % of that edge's own peak. Before any change it gave 90.2 uA at tt
+search and at trim 15, in one ngspice run. The lobes of each edge are
+counted above 10 % of the overall peak, which is the larger edge over both
+codes and the figure of supply_step_peak, and the worse edge is reported.
+The first version counted each edge against its own peak, and the first
+three tables of this note use that rule. Before any change it gave 90.2 uA at tt
 (trim 15, first version of the bench with edges at 0.6 and 1.2 us) and
 81.4 uA at ss_cold (trim 15), with three lobes on every edge and code at
 both corners. Every figure of this note comes from the schematic with the
@@ -597,3 +600,120 @@ servo keeps its row with less margin. Its other figures at ss_cold were
 common-mode loop gain and 72.5 deg for the follower loops in common mode.
 The power bench at tt gave 2.157 mW of active power and 3.94 % of
 quiescent-current error, as before the change.
+
+After the wake-up hold of note 23 was merged, and with the lobes counted
+against the overall peak, the supply bench gave the figures in the
+following table. Each row is one `signoff sim` run of the supply bench,
+schematic with the fine networks extracted.
+
+=======  ====  =========  ======  ====  =========  ======
+Corner   Code  Peak (uA)  Lobes   Code  Peak (uA)  Lobes
+                                  15    15         15
+=======  ====  =========  ======  ====  =========  ======
+tt       5     71.6       2       15    87.0       4
+ss_cold  5     69.4       2       15    80.4       2
+ss_hot   8     79.8       2       15    93.9       4
+ff_hot   6     72.5       2       15    90.0       4
+=======  ====  =========  ======  ====  =========  ======
+
+At tt, trim 15, the edge back to 3.3 V gave lobes of -87.0, 9.9, -19.4 and
+18.0 uA. The first of them comes from node A. The fixed capacitance at A
+was tied to VSS, so during a 10 ns edge the coarse A nodes followed only
+40 % of the step (60 mV behind a 100 mV step at ss_hot), and the P pairs'
+current rose with their gate-source voltage. B follows A through the
+shifter bypass, so the N pairs saw almost nothing. The coarse stage's
+common-mode current then entered the fine stage's inputs, and the fine A
+nodes and cmof rang at about 70 MHz (the second and third lobes) while the
+servo moved vls by the 20 to 25 mV that the shifters need at the new
+supply (the slow fourth lobe).
+
+24.1 Attempts on the servo
+--------------------------
+
+The candidates were run on a copy of the supply deck with the netlists of
+the signoff run (schematic, fine networks extracted), at the bench's trim
+codes. The servo margin comes from a copy of the stability deck that runs
+the servo loop alone at trim 15 and ss_cold. It reproduces the 56.6 deg
+of the stability bench. The results are given in the following table.
+
+=================================================  =============  =====  ==========
+Change from 8 pF and the replica bypass            Peak (uA)      Lobes  Servo (deg)
+=================================================  =============  =====  ==========
+none                                               87.0 (tt)      4      56.6
+2 pF, no replica bypass (the design before note 24)                      75.7
+2 pF with the replica bypass                                             36.5
+4 pF                                               91.7 (tt)      2      45.1
+6 pF                                               88.4 (tt)      4      51.5
+12 pF                                              85.7 (tt)      4      63.8
+8 pF in series with 0.5 kOhm                       93.7 (tt)      2      66.7
+                                                   98.4 (ss_hot)  4
+8 pF in series with 1 kOhm                         98.1 (tt)      2      73.9
+                                                   101.5 (ss_hot) 4
+8 pF in series with 2 kOhm                         105.7 (tt)     2      87.4
+4 pF in series with 4 kOhm                         118.1 (tt)     2      87.2
+vls fed from VDD by 1.8 pF, 6.2 pF to VSS          115.4 (tt)     2
+vls fed from VDD by 0.45 pF, 1.6 pF to VSS,        89.3 (tt)      3      76.0
+no replica bypass
+ar tied to VDD by 0.5 pF                           82.7 (ss_hot)  4      53.9
+ar tied to VDD by 1 pF                             77.8 (ss_hot)  4      51.2
+=================================================  =============  =====  ==========
+
+The replica bypass xc9r puts the pole of the 50 kOhm shifter resistor and
+its 0.4 pF (about 8 MHz) into the servo loop, which is why 2 pF with the
+bypass kept only 36.5 deg and the earlier change needed 8 pF. A zero in
+series with the servo capacitor restores the margin, but every faster servo
+raised the first lobe. Feeding vls from VDD set it to its new level within
+the edge, and the fine cmfb then overshot by as much as the first lobe,
+because the disturbance at B now decayed by itself in the 20 ns of the
+bypass. Tying ar to VDD lowered the peak and raised the ringing. No change
+to the servo alone met both rows at ss_hot and ff_hot.
+
+24.2 Supply share of node A
+---------------------------
+
+Part of the fixed capacitance at A is now tied to VDD in current_follower
+(xcav), and the fixed part of each compensation array is smaller by the
+same amount, so the total at A and the bandwidth are unchanged. A supply
+step then moves A, and B through the bypass, far enough that the P and N
+pairs' currents change by about the same amount. The share was swept at
+ss_hot, trim 15, with the servo of the earlier change, and the results are
+given in the following table.
+
+=====  =========  =====
+Share  Peak (uA)  Lobes
+=====  =========  =====
+0      93.9       4
+30 %   48.3       2
+40 %   35.6       2
+50 %   28.1       3
+100 %  67.7       3
+=====  =========  =====
+
+Every edge starts with a small lobe of the other sign during the edge
+itself, 2.2 to 3.2 uA at every corner without the share. At 50 % it grew
+to 4.6 uA and counted against 2.8 uA allowed, and at 40 % it was 3.0
+against 3.6 uA, so
+30 % was kept: 0.108 pF of the coarse stage's 0.36 pF and 0.04 pF of the
+fine stage's 0.133 pF. With the share in place the servo variants were run
+again at every corner, with the results in the following table (the worst
+peak over the corners and codes, and the worst lobe count).
+
+=======================================  ===========  =====  ===========  ===========
+Servo                                    Peak (uA)    Lobes  Servo trim   Servo trim
+                                                             15 (deg)     0 (deg)
+=======================================  ===========  =====  ===========  ===========
+8 pF and the replica bypass              38.5 - 52.4  2      56.6, 55.8   66.2, 70.4
+2 pF, no replica bypass                  47.9 - 61.8  3      75.7
+8 pF in series with 0.5 kOhm             45.6 - 59.6  2      66.7, 65.9   72.6, 75.7
+8 pF in series with 1 kOhm               50.3 - 64.1  2      73.9, 72.9   77.3, 79.5
+4 pF in series with 2 kOhm               61.4 - 76.6  2      69.7, 66.8   70.4, 71.6
+4 pF in series with 4 kOhm               72.6 - 86.9  2      87.2, 82.6   84.2, 83.4
+=======================================  ===========  =====  ===========  ===========
+
+The two servo margins of each row are at ss_cold and ff_hot, from the copy
+of the stability deck. The 4 pF servo with a 4 kOhm zero (xcs and xrzs) is
+kept. It gives the highest margin and, at half the capacitance, the fastest
+servo, which the wake-up needs, while the supply-step peak stays at least
+13 uA inside its row. The zero sits near 10 MHz, against the shifter
+bypass pole, and the servo crosses at 10.2 MHz at ss_cold and 14.8 MHz at
+ff_hot.

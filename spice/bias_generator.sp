@@ -110,7 +110,8 @@ xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up
 * ---------------------------------------------------------------------------
 xmpa  vmd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ mirror of the replica P pair
 xmpc  servo_out vbp1 vmd vmd sg13_hv_pmos w=16u l=0.4u ng=4 $ mirror of the replica cascode
-xcs   servo_out vss cap_cmim w=73u l=73u                  $ 8 pF, the servo's dominant pole; at 2 pF a supply step moved vls within 20 ns
+xcs   servo_out nzs  cap_cmim w=51.6u l=51.6u              $ 4 pF, the servo's dominant pole; at 2 pF the supply step rang three times
+xrzs  nzs  vss  vss  rppd w=0.5u l=7.8u b=0               $ 4 kOhm, a zero near 10 MHz against the pole of the shifter bypass
 xsoff servo_out pd  vss  vss sg13_hv_nmos w=0.5u l=1u     $ power-down pull-down
 
 * Trim DAC: (8 + T) units of 0.625 uA, a sixteenth of the bias unit each,
