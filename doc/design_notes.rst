@@ -717,3 +717,18 @@ servo, which the wake-up needs, while the supply-step peak stays at least
 13 uA inside its row. The zero sits near 10 MHz, against the shifter
 bypass pole, and the servo crosses at 10.2 MHz at ss_cold and 14.8 MHz at
 ff_hot.
+
+The supply bench then gave the figures in the following table, from one
+`signoff sim` run at each corner (schematic, fine networks extracted). The
+lobes of every edge and code were 2, and the search and both transients
+took about 2.5 minutes of CPU at each corner.
+
+=======  ====  =========  =========  ====  =========  =========
+Corner   Code  Peak (uA)  Smaller    Code  Peak (uA)  Smaller
+                          edge (uA)                   edge (uA)
+=======  ====  =========  =========  ====  =========  =========
+tt       5     61.0       29.2       15    82.9       51.3
+ss_cold  5     55.8       21.0       15    72.6       38.4
+ss_hot   8     62.6       32.8       15    76.6       46.5
+ff_hot   6     64.6       37.1       15    86.9       60.2
+=======  ====  =========  =========  ====  =========  =========

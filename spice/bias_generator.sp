@@ -110,7 +110,7 @@ xpar  ar   pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u        $ power-down pull-up
 * ---------------------------------------------------------------------------
 xmpa  vmd  ar   vdd  vdd  sg13_hv_pmos w=16u l=0.4u ng=4  $ mirror of the replica P pair
 xmpc  servo_out vbp1 vmd vmd sg13_hv_pmos w=16u l=0.4u ng=4 $ mirror of the replica cascode
-xcs   servo_out nzs  cap_cmim w=51.6u l=51.6u              $ 4 pF, the servo's dominant pole; at 2 pF the supply step rang three times
+xcs   servo_out nzs  cap_cmim w=51.6u l=51.6u              $ 4 pF, the servo's dominant pole, crossing at 10 to 15 MHz
 xrzs  nzs  vss  vss  rppd w=0.5u l=7.8u b=0               $ 4 kOhm, a zero near 10 MHz against the pole of the shifter bypass
 xsoff servo_out pd  vss  vss sg13_hv_nmos w=0.5u l=1u     $ power-down pull-down
 
