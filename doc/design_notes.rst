@@ -720,8 +720,9 @@ ff_hot.
 
 The supply bench then gave the figures in the following table, from one
 `signoff sim` run at each corner (schematic, fine networks extracted). The
-lobes of every edge and code were 2, and the search and both transients
-took about 2.5 minutes of CPU at each corner.
+lobes of every edge and code were 2. The timed runs of the bench took
+2 min 18 s (ss_hot, with the share) to 2 min 51 s (ss_cold, after the
+merge) of CPU.
 
 =======  ====  =========  =========  ====  =========  =========
 Corner   Code  Peak (uA)  Smaller    Code  Peak (uA)  Smaller
@@ -732,3 +733,52 @@ ss_cold  5     55.8       21.0       15    72.6       38.4
 ss_hot   8     62.6       32.8       15    76.6       46.5
 ff_hot   6     64.6       37.1       15    86.9       60.2
 =======  ====  =========  =========  ====  =========  =========
+
+24.3 Neighbouring benches
+-------------------------
+
+The benches that the servo and node A act on were run again after the final
+change, one `signoff sim` run each (schematic, fine networks extracted),
+with the results in the following table. The figures before come from the
+stability run of the earlier change (ss_cold, trim 15), from the copy of
+the stability deck for the servo at trim 0 and at ff_hot, from note 23 for
+the wake-up, which was run with the 2 pF servo on its own branch, and from
+the last clean-clone sign-off for the trim bench.
+
+==========================================  ========  ============  ===========
+Figure                                      Corner    Before        After
+==========================================  ========  ============  ===========
+servo margin, trim 15 (deg)                 ss_cold   56.6          87.2
+servo margin, trim 0 (deg)                  ss_cold   66.2          84.2
+servo margin, trim 15 (deg)                 ff_hot    55.8          82.6
+servo margin, trim 0 (deg)                  ff_hot    70.4          83.4
+follower loop margin, trim 15, 0 (deg)      ss_cold   72.0          72.0, 77.6
+cmfb margin, trim 15, 0 (deg)               ss_cold   93.4          93.4, 90.6
+follower common-mode margin, trim 15, 0     ss_cold   72.5          73.2, 83.9
+common-mode loop gain, trim 15, 0 (dB)      ss_cold   56.2          56.2, 61.6
+follower loop margin, trim 15, 0 (deg)      ff_hot                  70.7, 77.0
+cmfb margin, trim 15, 0 (deg)               ff_hot                  91.2, 75.1
+follower common-mode margin, trim 15, 0     ff_hot                  68.0, 78.9
+common-mode loop gain, trim 15, 0 (dB)      ff_hot                  53.0, 58.4
+wake-up, trim 15, history 0, 1 (us)         ss_cold   0.4, 0.4      0.4, 0.4
+wake-up common-mode peak (uA)               ss_cold   75, 61        74.2, 59.8
+wake-up, trim 15, history 0, 1 (us)         ss_hot    0.5, 0.5      0.5, 0.5
+wake-up common-mode peak (uA)               ss_hot    53, 54        52.8, 53.0
+time outside compliance at wake-up (us)     both      0             0
+cmstep peak (uA), lobes                     ss_cold                 50.0, 2
+startup settling (us)                       ss_cold                 0.1
+tone gain error (dB), output common mode    tt                      0.033, 0.29
+active power (mW)                           tt        2.157         2.156
+quiescent-current error (%)                 tt        3.94          3.94
+active power (mW), power-down current (uA)  ff_hot                  2.627, 0.021
+input noise (pA/rtHz)                       tt                      5.87
+trim code, lowest bandwidth (MHz), ratio    ss_hot    8, 22.4,      8, 22.39,
+                                                      1.089         1.088
+==========================================  ========  ============  ===========
+
+Every locked and project row of these runs is met except the stretch row
+noise, which stays in signoff/pending with 5.87 pA/rtHz at tt, inside the
+5.51 to 6.08 pA/rtHz recorded there. The servo crosses at 10.2 MHz at
+ss_cold and 14.8 MHz at ff_hot (trim 15), against 4.8 MHz with 8 pF, and
+the wake-up is back to the settling of note 23. The two stability decks
+took 10 min 23 s of CPU at ss_cold and 7 min 33 s at ff_hot.
