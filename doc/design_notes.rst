@@ -557,17 +557,17 @@ whose output swung by 0.13 V before it settled.
 The candidates were tried on the same bench copy, with the results in the
 following table.
 
-=================================================  ==========  =====
-Change                                             Peak (uA)   Lobes
-=================================================  ==========  =====
-servo capacitor 2 to 8 pF                          41.2        3
-0.4 pF bypass on the replica shifter               57.5        3
-both of the above                                  44.1        2
-bypass and a 4 pF or 6 pF servo capacitor          48.2, 45.5  3
-cmfb capacitor 2 to 1 pF or 4 pF                   -89.6, 50.9 3
-20 ns low-pass on ar inside each cmfb              -60.9       3
-50 or 200 ns low-pass on vls at each stage         -105.6      3
-=================================================  ==========  =====
+=================================================  ============  =====
+Change                                             Peak (uA)     Lobes
+=================================================  ============  =====
+servo capacitor 2 to 8 pF                          41.2          3
+0.4 pF bypass on the replica shifter               57.5          3
+both of the above                                  44.1          2
+bypass and a 4 pF or 6 pF servo capacitor          48.2, 45.5    3
+cmfb capacitor 2 to 1 pF or 4 pF                   -89.6, 50.9   3
+20 ns low-pass on ar inside each cmfb              -60.9         3
+50 or 200 ns low-pass on vls at each stage         -105.6        3
+=================================================  ============  =====
 
 The bias generator now carries both changes: the replica shifter has the
 0.4 pF bypass of its twins (xc9r), and the servo capacitor xcs is 8 pF. The
@@ -636,27 +636,26 @@ codes. The servo margin comes from a copy of the stability deck that runs
 the servo loop alone at trim 15 and ss_cold. It reproduces the 56.6 deg
 of the stability bench. The results are given in the following table.
 
-=================================================  =============  =====  ==========
-Change from 8 pF and the replica bypass            Peak (uA)      Lobes  Servo (deg)
-=================================================  =============  =====  ==========
-none                                               87.0 (tt)      4      56.6
-2 pF, no replica bypass (the design before note 24)                      75.7
-2 pF with the replica bypass                                             36.5
-4 pF                                               91.7 (tt)      2      45.1
-6 pF                                               88.4 (tt)      4      51.5
-12 pF                                              85.7 (tt)      4      63.8
-8 pF in series with 0.5 kOhm                       93.7 (tt)      2      66.7
-                                                   98.4 (ss_hot)  4
-8 pF in series with 1 kOhm                         98.1 (tt)      2      73.9
-                                                   101.5 (ss_hot) 4
-8 pF in series with 2 kOhm                         105.7 (tt)     2      87.4
-4 pF in series with 4 kOhm                         118.1 (tt)     2      87.2
-vls fed from VDD by 1.8 pF, 6.2 pF to VSS          115.4 (tt)     2
-vls fed from VDD by 0.45 pF, 1.6 pF to VSS,        89.3 (tt)      3      76.0
-no replica bypass
-ar tied to VDD by 0.5 pF                           82.7 (ss_hot)  4      53.9
-ar tied to VDD by 1 pF                             77.8 (ss_hot)  4      51.2
-=================================================  =============  =====  ==========
+======================================================  ==============  =====  ===========
+Change from 8 pF and the replica bypass                 Peak (uA)       Lobes  Servo (deg)
+======================================================  ==============  =====  ===========
+none                                                    87.0 (tt)       4      56.6
+2 pF, no replica bypass (before note 24)                                       75.7
+2 pF with the replica bypass                                                   36.5
+4 pF                                                    91.7 (tt)       2      45.1
+6 pF                                                    88.4 (tt)       4      51.5
+12 pF                                                   85.7 (tt)       4      63.8
+8 pF in series with 0.5 kOhm                            93.7 (tt)       2      66.7
+                                                        98.4 (ss_hot)   4
+8 pF in series with 1 kOhm                              98.1 (tt)       2      73.9
+                                                        101.5 (ss_hot)  4
+8 pF in series with 2 kOhm                              105.7 (tt)      2      87.4
+4 pF in series with 4 kOhm                              118.1 (tt)      2      87.2
+vls fed from VDD by 1.8 pF, 6.2 pF to VSS               115.4 (tt)      2
+vls fed from VDD by 0.45 pF, 1.6 pF to VSS, no bypass   89.3 (tt)       3      76.0
+ar tied to VDD by 0.5 pF                                82.7 (ss_hot)   4      53.9
+ar tied to VDD by 1 pF                                  77.8 (ss_hot)   4      51.2
+======================================================  ==============  =====  ===========
 
 The replica bypass xc9r puts the pole of the 50 kOhm shifter resistor and
 its 0.4 pF (about 8 MHz) into the servo loop, which is why 2 pF with the
