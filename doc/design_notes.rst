@@ -479,7 +479,7 @@ run with the new fit.
 The common-mode charge of a coarse word change still stops at the fine
 model's input, because the fine model carries no common-mode path. It stays
 a listed miss.
-=======
+
 24. Wake-up at every trim code
 ==============================
 
@@ -505,14 +505,14 @@ Three faults were met on the way, on copies of the ss_cold wakeup deck at
 trim 15 with the fine networks extracted. The first three rows come from the
 tone history and the last from the power-down operating point.
 
-=============================================  ============  ===============
-Version                                        CM peak (uA)  Pins (V)
-=============================================  ============  ===============
-pra and prb copies of the replica, fed from ar 823           up to 2.55
-DAC-fed presets with cascodes on vbp1          615           1.42 to 2.31
-No cascodes, branches cut at their drains      181           1.41 to 1.74
-Copy turned off at its gates, divider boost    75            1.40 to 1.56
-=============================================  ============  ===============
+===============================================  ============  ===============
+Version                                          CM peak (uA)  Pins (V)
+===============================================  ============  ===============
+pra and prb copies of the replica, fed from ar   823           up to 2.55
+DAC-fed presets with cascodes on vbp1            615           1.42 to 2.31
+No cascodes, branches cut at their drains        181           1.41 to 1.74
+Copy turned off at its gates, divider boost      75            1.40 to 1.56
+===============================================  ============  ===============
 
 Presets fed from ar were late, because ar and br only settle with the
 servo, and the shifters then pushed prb up by 1 V. Cascodes on vbp1 kept
@@ -648,3 +648,278 @@ The best noise figure that holds every row is still 5.51 to 6.08 pA/rtHz
 over the corners. Version B would need an operating point that converges at
 ss_cold with the sequenced hold before it can be taken.
 
+26. Supply step
+===============
+
+The supply bench (benches/supply.tcl) steps VDD by 100 mV with 10 ns edges
+towards the middle of the supply range at 0.4 us and back at 0.9 us, under a
+1 MHz tone of 0.5 uA at maximum gain. It runs at the trim code of the trim
+search and at trim 15, in one ngspice run. The lobes of each edge are
+counted above 10 % of the overall peak, which is the larger edge over both
+codes and the figure of supply_step_peak, and the worse edge is reported.
+The first version counted each edge against its own peak, and the first
+three tables of this note use that rule. Before any change it gave 90.2 uA at tt
+(trim 15, first version of the bench with edges at 0.6 and 1.2 us) and
+81.4 uA at ss_cold (trim 15), with three lobes on every edge and code at
+both corners. Every figure of this note comes from the schematic with the
+fine networks extracted.
+
+Each edge gave the same sequence: a lobe during the edge itself, an opposite
+lobe of about 20 ns, and a slow lobe of about 150 ns. The path was found on
+a bench copy of the supply deck (tt, trim 15, the falling edge alone), in
+which one bias line at a time was held to its own rail by 1 uF. The results
+are given in the following table.
+
+==================  ==================  ==========  =====
+Line held           Rail                Peak (uA)   Lobes
+==================  ==================  ==========  =====
+none                                    -63.9       3
+vbp                 VDD                 -65.5       3
+vbpc                VDD                 -65.0       3
+vbp1 to vbp3        VDD                 -62.9       3
+vcg                 VSS                 -69.6       3
+vbn                 VSS                 -60.8       3
+vbn1 to vbn3        VSS                 -65.0       3
+vls                 VSS                 38.2        2
+cmoc and cmof       VDD                 102.9       1
+==================  ==================  ==========  =====
+
+Only vls, the shifter bias that the class-AB servo sets, carries the step.
+With vls held, the second lobe fell from -63.6 to -21.1 uA and the output
+stayed within 1.6 uA after 50 ns. Holding both cmfb outputs stopped the
+correction altogether, and holding ar wound the servo up, so neither is a
+path. The node waveforms showed why. The replica's P pair is a diode, so ar
+followed VDD within about 16 ns, and the mirror of the servo saw the lag as
+an error current that moved vls by 20 mV within the edge. The replica's
+level shifter also had no bypass capacitor, while each follower's shifter
+has 0.4 pF, so the replica and the halves answered the step at different
+speeds. Node A of the fine stage then followed ar only through its cmfb,
+whose output swung by 0.13 V before it settled.
+
+The candidates were tried on the same bench copy, with the results in the
+following table.
+
+=================================================  ============  =====
+Change                                             Peak (uA)     Lobes
+=================================================  ============  =====
+servo capacitor 2 to 8 pF                          41.2          3
+0.4 pF bypass on the replica shifter               57.5          3
+both of the above                                  44.1          2
+bypass and a 4 pF or 6 pF servo capacitor          48.2, 45.5    3
+cmfb capacitor 2 to 1 pF or 4 pF                   -89.6, 50.9   3
+20 ns low-pass on ar inside each cmfb              -60.9         3
+50 or 200 ns low-pass on vls at each stage         -105.6        3
+=================================================  ============  =====
+
+The bias generator now carries both changes: the replica shifter has the
+0.4 pF bypass of its twins (xc9r), and the servo capacitor xcs is 8 pF. The
+third lobe on the falling edge at tt is 4.1 uA against 4.4 uA allowed, so
+the margin is small. The supply bench then gave the figures in the
+following table.
+
+=======  ====  =========  ===========  =========  ===========
+Corner   Code  Before     Before       After      After
+               peak (uA)  lobes        peak (uA)  lobes
+=======  ====  =========  ===========  =========  ===========
+tt       5     73.7       3            77.0       2
+tt       15    90.2       3            93.5       2
+ss_cold  5     69.4       3            74.7       3
+ss_cold  15    81.4       3            86.5       2
+=======  ====  =========  ===========  =========  ===========
+
+The figures at tt before the change come from the first version of the
+bench, with its edges at 0.6 and 1.2 us and a 0.5 ns time step. The peak
+rose by 3 to 5 uA, and the lobes are still missed at ss_cold and
+trim 5, on the rising edge back to 3.0 V, whose own peak is only 18.8 uA.
+The slower servo also lengthened the wake-up at ss_cold from 0.4 to 0.5 us,
+with 102.9 uA of common-mode peak after release, inside compliance. The
+search and both transients took 2 min 47 s of CPU at ss_cold.
+
+The stability bench at ss_cold (trim 15) gave 56.6 deg of servo margin at
+4.8 MHz, against at least 68.5 deg at every corner before the change, so the
+servo keeps its row with less margin. Its other figures at ss_cold were
+72.0 deg for the follower loops, 93.4 deg for the cmfb loops, 56.2 dB of
+common-mode loop gain and 72.5 deg for the follower loops in common mode.
+The power bench at tt gave 2.157 mW of active power and 3.94 % of
+quiescent-current error, as before the change.
+
+After the wake-up hold of note 24 was merged, and with the lobes counted
+against the overall peak, the supply bench gave the figures in the
+following table. Each row is one `signoff sim` run of the supply bench,
+schematic with the fine networks extracted.
+
+=======  ====  =========  ======  ====  =========  ======
+Corner   Code  Peak (uA)  Lobes   Code  Peak (uA)  Lobes
+                                  15    15         15
+=======  ====  =========  ======  ====  =========  ======
+tt       5     71.6       2       15    87.0       4
+ss_cold  5     69.4       2       15    80.4       2
+ss_hot   8     79.8       2       15    93.9       4
+ff_hot   6     72.5       2       15    90.0       4
+=======  ====  =========  ======  ====  =========  ======
+
+At tt, trim 15, the edge back to 3.3 V gave lobes of -87.0, 9.9, -19.4 and
+18.0 uA. The first of them comes from node A. The fixed capacitance at A
+was tied to VSS, so during a 10 ns edge the coarse A nodes followed only
+40 % of the step (60 mV behind a 100 mV step at ss_hot), and the P pairs'
+current rose with their gate-source voltage. B follows A through the
+shifter bypass, so the N pairs saw almost nothing. The coarse stage's
+common-mode current then entered the fine stage's inputs, and the fine A
+nodes and cmof rang at about 70 MHz (the second and third lobes) while the
+servo moved vls by the 20 to 25 mV that the shifters need at the new
+supply (the slow fourth lobe).
+
+26.1 Attempts on the servo
+--------------------------
+
+The candidates were run on a copy of the supply deck with the netlists of
+the signoff run (schematic, fine networks extracted), at the bench's trim
+codes. The servo margin comes from a copy of the stability deck that runs
+the servo loop alone at trim 15 and ss_cold. It reproduces the 56.6 deg
+of the stability bench. The results are given in the following table.
+
+======================================================  ==============  =====  ===========
+Change from 8 pF and the replica bypass                 Peak (uA)       Lobes  Servo (deg)
+======================================================  ==============  =====  ===========
+none                                                    87.0 (tt)       4      56.6
+2 pF, no replica bypass (before note 26)                                       75.7
+2 pF with the replica bypass                                                   36.5
+4 pF                                                    91.7 (tt)       2      45.1
+6 pF                                                    88.4 (tt)       4      51.5
+12 pF                                                   85.7 (tt)       4      63.8
+8 pF in series with 0.5 kOhm                            93.7 (tt)       2      66.7
+                                                        98.4 (ss_hot)   4
+8 pF in series with 1 kOhm                              98.1 (tt)       2      73.9
+                                                        101.5 (ss_hot)  4
+8 pF in series with 2 kOhm                              105.7 (tt)      2      87.4
+4 pF in series with 4 kOhm                              118.1 (tt)      2      87.2
+vls fed from VDD by 1.8 pF, 6.2 pF to VSS               115.4 (tt)      2
+vls fed from VDD by 0.45 pF, 1.6 pF to VSS, no bypass   89.3 (tt)       3      76.0
+ar tied to VDD by 0.5 pF                                82.7 (ss_hot)   4      53.9
+ar tied to VDD by 1 pF                                  77.8 (ss_hot)   4      51.2
+======================================================  ==============  =====  ===========
+
+The replica bypass xc9r puts the pole of the 50 kOhm shifter resistor and
+its 0.4 pF (about 8 MHz) into the servo loop, which is why 2 pF with the
+bypass kept only 36.5 deg and the earlier change needed 8 pF. A zero in
+series with the servo capacitor restores the margin, but every faster servo
+raised the first lobe. Feeding vls from VDD set it to its new level within
+the edge, and the fine cmfb then overshot by as much as the first lobe,
+because the disturbance at B now decayed by itself in the 20 ns of the
+bypass. Tying ar to VDD lowered the peak and raised the ringing. No change
+to the servo alone met both rows at ss_hot and ff_hot.
+
+26.2 Supply share of node A
+---------------------------
+
+Part of the fixed capacitance at A is now tied to VDD in current_follower
+(xcav), and the fixed part of each compensation array is smaller by the
+same amount, so the total at A and the bandwidth are unchanged. A supply
+step then moves A, and B through the bypass, far enough that the P and N
+pairs' currents change by about the same amount. The share was swept at
+ss_hot, trim 15, with the servo of the earlier change, and the results are
+given in the following table.
+
+=====  =========  =====
+Share  Peak (uA)  Lobes
+=====  =========  =====
+0      93.9       4
+30 %   48.3       2
+40 %   35.6       2
+50 %   28.1       3
+100 %  67.7       3
+=====  =========  =====
+
+Every edge starts with a small lobe of the other sign during the edge
+itself, 2.2 to 3.2 uA at every corner without the share. At 50 % it grew
+to 4.6 uA and counted against 2.8 uA allowed, and at 40 % it was 3.0
+against 3.6 uA, so
+30 % was kept: 0.108 pF of the coarse stage's 0.36 pF and 0.04 pF of the
+fine stage's 0.133 pF. With the share in place the servo variants were run
+again at every corner, with the results in the following table (the worst
+peak over the corners and codes, and the worst lobe count).
+
+=======================================  ===========  =====  ===========  ===========
+Servo                                    Peak (uA)    Lobes  Servo trim   Servo trim
+                                                             15 (deg)     0 (deg)
+=======================================  ===========  =====  ===========  ===========
+8 pF and the replica bypass              38.5 - 52.4  2      56.6, 55.8   66.2, 70.4
+2 pF, no replica bypass                  47.9 - 61.8  3      75.7
+8 pF in series with 0.5 kOhm             45.6 - 59.6  2      66.7, 65.9   72.6, 75.7
+8 pF in series with 1 kOhm               50.3 - 64.1  2      73.9, 72.9   77.3, 79.5
+4 pF in series with 2 kOhm               61.4 - 76.6  2      69.7, 66.8   70.4, 71.6
+4 pF in series with 4 kOhm               72.6 - 86.9  2      87.2, 82.6   84.2, 83.4
+=======================================  ===========  =====  ===========  ===========
+
+The two servo margins of each row are at ss_cold and ff_hot, from the copy
+of the stability deck. The 4 pF servo with a 4 kOhm zero (xcs and xrzs) is
+kept. It gives the highest margin and, at half the capacitance, the fastest
+servo, which the wake-up needs, while the supply-step peak stays at least
+13 uA inside its row. The zero sits near 10 MHz, against the shifter
+bypass pole, and the servo crosses at 10.2 MHz at ss_cold and 14.8 MHz at
+ff_hot.
+
+The supply bench then gave the figures in the following table, from one
+`signoff sim` run at each corner (schematic, fine networks extracted). The
+lobes of every edge and code were 2. The timed runs of the bench took
+2 min 18 s (ss_hot, with the share) to 2 min 51 s (ss_cold, after the
+merge) of CPU.
+
+=======  ====  =========  =========  ====  =========  =========
+Corner   Code  Peak (uA)  Smaller    Code  Peak (uA)  Smaller
+                          edge (uA)                   edge (uA)
+=======  ====  =========  =========  ====  =========  =========
+tt       5     61.0       29.2       15    82.9       51.3
+ss_cold  5     55.8       21.0       15    72.6       38.4
+ss_hot   8     62.6       32.8       15    76.6       46.5
+ff_hot   6     64.6       37.1       15    86.9       60.2
+=======  ====  =========  =========  ====  =========  =========
+
+26.3 Neighbouring benches
+-------------------------
+
+The benches that the servo and node A act on were run again after the final
+change, one `signoff sim` run each (schematic, fine networks extracted),
+with the results in the following table. The figures before come from the
+stability run of the earlier change (ss_cold, trim 15), from the copy of
+the stability deck for the servo at trim 0 and at ff_hot, from note 24 for
+the wake-up, which was run with the 2 pF servo on its own branch, and from
+the last clean-clone sign-off for the trim bench.
+
+==========================================  ========  ============  ===========
+Figure                                      Corner    Before        After
+==========================================  ========  ============  ===========
+servo margin, trim 15 (deg)                 ss_cold   56.6          87.2
+servo margin, trim 0 (deg)                  ss_cold   66.2          84.2
+servo margin, trim 15 (deg)                 ff_hot    55.8          82.6
+servo margin, trim 0 (deg)                  ff_hot    70.4          83.4
+follower loop margin, trim 15, 0 (deg)      ss_cold   72.0          72.0, 77.6
+cmfb margin, trim 15, 0 (deg)               ss_cold   93.4          93.4, 90.6
+follower common-mode margin, trim 15, 0     ss_cold   72.5          73.2, 83.9
+common-mode loop gain, trim 15, 0 (dB)      ss_cold   56.2          56.2, 61.6
+follower loop margin, trim 15, 0 (deg)      ff_hot                  70.7, 77.0
+cmfb margin, trim 15, 0 (deg)               ff_hot                  91.2, 75.1
+follower common-mode margin, trim 15, 0     ff_hot                  68.0, 78.9
+common-mode loop gain, trim 15, 0 (dB)      ff_hot                  53.0, 58.4
+wake-up, trim 15, history 0, 1 (us)         ss_cold   0.4, 0.4      0.4, 0.4
+wake-up common-mode peak (uA)               ss_cold   75, 61        74.2, 59.8
+wake-up, trim 15, history 0, 1 (us)         ss_hot    0.5, 0.5      0.5, 0.5
+wake-up common-mode peak (uA)               ss_hot    53, 54        52.8, 53.0
+time outside compliance at wake-up (us)     both      0             0
+cmstep peak (uA), lobes                     ss_cold                 50.0, 2
+startup settling (us)                       ss_cold                 0.1
+tone gain error (dB), output common mode    tt                      0.033, 0.29
+active power (mW)                           tt        2.157         2.156
+quiescent-current error (%)                 tt        3.94          3.94
+active power (mW), power-down current (uA)  ff_hot                  2.627, 0.021
+input noise (pA/rtHz)                       tt                      5.87
+trim code, lowest bandwidth (MHz), ratio    ss_hot    8, 22.4,      8, 22.39,
+                                                      1.089         1.088
+==========================================  ========  ============  ===========
+
+Every locked and project row of these runs is met except the stretch row
+noise, which stays in signoff/pending with 5.87 pA/rtHz at tt, inside the
+5.51 to 6.08 pA/rtHz recorded there. The servo crosses at 10.2 MHz at
+ss_cold and 14.8 MHz at ff_hot (trim 15), against 4.8 MHz with 8 pF, and
+the wake-up is back to the settling of note 24. The two stability decks
+took 10 min 23 s of CPU at ss_cold and 7 min 33 s at ff_hot.
