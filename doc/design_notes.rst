@@ -923,3 +923,61 @@ noise, which stays in signoff/pending with 5.87 pA/rtHz at tt, inside the
 ss_cold and 14.8 MHz at ff_hot (trim 15), against 4.8 MHz with 8 pF, and
 the wake-up is back to the settling of note 24. The two stability decks
 took 10 min 23 s of CPU at ss_cold and 7 min 33 s at ff_hot.
+
+27. CI time
+===========
+
+The sign-off of signoff/ascrel.toml took 193 CPU minutes in a run of
+`signoff run signoff/ascrel.toml -j 4` on the circuit before notes 24 to
+26. Almost every bench spends its time in operating points: one operating
+point of the macro took about 1,500 Newton iterations of dynamic gmin
+stepping and 5 s, while the AC sweep after it took 0.24 s, and ngspice
+solves the operating point again for every AC run. The elapsed time of the
+runs of that sign-off, each holding one core, is given by bench in the
+following table, from the time stamps of its run folders.
+
+================================  ====  ==============
+Bench                             Runs  Time (minutes)
+================================  ====  ==============
+gain, 30 samples and 4 corners    34    49.6
+steps, 30 samples and 4 corners   34    27.2
+stability                         4     22.0
+stability_trim0                   4     21.3
+trim                              4     18.4
+startup                           4     10.5
+sweep                             4     7.6
+model                             1     6.7
+wakeup                            4     5.8
+fault clamp_from_fine0            1     5.7
+cmstep                            4     5.3
+fault swapped_coarse_switches     4     4.6
+power                             4     3.9
+tone, im3, transconductor, noise  16    6.0
+================================  ====  ==============
+
+The gain and steps benches each ran their 30 samples for one mismatch row,
+over 14 and 7 words. The steps bench now runs all 14 words of a sample and
+prints both rows' figures, and the offset comes from the operating point
+that the last AC run keeps (option keepopinfo), so a sample costs 14
+operating points against 23. The stretch row of the fine steps at every
+corner reads the gain bench, which measures the same words there. The trim
+search bisects (measure::bisect_trim, four or five codes against 16), and
+refuses a bandwidth that falls between the codes it evaluated. The
+start-up record ends 5 us after the ramp, the limit, plus the 1 us of
+final cycles, and the common-mode step starts at 0.3 us.
+
+The drawn fine networks were half of the macro's 634 devices, because
+Magic extracts every finger as a device. make layout now merges the
+parallel fingers of that extraction (tcl/fingers.tcl, with tests) into one
+device each with the summed width, finger count and junction areas, and
+the macro configuration simulates the merged netlist through the cell's
+extracted key, which signoff matches against the schematic. The kit's
+mismatch scales with the total width, so a merged device has the sigma of
+its fingers together. At tt without mismatch the merged netlist gave the
+same output currents to seven digits, and an operating point took 3.0 s
+against 4.2 s. The analog configurations of the two networks still sign
+off Magic's own extraction.
+
+KLU was tried as the matrix solver. It cut an operating point by a third,
+but the operating point of the trim search failed with it at tt (trim 8,
+maximum gain), so the sparse solver stays.

@@ -297,3 +297,95 @@ No unit size serves both ends: a narrow unit leaves the lower levels too
 little headroom at ss_hot, a wide one starves the top level at ss_cold. The
 N networks therefore keep the ladder taps, whose margins are those of row
 csc_saturation.
+
+4. Findings of the review of the signed-off macro
+=================================================
+
+The review of the signed-off macro ran it through a receiver's sequences
+and a new user's first steps. Its findings R17 to R22 are listed in the
+following table with the repair that was made. Figures are from
+`signoff sim` at one corner at a time on the extracted fine networks, and
+from the sign-off named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - With the trim bits high, the power-down release left the output
+       pins outside 1.3 V to VDD - 1.3 V for 7.8 to 9.2 ns, with 214 to
+       259 uA of output common mode. The presets were diodes sized for
+       trim 8, and six timers released the halves and the cmfbs apart.
+     - high
+     - The bias generator makes the presets from a copy of the trim DAC,
+       so they follow the trimmed replica, and one hold releases the whole
+       macro, counted from the moment vbp is up. The common-gate divider
+       is boosted during the hold (design notes, section 24).
+     - wakeup.settle_us, wakeup.outside_compliance_us and
+       wakeup.cm_peak_ua at every corner: rows wakeup and
+       wakeup_compliance at trim 0 from a power-down operating point, rows
+       wakeup_trims and wakeup_compliance_trims at trim 8 and 15 from it,
+       rows wakeup_tone and wakeup_compliance_tone at trim 0, 8 and 15
+       after a power-down entered during a tone.
+   * - R18
+     - A 100 mV supply step with 10 ns edges during a tone drove 58 to
+       91 uA of output common mode with three swings above 10 uA.
+     - medium
+     - The fixed capacitor at node A of the coarse followers was tied to
+       VSS, so node A followed only part of the step and the P pairs
+       threw a common-mode current into the fine stage. 30 % of the fixed
+       capacitance of node A is now tied to VDD in both stages, and the
+       servo has 4 pF with a 4 kOhm zero and a bypass on the replica's
+       shifter like the halves' (design notes, section 26).
+     - benches/supply.tcl at the searched trim code and at trim 15, every
+       corner: supply.peak_ua (row supply_step_peak, at most 100 uA) and
+       supply.lobes on each edge against 10 % of the overall peak (row
+       supply_step_lobes, at most 2).
+   * - R19
+     - Version B of the coarse input branch met the noise stretch row and
+       was dropped for a wake-up excursion at ss_cold.
+     - medium
+     - Tried again on the sequenced wake-up: its pins stayed inside
+       compliance, but its active operating point at ss_cold did not
+       converge by any stepping method, so it is not kept (design notes,
+       section 25). The noise row stays missed.
+     - noise.input_pa_rthz at every corner (stretch row noise, on the
+       pending list with four attempts), and steps.offset_ua over the 30
+       seeds at tt, printed for the datasheet.
+   * - R20
+     - The model cascade was 14 to 18 % below the transistors' bandwidth
+       at maximum gain.
+     - medium
+     - Each stage's transfer is fitted at every word from its own AC run
+       with its real neighbour as two poles, and its input impedance as a
+       pole and a zero (design notes, section 23).
+     - model.bw_error_pct (row model_bandwidth, at most 5 % at tt), and
+       doc/records, section 5, from `make records` at every corner.
+   * - R21
+     - A new user's `make sim` stopped for want of the layout, then ran
+       the 30 mismatch samples for 13 minutes, and the plots needed
+       matplotlib, which nothing installed.
+     - medium
+     - `make setup` installs the project's packages, `make sim` builds the
+       model and the layout and runs one corner without samples unless
+       SAMPLES is set, `make plots` installs matplotlib when it is missing
+       and `make pictures` names the KLayout module it needs.
+     - The README's `make setup`, `make sim` and `make test` on a fresh
+       clone with an empty HOME: each exits 0, `make sim` in about 1.5
+       minutes on 8 cores.
+   * - R22
+     - CI took 189 CPU minutes, so a 2-core machine would need about 100
+       of its 120 minutes.
+     - low
+     - One steps run a sample serves both mismatch rows, the corner rows
+       of the fine steps come from the gain bench, the trim search
+       bisects, the start-up and common-mode step records end sooner, and
+       the macro benches simulate the drawn networks with their parallel
+       fingers merged (design notes, section 27).
+     - .ci/run prints the wall and CPU time of each configuration and, as
+       its last lines, of the whole run.

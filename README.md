@@ -165,12 +165,10 @@ other targets are listed in the following table.
 
 `.ci/run` installs the packages, runs make build, make model, make test, make
 layout and make centroid, and then `signoff run` on every configuration in
-signoff/. Only a last line of SIGNOFF PASS is signed off. On 8 cores the
-whole run took 34 to 41 minutes on a clean clone, above the 30-minute aim.
-The sign-off of signoff/ascrel.toml takes nearly all of it: 27 to 33 minutes
-for its rows, most of that in the 30 mismatch samples of the gain and steps
-benches and in the stability benches, and 7 for the two planted faults. A run that ends in
-SIGNOFF OPEN has every failure on the pending list (signoff/pending).
+signoff/, printing the wall and CPU time of each. Its last lines give the
+wall time and the CPU time of the whole run (bash's times). Only a last line
+of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
+failure on the pending list (signoff/pending).
 
 ## 6. Stage models
 
