@@ -966,17 +966,22 @@ refuses a bandwidth that falls between the codes it evaluated. The
 start-up record ends 5 us after the ramp, the limit, plus the 1 us of
 final cycles, and the common-mode step starts at 0.3 us.
 
-The drawn fine networks were half of the macro's 634 devices, because
-Magic extracts every finger as a device. make layout now merges the
-parallel fingers of that extraction (tcl/fingers.tcl, with tests) into one
-device each with the summed width, finger count and junction areas, and
-the macro configuration simulates the merged netlist through the cell's
-extracted key, which signoff matches against the schematic. The kit's
-mismatch scales with the total width, so a merged device has the sigma of
-its fingers together. At tt without mismatch the merged netlist gave the
-same output currents to seven digits, and an operating point took 3.0 s
-against 4.2 s. The analog configurations of the two networks still sign
-off Magic's own extraction.
+The drawn fine networks are half of the macro's 634 devices, because Magic
+extracts every finger as a device. A netlist with the parallel fingers of
+that extraction merged into one device each (summed width, finger count and
+junction areas) gave the same output currents to seven digits at tt, and an
+operating point took 3.0 s against 4.2 s. The kit's mismatch scales with
+the total width, so the merged devices would keep the sigma of their
+fingers. It was simulated through the cell's extracted key in two whole
+sign-offs. In the first, dynamic gmin, true gmin and source stepping all
+failed at ss_hot in the gain bench (coarse 0, fine 3), the trim bench and
+the stability bench, where Magic's own extraction converges. In the second,
+with the gmin steps a factor of 30 apart, the same failure moved to the
+trim search at code 4, the supply bench and the wakeup bench after a
+power-down during the tone at trim 8, all at ss_hot. The merge was
+therefore dropped, and the macro benches simulate Magic's extraction with
+its every finger. The operating point at ss_hot is reached only by a narrow
+path of the stepping, which notes 20 and 25 also met at ss_cold.
 
 KLU was tried as the matrix solver. It cut an operating point by a third,
 but the operating point of the trim search failed with it at tt (trim 8,

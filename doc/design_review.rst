@@ -384,8 +384,9 @@ from the sign-off named in the README.
      - low
      - One steps run a sample serves both mismatch rows, the corner rows
        of the fine steps come from the gain bench, the trim search
-       bisects, the start-up and common-mode step records end sooner, and
-       the macro benches simulate the drawn networks with their parallel
-       fingers merged (design notes, section 27).
+       bisects, and the start-up and common-mode step records end sooner
+       (design notes, section 27). Merging the parallel fingers of the
+       drawn networks saved a third more but lost the operating point at
+       ss_hot, so it was dropped.
      - .ci/run prints the wall and CPU time of each configuration and, as
        its last lines, of the whole run.
