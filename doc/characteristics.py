@@ -50,17 +50,31 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+# A place is a corner, "CORNER sample N" or "CORNER NAME=VALUE ...". Rows
+# run at deck parameters print their corners once and each parameter's
+# values after them.
 def corners_text(places):
     corners = []
     samples = {}
+    settings = {}
     for place in places:
+        words = place.split()
         if " sample " in place:
             corner = place.split(" sample ")[0]
             samples[corner] = samples.get(corner, 0) + 1
-        elif place not in corners:
-            corners.append(place)
+            continue
+        corner = words[0]
+        if corner not in corners:
+            corners.append(corner)
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            if value not in settings.setdefault(name, []):
+                settings[name].append(value)
     parts = corners + ["%s, %d samples" % (corner, count) for corner, count in samples.items()]
-    return ", ".join(parts)
+    text = ", ".join(parts)
+    for name in sorted(settings):
+        text += "; %s %s" % (name, ", ".join(settings[name]))
+    return text
 
 
 def source_text(row, netlist):

@@ -1,4 +1,4 @@
-.. Printed by doc/characteristics.py from the sign-off run of .ci/run (build/signoff/ascrel/spec/values.csv).
+.. Printed by doc/characteristics.py from spec/values.csv of the clean-clone sign-off of .ci/run.
 
 .. list-table::
    :header-rows: 1
@@ -27,28 +27,28 @@
    * - fine_step
      - steps.fine_step_min_db
      - at least 1 dB
-     - 2 dB
-     - tt sample 12
+     - 1.982 dB
+     - tt sample 24
      - tt, 30 samples
      - schematic, fine networks extracted
    * - bw_min
      - trim.bw_min_mhz
      - at least 10 MHz
-     - 22.4 MHz
+     - 22.39 MHz
      - ss_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - bw_ratio
      - trim.bw_ratio
      - at most 1.5
-     - 1.089
+     - 1.088
      - ss_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - bw_stretch
      - trim.bw_min_mhz
      - at least 20 MHz (stretch)
-     - 22.4 MHz
+     - 22.39 MHz
      - ss_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
@@ -69,7 +69,7 @@
    * - wakeup
      - wakeup.settle_us
      - at most 1 us
-     - 0.4 us
+     - 0.5 us
      - tt
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
@@ -83,7 +83,7 @@
    * - pd_current
      - power.pd_current_ua
      - at most 1 uA
-     - 0.01642 uA
+     - 0.02087 uA
      - ff_hot
      - ff_hot
      - schematic, fine networks extracted
@@ -111,7 +111,7 @@
    * - output_cm
      - tone.out_cm_ua
      - at most 5 uA
-     - 0.5281 uA
+     - 0.5284 uA
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
@@ -125,7 +125,7 @@
    * - cmfb_pm
      - stability.cmfb_pm_deg
      - at least 45 deg
-     - 91.18 deg
+     - 91.17 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
@@ -139,7 +139,7 @@
    * - model_gain
      - model.gain_error_max_db
      - at most 0.5 dB
-     - 0.03834 dB
+     - 0.0375 dB
      - tt
      - tt
      - model against transistors
@@ -160,7 +160,7 @@
    * - cm_loop_gain
      - stability.cm_gain_min_db
      - at least 40 dB
-     - 53 dB
+     - 52.99 dB
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
@@ -174,61 +174,82 @@
    * - cm_injection
      - tone.cm_inject_out_ua
      - at most 5 uA
-     - 0.5281 uA
+     - 0.5284 uA
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - loop_pm_trim0
      - stability_trim0.loop_pm_deg
      - at least 45 deg
-     - 76.32 deg
+     - 76.33 deg
      - tt
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - cmfb_pm_trim0
      - stability_trim0.cmfb_pm_deg
      - at least 45 deg
-     - 75.56 deg
+     - 75.13 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - servo_pm
      - stability.servo_pm_deg
      - at least 45 deg
-     - 68.51 deg
+     - 82.6 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - servo_pm_trim0
      - stability_trim0.servo_pm_deg
      - at least 45 deg
-     - 72.68 deg
-     - ff_hot
+     - 82.33 deg
+     - tt
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - follower_cm_pm
      - stability.follower_cm_pm_deg
      - at least 45 deg
-     - 67.06 deg
+     - 67.96 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - follower_cm_pm_trim0
      - stability_trim0.follower_cm_pm_deg
      - at least 45 deg
-     - 78.38 deg
+     - 78.94 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - cmstep_peak
      - cmstep.peak_ua
      - at most 100 uA
-     - 60.6 uA
+     - 59.88 uA
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - cmstep_lobes
      - cmstep.lobes
+     - at most 2
+     - 2
+     - tt
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - model_bandwidth
+     - model.bw_error_pct
+     - at most 5 %
+     - 2.961 %
+     - tt
+     - tt
+     - model against transistors
+   * - supply_step_peak
+     - supply.peak_ua
+     - at most 100 uA
+     - 86.89 uA
+     - ff_hot
+     - tt, ss_cold, ss_hot, ff_hot
+     - schematic, fine networks extracted
+   * - supply_step_lobes
+     - supply.lobes
      - at most 2
      - 2
      - tt
@@ -241,8 +262,36 @@
      - tt
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
+   * - wakeup_trims
+     - wakeup.settle_us
+     - at most 1 us
+     - 0.5 us
+     - ss_hot history=0 trim=8
+     - tt, ss_cold, ss_hot, ff_hot; history 0; trim 8, 15
+     - schematic, fine networks extracted
+   * - wakeup_compliance_trims
+     - wakeup.outside_compliance_us
+     - at most 0 us
+     - 0 us
+     - tt history=0 trim=8
+     - tt, ss_cold, ss_hot, ff_hot; history 0; trim 8, 15
+     - schematic, fine networks extracted
+   * - wakeup_tone
+     - wakeup.settle_us
+     - at most 1 us
+     - 0.5 us
+     - tt history=1 trim=0
+     - tt, ss_cold, ss_hot, ff_hot; history 1; trim 0, 8, 15
+     - schematic, fine networks extracted
+   * - wakeup_compliance_tone
+     - wakeup.outside_compliance_us
+     - at most 0 us
+     - 0 us
+     - tt history=1 trim=0
+     - tt, ss_cold, ss_hot, ff_hot; history 1; trim 0, 8, 15
+     - schematic, fine networks extracted
    * - fine_step_corners
-     - steps.fine_step_min_db
+     - gain.fine_step_min_db
      - at least 1 dB (stretch)
      - 2.155 dB
      - tt
@@ -251,14 +300,14 @@
    * - im3_corners
      - im3.im3_dbc
      - at most -35 dBc (stretch)
-     - -56.49 dBc
+     - -56.52 dBc
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - function_sweep_corners
      - sweep.gain_error_max_db
      - at most 1.5 dB (stretch)
-     - 0.0812 dB
+     - 0.0813 dB
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
@@ -270,9 +319,9 @@
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted
    * - gain_error_mismatch
-     - gain.error_max_db
+     - steps.error_max_db
      - at most 1.5 dB
-     - 0.8549 dB
-     - tt sample 6
+     - 0.9948 dB
+     - tt sample 28
      - tt, 30 samples
      - schematic, fine networks extracted

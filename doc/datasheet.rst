@@ -226,29 +226,29 @@ of that sign-off.
      - Lowest bandwidth after trim (MHz)
      - Ratio after trim
    * - tt
-     - 27.84
-     - 1.070
+     - 27.83
+     - 1.069
      - 5
-     - 23.55
+     - 23.54
      - 1.067
    * - ss_cold
-     - 27.52
+     - 27.50
      - 1.078
      - 5
-     - 23.43
-     - 1.075
+     - 23.42
+     - 1.074
    * - ss_hot
-     - 22.40
-     - 1.089
+     - 22.39
+     - 1.088
      - 8
-     - 22.40
-     - 1.089
+     - 22.39
+     - 1.088
    * - ff_hot
-     - 27.54
-     - 1.092
+     - 27.50
+     - 1.093
      - 6
-     - 24.42
-     - 1.086
+     - 24.39
+     - 1.087
 
 The search lowers the bias wherever code 8 gives more than the 24 MHz
 target, which saves supply current at tt, ss_cold and ff_hot.
@@ -270,19 +270,55 @@ at trim 0, 8 and 15, from a power-down operating point (rows
 wakeup_compliance and wakeup_compliance_trims) and from a power-down entered
 during a tone (row wakeup_compliance_tone). The gain is within 0.5 dB of its
 settled value after the time of rows wakeup, wakeup_trims and wakeup_tone.
-The wake-up at tt and maximum gain with a 10 MHz, 0.5 uA tone is plotted
-below.
+The output common-mode current after release peaks at 45 to 87 uA at tt and
+at up to 145 uA at ff_hot and trim 15, a spike of a few ns in which the
+pins stay between 1.64 and 1.90 V. The wake-up at tt and maximum gain with
+a 10 MHz, 0.5 uA tone is plotted below.
 
 .. image:: wakeup.png
+
+A supply step of 100 mV with 10 ns edges, towards the middle of the supply
+range and back 0.5 us later, under a 1 MHz tone at maximum gain, drives the
+output common-mode current given in the following table (supply bench of
+the same sign-off, at the trim code of the search and at trim 15). Each
+edge rings for at most two lobes above 10 % of the peak (rows
+supply_step_peak and supply_step_lobes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code of the search
+     - Peak common mode (uA)
+     - Lobes
+   * - tt
+     - 5
+     - 82.9
+     - 2
+   * - ss_cold
+     - 5
+     - 72.6
+     - 2
+   * - ss_hot
+     - 8
+     - 76.6
+     - 2
+   * - ff_hot
+     - 6
+     - 86.9
+     - 2
 
 8. Output offset over mismatch
 ==============================
 
 The output offset at maximum gain is set by the mismatch of the division
-networks. Over 30 fixed seeds at tt (steps bench of the same sign-off) it had a mean
-of -4.4 uA and a standard deviation of 43.9 uA, from -95.2 to 106.7 uA.
-It is several times the output signal of a 0.5 uA input, so the next stage
-must tolerate it or remove it.
+networks and of the coarse input branch. Over 30 fixed seeds at tt (steps
+bench of the same sign-off) it had a mean of -7.7 uA and a standard
+deviation of 48.2 uA, from -96.2 to 84.3 uA. It is several times the output
+signal of a 0.5 uA input, so the next stage must tolerate it or remove it.
+The degenerated input branch that would lower it was not kept (design
+notes, section 25), so the circuit behind these figures has the input
+branch of the earlier sign-offs.
 
 9. Layout
 =========
@@ -333,33 +369,17 @@ model is compared with the transistors in the following table.
    * - tt
      - 5
      - 0.038
-     - 20.82
-     - 24.70
-   * - ss_cold
-     - 5
-     - 0.038
-     - 21.29
-     - 24.73
-   * - ss_hot
-     - 8
-     - 0.038
-     - 19.84
-     - 24.22
-   * - ff_hot
-     - 6
-     - 0.041
-     - 21.21
-     - 25.35
+     - 23.93
+     - 24.66
 
-The tt line comes from the model bench at tt (rows model_gain and
-model_bandwidth), the other corners from `make records` (doc/records/records.rst,
-section 5) on the earlier one-pole model, which was 14 to 18 % low. The
-stage models now carry two poles a word and the input impedance of each
-stage (design notes, section 23), and those corners have not been rerun
-with them. At tt the model's IM3 with two 0.25 uA tones at 5 and 6 MHz is
--73.4 dBc against -70.8 dBc in transistors. The model of a coarse word
-change leaves out the common-mode charge that reaches the output through
-the fine stage.
+The values come from the model bench of the same sign-off (rows model_gain
+and model_bandwidth). The stage models carry two poles a word and the
+input impedance of each stage (design notes, section 23). The model bench
+at ss_cold, ss_hot and ff_hot, which `make records` runs, was not run with
+them, so those corners are not given. At tt the model's IM3 with two
+0.25 uA tones at 5 and 6 MHz is -73.4 dBc against -70.7 dBc in
+transistors. The model of a coarse word change leaves out the common-mode
+charge that reaches the output through the fine stage.
 
 The long records of doc/records/records.rst were made on the models with
 `make records`. THD at 10 MHz and maximum gain against the input amplitude

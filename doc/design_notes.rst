@@ -983,6 +983,15 @@ therefore dropped, and the macro benches simulate Magic's extraction with
 its every finger. The operating point at ss_hot is reached only by a narrow
 path of the stepping, which notes 20 and 25 also met at ss_cold.
 
+The clean-clone run of .ci/run on 8 cores then took 25.6 minutes of wall
+time and 165 CPU minutes, 161 of them in the sign-off of
+signoff/ascrel.toml, against 189 before. It holds the wake-up rows at three
+trim codes and two histories (24 runs, 19.7 minutes) and the supply bench
+(4.1 minutes), which are new. The steps bench took 46.0 minutes for its 30
+samples, the two stability benches 35.6, the trim bench 13.1 and the two
+faults 9.6. The aim of 150 CPU minutes is missed by 15. The next saving
+would be a cheaper operating point, which every bench pays for each AC run.
+
 KLU was tried as the matrix solver. It cut an operating point by a third,
 but the operating point of the trim search failed with it at tt (trim 8,
 maximum gain), so the sparse solver stays.
