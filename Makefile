@@ -14,8 +14,8 @@ else
 SAMPLE_FLAG := --samples 0
 endif
 
-.PHONY: all setup build model test layout centroid pictures plots sim bench signoff crossings \
-        records record-runs pending clean
+.PHONY: all setup build model test layout nodesets centroid pictures plots sim bench signoff \
+        crossings records record-runs pending clean
 
 all: build test
 
@@ -54,7 +54,9 @@ build/model/%.osdi: model/%.va
 # ---------------------------------------------------------------------------
 # Tests of the project's own measurements
 # ---------------------------------------------------------------------------
-test:
+# tests/nodeset_bench.test runs the gain bench with and without the
+# nodesets, so the tests need the drawn networks.
+test: setup layout
 	tclsh tests/all.tcl
 
 # ---------------------------------------------------------------------------
@@ -68,6 +70,15 @@ layout:
 	@for cell in $(DRAWN); do \
 	    test -s build/layout/$$cell.mag || { echo "missing build/layout/$$cell.mag"; exit 1; }; \
 	done
+
+# ---------------------------------------------------------------------------
+# Operating-point start of the benches
+# ---------------------------------------------------------------------------
+# Writes benches/nodesets.sp and benches/nodesets_stability.sp from the
+# macro solved at ss_cold (benches/nodesets.tcl). Both files are committed,
+# and this target writes them again after a netlist or layout change.
+nodesets: layout
+	signoff sim benches/nodesets.toml nodesets --corner ss_cold --out build/nodesets
 
 centroid:
 	@for cell in $(DRAWN); do \
@@ -100,7 +111,7 @@ plots:
 # ---------------------------------------------------------------------------
 # Both targets simulate the drawn networks' extraction, so they draw the
 # layout first. Mismatch samples run only with SAMPLES set (SAMPLES=30).
-sim: build model layout
+sim: setup build model layout
 	signoff sim $(CONFIG) gain trim --corner $(CORNER) $(SAMPLE_FLAG)
 
 # One bench at one corner, e.g. make bench BENCH=stability CORNER=ss_cold

@@ -18,6 +18,7 @@
 .include ../spice/comp_array3.sp
 .include fixture.sp
 .include sensed.sp
+.include nodesets.sp
 
 .csparam supply = {vdd}
 

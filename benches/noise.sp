@@ -17,6 +17,7 @@
 .include ../spice/comp_array2.sp
 .include ../spice/comp_array3.sp
 .include fixture.sp
+.include nodesets.sp
 
 * ---------------------------------------------------------------------------
 * Supply and fixture

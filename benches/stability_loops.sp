@@ -25,6 +25,7 @@
 .include ../spice/comp_array2.sp
 .include ../spice/comp_array3.sp
 .include fixture.sp
+.include nodesets_stability.sp
 
 .param coarse_level = 0
 .param fine0_level  = 0

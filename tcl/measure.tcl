@@ -546,6 +546,30 @@ proc measure::law_error {codes gains} {
     list $error [lindex $words $index]
 }
 
+# Ratio error of each stage from a word table in any order: the coarse step
+# (word 8 against word 0) and the fine span (word 6 against word 0), each
+# less its ideal, in dB. A step short of its ideal is negative.
+proc measure::stage_errors {codes gains} {
+    set codes [Numbers stage_errors codes $codes]
+    set gains [Numbers stage_errors gains $gains]
+    SameLength stage_errors codes $codes gains $gains
+    foreach code $codes gain $gains {
+        set word [Word stage_errors $code]
+        if {[info exists table($word)]} {
+            Fail stage_errors "word $word appears twice"
+        }
+        set table($word) $gain
+    }
+    foreach word {0 6 8} {
+        if {![info exists table($word)]} {
+            Fail stage_errors "word $word is missing"
+        }
+    }
+    set coarse [expr {$table(8) - $table(0) - [ideal_gain_db 1 0]}]
+    set fine   [expr {$table(6) - $table(0) - [ideal_gain_db 0 6]}]
+    list $coarse $fine
+}
+
 # Smallest adjacent step of the fine codes 0 to 6 at coarse 0, taken from a
 # word table in any order. A falling step stays negative.
 proc measure::fine_step_min {codes gains} {

@@ -37,21 +37,29 @@ proc trim::require_env {} {
 # ---------------------------------------------------------------------------
 
 # Whole macro in the bench fixture, word and trim set by parameters.
-# elements are more netlist lines, such as signal sources.
-proc trim::macro_deck {title control {elements {}}} {
+# elements are more netlist lines, such as signal sources. The operating
+# point starts from benches/nodesets.sp unless start is "zero", which only
+# the generator of that file uses.
+proc trim::macro_deck {title control {elements {}} {start nodesets}} {
     global env
     variable root
     set spice [file join $root spice]
+    if {$start eq "nodesets"} {
+        set nodesets ".include [file join $root benches nodesets.sp]"
+    } else {
+        set nodesets "* operating point from zero"
+    }
     return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) \
         @NETLIST@ $env(SIGNOFF_NETLIST) @SPICE@ $spice \
         @FIXTURE@ [file join $root benches fixture.sp] @CONTROL@ $control \
-        @ELEMENTS@ $elements] {@TITLE@
+        @ELEMENTS@ $elements @NODESETS@ $nodesets] {@TITLE@
 .include @HEADER@
 .include @NETLIST@
 .include @SPICE@/coarse_stage.sp
 .include @SPICE@/fine_stage.sp
 .include @SPICE@/ascrel.sp
 .include @FIXTURE@
+@NODESETS@
 
 .param coarse_level = 1
 .param fine0_level  = 0

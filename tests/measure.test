@@ -645,6 +645,40 @@ test law_error-1.4 {float codes as wrdata prints them} -body {
     list [Within $error [expr {[lindex $lawGains end] - 33.0}] 1e-9] $word
 } -result {ok 14}
 
+# ---------------------------------------------------------------------------
+# stage_errors
+# ---------------------------------------------------------------------------
+
+test stage_errors-1.1 {ideal table has no stage error} -body {
+    lassign [measure::stage_errors $allWords $lawGains] coarse fine
+    list [Within $coarse 0.0 1e-9] [Within $fine 0.0 1e-9]
+} -result {ok ok}
+
+# Word 8 is 0.3 dB short, so the coarse step is -0.3 dB; word 6 is 0.2 dB
+# long, so the fine span is +0.2 dB and the coarse step is untouched.
+test stage_errors-1.2 {each stage's error with its sign} -body {
+    set gains [LawTable 8 -0.3]
+    set index [lsearch -exact $allWords 6]
+    lset gains $index [expr {[lindex $gains $index] + 0.2}]
+    lassign [measure::stage_errors $allWords $gains] coarse fine
+    lassign [measure::stage_errors [lreverse $allWords] [lreverse $gains]] coarseBack fineBack
+    list [Within $coarse -0.3 1e-9] [Within $fine 0.2 1e-9] \
+        [Within $coarseBack -0.3 1e-9] [Within $fineBack 0.2 1e-9]
+} -result {ok ok ok ok}
+
+test stage_errors-1.3 {word 0 high moves both errors down} -body {
+    lassign [measure::stage_errors $allWords [LawTable 0 0.1]] coarse fine
+    list [Within $coarse -0.1 1e-9] [Within $fine -0.1 1e-9]
+} -result {ok ok}
+
+test stage_errors-2.1 {word 8 missing} -body {
+    measure::stage_errors {0 6} {0.0 16.9}
+} -returnCodes error -match glob -result {*word 8 is missing*}
+
+test stage_errors-2.2 {garbled gain} -body {
+    measure::stage_errors {0 6 8} {0.0 sixteen 16.9}
+} -returnCodes error -match glob -result {*not a number*}
+
 test law_error-2.1 {fine code 7 is no gain word} -body {
     measure::law_error {0 7} {0.0 16.9}
 } -returnCodes error -match glob -result {*word 7 is not a gain word*}

@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# nodesets.tcl   Writes the operating-point start of the macro benches
+# ---------------------------------------------------------------------------
+# Run by make nodesets as `signoff sim benches/nodesets.toml nodesets
+# --corner ss_cold`. It solves the macro by gmin stepping at 3.0 and 3.6 V
+# and writes each analog node as a line of the supply, v = a + b vdd, into
+# benches/nodesets.sp (macro instance xdut) and benches/nodesets_stability.sp
+# (the stability level, built without that instance).
+#
+# The start is taken at ss_cold, the corner with the highest thresholds, so
+# that at every other corner the mirrors and pairs start harder on than
+# they settle. Started from the typical values, the cmfb tails, the replica
+# node and the N CSC lines began in weak inversion at ss_cold and Newton
+# did not converge. Nodes that the pins set through logic get no start,
+# since a start against a driven gate held it at the wrong level.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl trim_search.tcl]
+source [file join $root tcl nodeset.tcl]
+
+set run [trim::require_env]
+set supplies {3.0 3.6}
+
+# ---------------------------------------------------------------------------
+# Reference solutions, word (0, 0) at trim 8
+# ---------------------------------------------------------------------------
+set control [list [trim::word_lines 8 0 0] "set width=1000"]
+foreach supply $supplies {
+    lappend control "alterparam vdd = $supply" "reset" "op" \
+        "print all > [file join $run op_$supply.txt]" "destroy"
+}
+trim::simulate $run reference [trim::macro_deck "Ascrel operating-point reference" \
+    [join $control \n] {} zero]
+
+set low  [nodeset::read_print [file join $run op_[lindex $supplies 0].txt]]
+set high [nodeset::read_print [file join $run op_[lindex $supplies 1].txt]]
+set lines [nodeset::fit $low $high {*}$supplies]
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+set sources {}
+foreach file [lsort [glob -directory [file join $root spice] *.sp]] {
+    lappend sources [file tail $file]
+}
+set stamp [nodeset::stamp $root $sources]
+
+# The stability level names the cmfb outputs after its loop probes.
+foreach {name prefix omit} {
+    nodesets.sp           xdut. {}
+    nodesets_stability.sp {}    {^(cmoc|cmof)$}
+} {
+    set path [file join $root benches $name]
+    set channel [open $path w]
+    puts -nonewline $channel [nodeset::file_text $name $prefix $lines $stamp $omit]
+    close $channel
+    puts "written = [llength $lines]"
+}
