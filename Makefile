@@ -65,10 +65,16 @@ test: setup layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := transconductor_p3 transconductor_n3
 
+# Each drawn cell is extracted as its own configuration signs it off, and
+# its parallel fingers are merged into build/layout/CELL.spice, the netlist
+# that the macro benches simulate. The merge keeps every net and
+# capacitance.
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/transconductor.tcl > /dev/null
 	@for cell in $(DRAWN); do \
 	    test -s build/layout/$$cell.mag || { echo "missing build/layout/$$cell.mag"; exit 1; }; \
+	    signoff extract signoff/$$cell.toml $$cell > /dev/null || exit 1; \
+	    tclsh tcl/fingers.tcl build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------

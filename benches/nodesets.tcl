@@ -2,10 +2,15 @@
 # nodesets.tcl   Writes the operating-point start of the macro benches
 # ---------------------------------------------------------------------------
 # Run by make nodesets as `signoff sim benches/nodesets.toml nodesets
-# --corner ss_cold`. It solves the macro by gmin stepping at 3.0 and 3.6 V
-# and writes each analog node as a line of the supply, v = a + b vdd, into
+# --corner ss_cold`. It solves the macro at 3.0 and 3.6 V and writes each
+# analog node as a line of the supply, v = a + b vdd, into
 # benches/nodesets.sp (macro instance xdut) and benches/nodesets_stability.sp
 # (the stability level, built without that instance).
+#
+# The reference starts from the file it replaces, so a changed netlist is
+# solved by Newton from the last solution, and by gmin stepping where that
+# fails. A new node starts from zero. Gmin stepping from zero found no
+# operating point at ss_cold for the degenerated input branch.
 #
 # The start is taken at ss_cold, the corner with the highest thresholds, so
 # that at every other corner the mirrors and pairs start harder on than
@@ -29,8 +34,13 @@ foreach supply $supplies {
     lappend control "alterparam vdd = $supply" "reset" "op" \
         "print all > [file join $run op_$supply.txt]" "destroy"
 }
+if {[file exists [file join $root benches nodesets.sp]]} {
+    set start nodesets
+} else {
+    set start zero
+}
 trim::simulate $run reference [trim::macro_deck "Ascrel operating-point reference" \
-    [join $control \n] {} zero]
+    [join $control \n] {} $start]
 
 set low  [nodeset::read_print [file join $run op_[lindex $supplies 0].txt]]
 set high [nodeset::read_print [file join $run op_[lindex $supplies 1].txt]]
@@ -39,11 +49,7 @@ set lines [nodeset::fit $low $high {*}$supplies]
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
-set sources {}
-foreach file [lsort [glob -directory [file join $root spice] *.sp]] {
-    lappend sources [file tail $file]
-}
-set stamp [nodeset::stamp $root $sources]
+set stamp [nodeset::stamp $root [nodeset::sources $root]]
 
 # The stability level names the cmfb outputs after its loop probes.
 foreach {name prefix omit} {

@@ -139,4 +139,33 @@ test newton-4.4 {a log without the marker line fails} -body {
     nodeset::newton_converged [Log noline]
 } -returnCodes error -match glob -result {*operating_point*}
 
+# ---------------------------------------------------------------------------
+# Committed files
+# ---------------------------------------------------------------------------
+
+set root [file dirname $testDir]
+
+test stamp-5.1 {the committed nodesets are stamped with the current netlists} -body {
+    set current [nodeset::stamp $root [nodeset::sources $root]]
+    set result {}
+    foreach name {nodesets.sp nodesets_stability.sp} {
+        set stamp [nodeset::read_stamp [file join $root benches $name]]
+        lappend result [expr {$stamp eq $current}]
+    }
+    set result
+} -result {1 1}
+
+test stamp-5.2 {an edited netlist no longer matches} -body {
+    set copy [makeDirectory stampcopy]
+    file mkdir [file join $copy spice] [file join $copy layout]
+    foreach name [nodeset::sources $root] {
+        file copy [file join $root $name] [file join $copy $name]
+    }
+    set before [nodeset::stamp $copy [nodeset::sources $copy]]
+    set channel [open [file join $copy spice cmfb.sp] a]
+    puts $channel "* edited"
+    close $channel
+    expr {[nodeset::stamp $copy [nodeset::sources $copy]] eq $before}
+} -result 0
+
 cleanupTests
