@@ -55,8 +55,8 @@ build/model/%.osdi: model/%.va
 # Tests of the project's own measurements
 # ---------------------------------------------------------------------------
 # tests/nodeset_bench.test runs the gain bench with and without the
-# nodesets, so the tests need the drawn networks.
-test: setup layout
+# nodesets, so the tests need the drawn networks and a current start.
+test: setup nodesets
 	tclsh tests/all.tcl
 
 # ---------------------------------------------------------------------------
@@ -81,8 +81,9 @@ layout:
 # Operating-point start of the benches
 # ---------------------------------------------------------------------------
 # Writes benches/nodesets.sp and benches/nodesets_stability.sp from the
-# macro solved at ss_cold (benches/nodesets.tcl). Both files are committed,
-# and this target writes them again after a netlist or layout change.
+# macro solved at ss_cold (benches/nodesets.tcl), in about 15 s. Both files
+# are committed, and the simulation and test targets write them again, so
+# that a netlist or layout change never leaves them stale.
 nodesets: layout
 	signoff sim benches/nodesets.toml nodesets --corner ss_cold --out build/nodesets
 
@@ -117,11 +118,11 @@ plots:
 # ---------------------------------------------------------------------------
 # Both targets simulate the drawn networks' extraction, so they draw the
 # layout first. Mismatch samples run only with SAMPLES set (SAMPLES=30).
-sim: setup build model layout
+sim: setup build model nodesets
 	signoff sim $(CONFIG) gain trim --corner $(CORNER) $(SAMPLE_FLAG)
 
 # One bench at one corner, e.g. make bench BENCH=stability CORNER=ss_cold
-bench: build model layout
+bench: build model nodesets
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SAMPLE_FLAG)
 
 # ---------------------------------------------------------------------------

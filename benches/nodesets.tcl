@@ -34,13 +34,46 @@ foreach supply $supplies {
     lappend control "alterparam vdd = $supply" "reset" "op" \
         "print all > [file join $run op_$supply.txt]" "destroy"
 }
-if {[file exists [file join $root benches nodesets.sp]]} {
-    set start nodesets
-} else {
-    set start zero
+# The start of the file being replaced is tried first. A node that it names
+# and the netlist no longer has stops ngspice at reset, so the run is made
+# again without those nodes, and then from zero where Newton and stepping
+# still find no solution.
+proc reference {run name start} {
+    global control
+    set deck [trim::macro_deck "Ascrel operating-point reference" [join $control \n] {} $start]
+    set path [file join $run reference_$name.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set here [pwd]
+    cd $run
+    set failed [catch {exec ngspice -b $path > [file join $run reference_$name.log] 2>@1}]
+    cd $here
+    set channel [open [file join $run reference_$name.log] r]
+    set log [read $channel]
+    close $channel
+    set missing [regexp -all -inline {Nodeset on non-existent node - (\S+),} $log]
+    set solved [expr {!$failed && ![regexp {Transient op|[Ee]rror} $log]}]
+    list $solved [lmap {match node} $missing {set node}]
 }
-trim::simulate $run reference [trim::macro_deck "Ascrel operating-point reference" \
-    [join $control \n] {} $start]
+
+set previous [file join $root benches nodesets.sp]
+set solved 0
+if {[file exists $previous]} {
+    lassign [reference $run previous nodesets] solved missing
+    if {!$solved && [llength $missing]} {
+        set kept [file join $run kept_nodesets.sp]
+        nodeset::drop_nodes $previous $kept $missing
+        lassign [reference $run kept $kept] solved missing
+    }
+}
+if {!$solved} {
+    lassign [reference $run zero zero] solved missing
+}
+if {!$solved} {
+    puts stderr "nodesets.tcl: no reference solution, see reference_zero.log"
+    exit 1
+}
 
 set low  [nodeset::read_print [file join $run op_[lindex $supplies 0].txt]]
 set high [nodeset::read_print [file join $run op_[lindex $supplies 1].txt]]

@@ -313,12 +313,34 @@ supply_step_peak and supply_step_lobes).
 
 The output offset at maximum gain is set by the mismatch of the division
 networks and of the coarse input branch. Over 30 fixed seeds at tt (steps
-bench of the same sign-off) it had a mean of -7.7 uA and a standard
-deviation of 48.2 uA, from -96.2 to 84.3 uA. It is several times the output
-signal of a 0.5 uA input, so the next stage must tolerate it or remove it.
-The degenerated input branch that would lower it was not kept (design
-notes, section 25), so the circuit behind these figures has the input
-branch of the earlier sign-offs.
+bench of the same sign-off, fine networks as their merged extraction) it
+had a mean of -5.5 uA and a standard deviation of 45.1 uA, from -90.9 to
+85.3 uA. It is several times the output signal of a 0.5 uA input, so the
+next stage must tolerate it or remove it. The degenerated input branch
+that would lower the input noise was tried three more times on the
+operating-point start and not kept (design notes, section 29). Over the
+samples where it converged, its offset had a standard deviation of 33.6
+to 46.8 uA, against 45.1 uA for the kept branch.
+
+The same samples split the gain law error by stage, as given in the
+following table. The coarse error is the step from word 0 to word 8 less
+16.9 dB, and the fine error the step from code 0 to code 6 less 16.9 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mean (dB)
+     - Standard deviation (dB)
+     - Range (dB)
+   * - Coarse
+     - -0.058
+     - 0.216
+     - -0.494 to 0.397
+   * - Fine
+     - -0.071
+     - 0.260
+     - -0.644 to 0.490
 
 9. Layout
 =========

@@ -995,3 +995,164 @@ would be a cheaper operating point, which every bench pays for each AC run.
 KLU was tried as the matrix solver. It cut an operating point by a third,
 but the operating point of the trim search failed with it at tt (trim 8,
 maximum gain), so the sparse solver stays.
+
+28. Operating point from a defined start
+========================================
+
+Every operating point of the macro was reached by dynamic gmin stepping,
+with Newton from zero skipped because it failed at every corner. On the
+gain bench's deck at tt (word (0, 0), trim 8, fine networks extracted), the
+stepping took about 5 s a point, parsing 1.5 s, and Newton from nodesets on
+the 315 named nodes of that solution 0.26 s to the same solution (1.6 mV at
+most apart, at the preset DAC while it is off).
+
+The nodes that Newton needs were found by leaving groups of those nodesets
+out, with gmin and source stepping off (`.options gminsteps=0 srcsteps=0`),
+on copies of that deck. The findings are listed in the following table.
+
+===================================================  ==========================================
+Start                                                Newton, stepping off
+===================================================  ==========================================
+none                                                 fails at every corner
+all nodes but the division networks' inner nodes     fails at tt
+all nodes but the cmfb's inner nodes                 fails at tt
+all nodes but the bias generator, the followers,     converges at tt, each group left out alone
+the top level, the arrays or the fixture
+every node, typical values, trim 8                   fails at trims 0 and 15 at every corner
+as above, word and trim lines left out               fails at ss_cold at every point
+as above, power-down and hold lines left out         fails at trim 0 at tt and everywhere at ss_hot
+ss_cold values as lines of VDD, logic as below       converges at every corner, both trims and words
+===================================================  ==========================================
+
+Three causes were found. A start on a node that the word or trim pins
+drive through logic held that gate at the reference word's level while
+its input had moved, and Newton did not recover after the start was
+released. The power-down buffers and the hold timer's inverter chain, left
+to Newton, started between their rails, and Newton failed at trim 0 at tt
+and at every code at ss_hot. Started at the typical solution, the cmfb
+tails (176 mV low at ss_cold), the pair drains, the replica node ar and
+the N CSC lines vbn1 to vbn3 began in weak inversion at ss_cold, and Newton
+diverged. Leaving out those groups one at a time showed that each of them
+alone was enough to fail.
+
+The start is therefore taken at ss_cold, the corner with the highest
+thresholds, so that every mirror and pair begins harder on than it
+settles. Each node is written as a line of the supply, fitted from the
+solutions at 3.0 and 3.6 V. The word and trim lines get no start. The
+power-down and hold lines start at their active levels, so a bench that
+starts in power-down falls back to stepping (the wakeup runs of history 0
+at ss_cold and ff_hot, where dynamic and true gmin stepping failed and
+source stepping converged). With that file the words with FINE0 high still
+fell back to stepping at tt. A start on the series node of the clamped
+FINE0 gate, which sits at VSS at codes 0 to 5, mended them. A start on the
+clamp itself did not, because the clamp is low at code 6 and code 6 then
+fell back.
+
+Some nodes have no DC path but the leakage of an open device: the plates
+of the unselected array units, the node between the clamp's series
+devices at codes 0 and 1, and the preset DAC's switch nodes while the
+trim bit is low. Newton converged with them at the level that the leakage
+sets, so the circuit was not changed and every row measures the circuit
+it measured before.
+
+benches/nodesets.tcl writes the start (`make nodesets`, about 15 s), and
+benches/nodesets.sp and benches/nodesets_stability.sp carry it with the
+checksums of the netlists and the layout script that it came from. make
+sim, make bench and make test write the files again before they run. The
+generator solves the reference from the file it replaces, so a changed
+netlist keeps a start where Newton or stepping converges from it. A node
+that the old file names and the netlist no longer has stops every deck
+that runs reset with a nodeset syntax error, where a plain deck only warns,
+so the generator drops those nodes from the old start and tries again,
+and solves from zero when that fails too. A stale file cannot put a bench
+in a wrong state: each start is released after the first iterations,
+Newton converges to a solution of the present circuit, and ngspice falls
+back to gmin stepping where it does not. A stale file with a removed node
+stops the command benches, and tests/nodeset.test fails when the stamp no
+longer matches the netlists. tests/nodeset_bench.test runs the gain bench
+at tt with and without the start and compares its 22 figures.
+
+The convergence bench (benches/convergence.tcl) solves words (0, 0) and
+(1, 6) at trims 0 and 15, and words (0, 1) and (1, 5) at trim 8, each in
+its own ngspice run with gmin and source stepping off and the transient
+fall-back cut to 10 ns. It found no failure at any corner, on Magic's
+extraction and on the merged fingers below, and the row convergence holds
+that at every corner. Without the start the bench counts every point as
+a failure, and the fall-back then takes about 2.5 minutes a point.
+
+With this start, the netlist with the parallel fingers of the drawn
+networks merged (note 27) converged at every corner of the convergence
+bench, where gmin stepping had lost ss_hot. make layout merges them again
+(tcl/fingers.tcl, 95 fingers into 22 devices in transconductor_p3 and 63
+into 23 in transconductor_n3), and the macro benches simulate the merged
+netlist.
+
+29. Input noise on the defined start
+====================================
+
+Version B of the input branch (notes 20 and 25) was built again on the
+start of note 28: the fixed part of I_B is an rppd of 34 kOhm a 10 uA unit
+under the cascode, and the sink has 60 kOhm a unit in its source with its
+gate on vbnd, a line from a degenerated twin of one sink finger in the
+bias generator. The generator of note 28 solved it at ss_cold by Newton
+from the first cut's start, where gmin stepping from zero had found no
+operating point, and the convergence bench found no failure at any
+corner. A whole run of `signoff run signoff/ascrel.toml` on the extracted
+fine networks gave the figures in the following table.
+
+=====================  ==============================  ==========================
+Row                    Version B                       First cut
+=====================  ==============================  ==========================
+noise                  3.71 to 4.28 pA/rtHz, met       5.51 to 6.08 pA/rtHz
+supply_step_peak       89.4 to 100.6 uA, missed        72.5 to 86.8 uA
+                       at ff_hot (at most 100)
+gain_error             0.320 dB (ff_hot)               0.078 dB
+wakeup_compliance      0 us at every corner            0 us
+wake-up CM peak        234 uA (ff_hot, trim 0)         81 uA (ff_hot, trim 0)
+steps, 30 samples      9 samples without an operating  every sample
+                       point at some words
+model bench            no figure, its stage deck has   every figure
+                       no start and lost an operating
+                       point
+=====================  ==============================  ==========================
+
+In samples 2, 3, 7, 8, 14, 15, 21, 25 and 30 of the steps bench, dynamic
+gmin, true gmin, source stepping and the transient fall-back all failed,
+mostly at the coarse words 8 to 14. The offset at maximum gain over the 21
+samples that converged has a mean of -7.1 uA and a sigma of 36.9 uA
+(-111.0 to 63.2 uA). The resistor source also turns the supply step into
+output common-mode current, as it turned the movement of vbpc into common
+mode at release in note 20. This is the fifth recorded attempt on the noise
+row and the first on the defined start.
+
+A transient from a supply ramp of sample 2 at word (0, 0) settled with the
+fine stage's cmo at 3.12 V, 0.18 V below VDD, so the fine cmfb had run out
+of range: its one transistor unit was off and the fixed resistor source
+still delivered more than the sink took. Two more attempts therefore kept
+version B in the coarse followers alone and gave the fine followers the
+first cut's transistor source and plain sink (the fine stage carries less
+than 0.5 % of the noise). Each was run as `signoff sim` of the noise bench
+at every corner, the supply bench and the steps bench with its 30 samples
+at tt, on the merged fingers of note 28. Their figures are given in the
+following table.
+
+=====================  ==========================  ==============================
+Figure                 Coarse only                 Coarse only, 1 pF on vbpc
+=====================  ==========================  ==============================
+noise                  3.72 to 4.30 pA/rtHz, met   3.72 to 4.30 pA/rtHz, met
+supply_step_peak       100.2 uA at ff_hot, missed  77.4 to 91.1 uA, met
+steps, 30 samples      9 samples without an        5 samples without an operating
+                       operating point             point (8, 10, 13, 23, 27)
+offset, samples        -4.3 uA mean, 33.6 uA       7.5 uA mean, 46.8 uA sigma
+that converged         sigma, 21 samples           (-81.3 to 113.1 uA), 25 samples
+=====================  ==========================  ==============================
+
+The capacitor of the second (1 pF of cap_cmim from vbpc to VSS in the bias
+generator) makes the cascode line lag a supply step, which cancels the
+step's current in the resistor source. The same capacitor to VDD raised
+the peak to 110.1 uA at ff_hot. Neither attempt is kept, because a sample
+without an operating point voids both mismatch rows. The cmfb of the
+coarse stage also holds only one transistor unit against four resistor
+units, which is the likely limit of the samples that still fail. The
+noise row stays pending after seven recorded attempts, its best figure
+that holds every row being the first cut's 5.51 to 6.08 pA/rtHz.

@@ -390,3 +390,47 @@ from the sign-off named in the README.
        ss_hot, so it was dropped.
      - .ci/run prints the wall and CPU time of each configuration and, as
        its last lines, of the whole run.
+
+5. Findings of the review of the margin work
+============================================
+
+The review of the margin work ran a clean clone of it as CI runs it and
+split a 30-seed steps run by stage. Its findings R34 and R35 are listed in
+the following table with the repair that was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Newton from zero failed at every corner, so every operating point
+       ran dynamic gmin stepping (5.8 s a point on the gain deck at tt,
+       against 0.7 s by Newton from the solution). The stepping's path was
+       narrow: version B of the input branch lost it at ss_cold and the
+       merged-finger extraction at ss_hot, and CI cost 193 CPU minutes.
+     - high
+     - The benches start from nodesets written by benches/nodesets.tcl
+       from the macro solved at ss_cold, as lines of the supply, with no
+       start on the word and trim logic and the active levels on the
+       power-down and hold lines (design notes, section 28). noopiter left
+       the configuration, the merged-finger extraction is simulated again,
+       and version B was tried on the new start (section 29).
+     - Row convergence (benches/convergence.tcl, zero failures at every
+       corner); tests/nodeset_bench.test, the gain bench at tt with and
+       without the start; the noise row; the CPU time that .ci/run prints.
+   * - R35
+     - A second coarse stage adds an independent coarse draw to the gain
+       law over mismatch: sigma 0.405 dB at 50.7 dB against 1.5 dB, with
+       no mismatch row planned on the gain law of the three-stage macro.
+     - medium
+     - The steps bench prints each sample's coarse ratio error (word 8
+       against word 0) and fine ratio error (code 6 against code 0), for
+       the sizing of the three-stage macro. The coarse networks were not
+       changed.
+     - steps.coarse_error_db and steps.fine_error_db over the 30 samples
+       at tt (datasheet, section on mismatch).

@@ -546,51 +546,50 @@ proc measure::law_error {codes gains} {
     list $error [lindex $words $index]
 }
 
+# Gains of a word table in any order, as a dict of word to gain
+proc measure::WordTable {caller codes gains} {
+    set codes [Numbers $caller codes $codes]
+    set gains [Numbers $caller gains $gains]
+    SameLength $caller codes $codes gains $gains
+    set table [dict create]
+    foreach code $codes gain $gains {
+        set word [Word $caller $code]
+        if {[dict exists $table $word]} {
+            Fail $caller "word $word appears twice"
+        }
+        dict set table $word $gain
+    }
+    return $table
+}
+
 # Ratio error of each stage from a word table in any order: the coarse step
 # (word 8 against word 0) and the fine span (word 6 against word 0), each
 # less its ideal, in dB. A step short of its ideal is negative.
 proc measure::stage_errors {codes gains} {
-    set codes [Numbers stage_errors codes $codes]
-    set gains [Numbers stage_errors gains $gains]
-    SameLength stage_errors codes $codes gains $gains
-    foreach code $codes gain $gains {
-        set word [Word stage_errors $code]
-        if {[info exists table($word)]} {
-            Fail stage_errors "word $word appears twice"
-        }
-        set table($word) $gain
-    }
+    set table [WordTable stage_errors $codes $gains]
     foreach word {0 6 8} {
-        if {![info exists table($word)]} {
+        if {![dict exists $table $word]} {
             Fail stage_errors "word $word is missing"
         }
     }
-    set coarse [expr {$table(8) - $table(0) - [ideal_gain_db 1 0]}]
-    set fine   [expr {$table(6) - $table(0) - [ideal_gain_db 0 6]}]
+    set base   [dict get $table 0]
+    set coarse [expr {[dict get $table 8] - $base - [ideal_gain_db 1 0]}]
+    set fine   [expr {[dict get $table 6] - $base - [ideal_gain_db 0 6]}]
     list $coarse $fine
 }
 
 # Smallest adjacent step of the fine codes 0 to 6 at coarse 0, taken from a
 # word table in any order. A falling step stays negative.
 proc measure::fine_step_min {codes gains} {
-    set codes [Numbers fine_step_min codes $codes]
-    set gains [Numbers fine_step_min gains $gains]
-    SameLength fine_step_min codes $codes gains $gains
-    foreach code $codes gain $gains {
-        set word [Word fine_step_min $code]
-        if {[info exists table($word)]} {
-            Fail fine_step_min "word $word appears twice"
-        }
-        set table($word) $gain
-    }
+    set table [WordTable fine_step_min $codes $gains]
     set steps {}
     for {set fine 1} {$fine <= 6} {incr fine} {
         foreach word [list [expr {$fine - 1}] $fine] {
-            if {![info exists table($word)]} {
+            if {![dict exists $table $word]} {
                 Fail fine_step_min "no gain for fine code $word at coarse 0"
             }
         }
-        lappend steps [expr {$table($fine) - $table([expr {$fine - 1}])}]
+        lappend steps [expr {[dict get $table $fine] - [dict get $table [expr {$fine - 1}]]}]
     }
     tcl::mathfunc::min {*}$steps
 }

@@ -244,6 +244,25 @@ proc nodeset::file_text {name prefix lines stamp {omit {}}} {
     return $text
 }
 
+# Copies the nodeset file source to target without the lines of the named
+# nodes
+proc nodeset::drop_nodes {source target nodes} {
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.nodeset v\(([^)]+)\)} $line -> node]
+                && [string tolower $node] in [lmap name $nodes {string tolower $name}]} {
+            continue
+        }
+        lappend kept $line
+    }
+    set channel [open $target w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+}
+
 # ---------------------------------------------------------------------------
 # Convergence
 # ---------------------------------------------------------------------------

@@ -38,16 +38,18 @@ proc trim::require_env {} {
 
 # Whole macro in the bench fixture, word and trim set by parameters.
 # elements are more netlist lines, such as signal sources. The operating
-# point starts from benches/nodesets.sp unless start is "zero", which only
-# the generator of that file uses.
+# point starts from benches/nodesets.sp; start "zero" or a nodeset file of
+# its own is for the generator of that file.
 proc trim::macro_deck {title control {elements {}} {start nodesets}} {
     global env
     variable root
     set spice [file join $root spice]
     if {$start eq "nodesets"} {
         set nodesets ".include [file join $root benches nodesets.sp]"
-    } else {
+    } elseif {$start eq "zero"} {
         set nodesets "* operating point from zero"
+    } else {
+        set nodesets ".include $start"
     }
     return [string map [list @TITLE@ $title @HEADER@ $env(SIGNOFF_HEADER) \
         @NETLIST@ $env(SIGNOFF_NETLIST) @SPICE@ $spice \

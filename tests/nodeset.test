@@ -119,6 +119,28 @@ test file_text-3.2 {omitted nodes are left out} -body {
 } -result {0 1}
 
 # ---------------------------------------------------------------------------
+# Dropping nodes that a netlist no longer has
+# ---------------------------------------------------------------------------
+
+test drop_nodes-6.1 {the named nodes go, comments and other nodes stay} -body {
+    set source [makeFile "* start\n.nodeset v(xdut.vbn)   = {  0.8000 +  0.0000*vdd}\n.nodeset v(xdut.xfine.xfolp.n1) = {  0.6 +  0.0*vdd}\n.nodeset v(xdut.vcg)   = {  0.9 +  0.5*vdd}" drop_in.sp]
+    set target [file join [temporaryDirectory] drop_out.sp]
+    nodeset::drop_nodes $source $target {XDUT.XFINE.XFOLP.N1}
+    set channel [open $target r]
+    set text [read $channel]
+    close $channel
+    list [string match {*xfolp.n1*} $text] [string match {*v(xdut.vbn)*} $text] \
+        [string match {*v(xdut.vcg)*} $text] [string match {\* start*} $text]
+} -cleanup {
+    file delete -force $target
+} -result {0 1 1 1}
+
+test drop_nodes-6.2 {a missing source fails} -body {
+    nodeset::drop_nodes [file join [temporaryDirectory] nofile.sp] \
+        [file join [temporaryDirectory] drop_out2.sp] {xdut.vbn}
+} -returnCodes error -match glob -result {*no such file*}
+
+# ---------------------------------------------------------------------------
 # Newton check of one operating point
 # ---------------------------------------------------------------------------
 

@@ -98,6 +98,10 @@ test nodeset_bench-1.2 {every gain figure agrees with and without the nodesets} 
         lappend result "no point stepped gmin without the nodesets"
     }
     list [dict size $with] $result
+} -cleanup {
+    foreach folder {with without bare} {
+        file delete -force [file join [temporaryDirectory] $folder]
+    }
 } -result {22 {}}
 
 cleanupTests

@@ -142,27 +142,28 @@ size tried (design review, section 3).
 ## 5. Set-up and use
 
 The kit, ngspice, OpenVAF, Magic, netgen, KLayout and signoff come with the
-machine. On a fresh clone the set-up, the main job and the tests are one
-command each:
+machine. On a fresh clone the main job and the tests are one command each:
 
-    make setup
     make sim
     make test
 
-make setup installs the packages that the project takes from the
-registries (tcl8.6 and make from Debian, matplotlib for the plots from
-PyPI). make sim checks the tools, compiles the models, draws the layout and
-simulates the gain and the bandwidth of every word at one corner (CORNER,
-default tt) on the extracted fine networks, without mismatch samples unless
-SAMPLES is set (SAMPLES=30 runs the 30 of the mismatch rows). make test runs
-the tcltest suite of the project's own measurements (tests/all.tcl). The
-other targets are listed in the following table.
+Both run make setup first, which installs the packages that the project
+takes from the registries (tcl8.6 and make from Debian, matplotlib for the
+plots from PyPI). make sim checks the tools, compiles the models, draws the
+layout and simulates the gain and the bandwidth of every word at one
+corner (CORNER, default tt) on the extracted fine networks, without
+mismatch samples unless SAMPLES is set (SAMPLES=30 runs the 30 of the
+mismatch rows). make test draws the layout and runs the tcltest suite of
+the project's own measurements (tests/all.tcl), which includes the gain
+bench at tt with and without the operating-point start. The other targets
+are listed in the following table.
 
 | Target          | Action                                                              |
 |-----------------|---------------------------------------------------------------------|
 | make build      | checks the tools and the configuration                              |
 | make model      | compiles the two Verilog-A stage models into build/model/           |
-| make layout     | draws transconductor_p3 and transconductor_n3 into build/layout/    |
+| make layout     | draws transconductor_p3 and transconductor_n3 into build/layout/ and merges the fingers of their extraction |
+| make nodesets   | writes the operating-point start benches/nodesets.sp from the macro at ss_cold |
 | make centroid   | checks the common centroid of every steering pair of both layouts   |
 | make pictures   | extracts both layouts and draws doc/transconductor_p3.png and _n3.png |
 | make plots      | draws the datasheet plots from a sign-off run (RUN, default build/signoff/ascrel) |
@@ -171,8 +172,8 @@ other targets are listed in the following table.
 | make crossings  | the crossing corners of benches/crossings.toml, outside CI          |
 | make records    | the long records on the models, written to doc/records/             |
 
-`.ci/run` installs the packages, runs make build, make model, make test, make
-layout and make centroid, and then `signoff run` on every configuration in
+`.ci/run` installs the packages, runs make build, make model, make layout,
+make test and make centroid, and then `signoff run` on every configuration in
 signoff/, printing the wall and CPU time of each. Its last lines give the
 wall time and the CPU time of the whole run (bash's times). Only a last line
 of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
@@ -233,7 +234,7 @@ The following tools are needed.
 | Magic       | draws the fine division networks from the kit's generators   |
 | netgen      | LVS of the drawn cells, run by signoff                       |
 | KLayout     | DRC of the drawn cells (the kit's deck, run by signoff) and the layout pictures |
-| tclsh 8.6   | trim search, post scripts, model fit and tests (tcltest)     |
+| tclsh 8.6   | trim search, nodesets, post scripts, model fit and tests (tcltest) |
 | GNU make    | the targets above                                            |
 | Python 3    | datasheet plots (doc/plots.py, with matplotlib) and results tables |
 
@@ -275,8 +276,11 @@ transistors give about 43 fC (Ascrel records on the stage models, sections
 and ff_hot were made before the two-pole fit and have not been made again.
 
 The noise stretch row is missed (5.51 to 6.08 pA/rtHz against 5). The
-quieter input branch that meets it loses its operating point at ss_cold
-with the sequenced wake-up (design notes, section 25). The operating point
-of the macro is reached by gmin stepping alone, and at ss_hot a netlist with
-the drawn fingers merged lost it (design notes, section 27), so a start-up
-aid for the operating point is still to be found.
+quieter input branch meets it at 3.71 to 4.30 pA/rtHz, but in seven
+recorded attempts it either lost the operating point in some of the 30
+mismatch samples or missed a row at ff_hot (design notes, sections 20, 25
+and 29). Every operating point of the macro benches starts from the
+nodesets of benches/nodesets.sp, from which Newton converges at every
+corner without stepping (row convergence, design notes, section 28). A
+bench that starts in power-down, and the transconductor and model stage
+decks, which build their own levels, still fall back to stepping.
