@@ -81,7 +81,7 @@ def source_text(row, netlist):
     if row["figure"].startswith("model."):
         return "model against transistors"
     if netlist == "schematic":
-        return "schematic, fine networks extracted"
+        return "schematic, fine networks extracted with fingers merged"
     return netlist
 
 

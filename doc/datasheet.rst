@@ -144,9 +144,11 @@ ff).
 
 Every locked row of the specification and every project row is listed in
 the following table with its worst value over the corners and samples it
-was run at. The values come from the sign-off that .ci/run makes of this revision (`signoff run signoff/ascrel.toml`). Every row is judged on transistors,
-with the two fine division networks as extracted layout and every other cell
-as schematic with junction areas and estimated wire loads, except
+was run at. The values come from the sign-off that .ci/run makes of this
+revision (`signoff run signoff/ascrel.toml`). Every row is judged on
+transistors, with the two fine division networks as extracted layout (their
+parallel fingers merged) and every other cell as schematic with junction
+areas and estimated wire loads, except
 model_gain, which compares the model with those transistors. Stretch rows
 gate nothing.
 
@@ -226,28 +228,28 @@ of that sign-off.
      - Lowest bandwidth after trim (MHz)
      - Ratio after trim
    * - tt
-     - 27.83
+     - 27.81
      - 1.069
      - 5
-     - 23.54
-     - 1.067
+     - 23.53
+     - 1.066
    * - ss_cold
-     - 27.50
-     - 1.078
+     - 27.49
+     - 1.077
      - 5
      - 23.42
      - 1.074
    * - ss_hot
-     - 22.39
+     - 22.38
      - 1.088
      - 8
-     - 22.39
+     - 22.38
      - 1.088
    * - ff_hot
-     - 27.50
+     - 27.48
      - 1.093
      - 6
-     - 24.39
+     - 24.37
      - 1.087
 
 The search lowers the bias wherever code 8 gives more than the 24 MHz
@@ -271,7 +273,7 @@ wakeup_compliance and wakeup_compliance_trims) and from a power-down entered
 during a tone (row wakeup_compliance_tone). The gain is within 0.5 dB of its
 settled value after the time of rows wakeup, wakeup_trims and wakeup_tone.
 The output common-mode current after release peaks at 45 to 87 uA at tt and
-at up to 145 uA at ff_hot and trim 15, a spike of a few ns in which the
+at up to 144 uA at ff_hot and trim 15, a spike of a few ns in which the
 pins stay between 1.64 and 1.90 V. The wake-up at tt and maximum gain with
 a 10 MHz, 0.5 uA tone is plotted below.
 
@@ -293,11 +295,11 @@ supply_step_peak and supply_step_lobes).
      - Lobes
    * - tt
      - 5
-     - 82.9
+     - 82.8
      - 2
    * - ss_cold
      - 5
-     - 72.6
+     - 72.5
      - 2
    * - ss_hot
      - 8
@@ -305,7 +307,7 @@ supply_step_peak and supply_step_lobes).
      - 2
    * - ff_hot
      - 6
-     - 86.9
+     - 86.8
      - 2
 
 8. Output offset over mismatch
@@ -391,8 +393,8 @@ model is compared with the transistors in the following table.
    * - tt
      - 5
      - 0.038
-     - 23.93
-     - 24.66
+     - 23.90
+     - 24.63
 
 The values come from the model bench of the same sign-off (rows model_gain
 and model_bandwidth). The stage models carry two poles a word and the

@@ -436,7 +436,7 @@ ss_hot_bcs and ff_wcs. The run logs are in build/crossings, which is not
 committed.
 
 23. Model bandwidth
-============
+===================
 
 
 The model cascade of section 21 was 14 to 18 % below the transistors'
@@ -1010,19 +1010,25 @@ The nodes that Newton needs were found by leaving groups of those nodesets
 out, with gmin and source stepping off (`.options gminsteps=0 srcsteps=0`),
 on copies of that deck. The findings are listed in the following table.
 
-===================================================  ==========================================
-Start                                                Newton, stepping off
-===================================================  ==========================================
-none                                                 fails at every corner
-all nodes but the division networks' inner nodes     fails at tt
-all nodes but the cmfb's inner nodes                 fails at tt
-all nodes but the bias generator, the followers,     converges at tt, each group left out alone
-the top level, the arrays or the fixture
-every node, typical values, trim 8                   fails at trims 0 and 15 at every corner
-as above, word and trim lines left out               fails at ss_cold at every point
-as above, power-down and hold lines left out         fails at trim 0 at tt and everywhere at ss_hot
-ss_cold values as lines of VDD, logic as below       converges at every corner, both trims and words
-===================================================  ==========================================
+===========================================================  ============================================
+Start                                                        Newton, stepping off
+===========================================================  ============================================
+none                                                         fails at tt
+typical values but the division networks' inner nodes        fails at tt
+typical values but the cmfb's inner nodes                    fails at tt
+typical values but one other group (bias, followers, top)    converges at tt, each group left out alone
+typical values, every node                                   fails at 15 of the 16 points
+typical values, word and trim lines left out                 fails at every point at ss_cold
+ss_cold values as lines of VDD, no word or trim lines        converges at all 16 points
+as above, power-down and hold lines left out as well         fails at trim 0 at tt and ss_cold, and at
+                                                             every point at ss_hot
+ss_cold values with the FINE0 gate (the file)                converges at all 16 points and every word
+===========================================================  ============================================
+
+The 16 points are words (0, 0) and (1, 6) at trims 0 and 15 at the four
+corners. The other groups left out alone were the bias generator, the
+followers, the top level, the arrays and the fixture. Every start was
+taken from the solution at word (0, 0) and trim 8.
 
 Three causes were found. A start on a node that the word or trim pins
 drive through logic held that gate at the reference word's level while
@@ -1040,9 +1046,10 @@ thresholds, so that every mirror and pair begins harder on than it
 settles. Each node is written as a line of the supply, fitted from the
 solutions at 3.0 and 3.6 V. The word and trim lines get no start. The
 power-down and hold lines start at their active levels, so a bench that
-starts in power-down falls back to stepping (the wakeup runs of history 0
-at ss_cold and ff_hot, where dynamic and true gmin stepping failed and
-source stepping converged). With that file the words with FINE0 high still
+starts in power-down falls back to stepping. The wakeup runs of history 0
+complete by dynamic gmin stepping at every corner in the run of note 30.
+On Magic's extraction with every finger, dynamic and true gmin stepping
+failed there at ff_hot and source stepping converged. With that file the words with FINE0 high still
 fell back to stepping at tt. A start on the series node of the clamped
 FINE0 gate, which sits at VSS at codes 0 to 5, mended them. A start on the
 clamp itself did not, because the clamp is low at code 6 and code 6 then
@@ -1156,3 +1163,52 @@ coarse stage also holds only one transistor unit against four resistor
 units, which is the likely limit of the samples that still fail. The
 noise row stays pending after seven recorded attempts, its best figure
 that holds every row being the first cut's 5.51 to 6.08 pA/rtHz.
+
+30. CI time on the defined start
+================================
+
+With the start of note 28, the merged fingers and noopiter removed, an
+operating point of the gain deck at tt takes about 0.3 s, and the benches
+spend their time in transients. The clean-clone run of .ci/run on 8 cores
+with an empty HOME took 12.3 minutes of wall time and 61 CPU minutes, 56 of
+them in the sign-off of signoff/ascrel.toml, against 163 to 193 CPU minutes
+for the run of note 27. The elapsed time of its runs, each holding one
+core, is given by bench in the following table, from the time stamps of
+its run folders.
+
+=================================  ====  ==============
+Bench                              Runs  Time (minutes)
+=================================  ====  ==============
+wakeup                             24    13.3
+steps, 30 samples                  30    7.8
+fault clamp_from_fine0             2     5.2
+sweep                              4     4.1
+stability and stability_trim0      8     8.1
+startup                            4     3.7
+trim                               4     3.2
+model                              1     2.6
+cmstep, power, supply              12    5.5
+im3, tone, gain, convergence       16    3.8
+fault swapped_coarse_switches      5     1.0
+transconductor, noise              8     0.6
+=================================  ====  ==============
+
+The wakeup runs of history 0 start in power-down, where the active start
+does not hold, and fall back to dynamic gmin stepping, and the
+transconductor and model benches build their own levels without the
+start. The four configurations of today therefore cost about
+61 CPU minutes, under the 100 that leave room for the three-stage macro
+and the detector within 200.
+
+A sign-off of signoff/ascrel.toml on Magic's extraction with every finger
+and the start took 121.5 CPU minutes, and the same on the merged fingers
+65 CPU minutes, both while other runs shared the machine, so the merge
+gives about half of the saving and the start the other half. The fine
+ratio error at code 6 over the 30 samples has a sigma of 0.260 dB on the
+merged fingers, against 0.223 dB in the 30-seed run of the review on
+every finger. A merged device takes one mismatch draw where its fingers
+took one each. Note 27 takes the kit's mismatch to scale with the total
+width, which keeps the sigma, and a 30-sample estimate of a sigma spreads
+by about 13 %, so the difference is within that spread. It was not checked
+further. The coarse networks were not changed, and their sigma is
+0.216 dB against 0.226 dB in the review's run.

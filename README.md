@@ -44,62 +44,63 @@ revision (`signoff run signoff/ascrel.toml`, SIGNOFF PASS), over the four
 corners of the locked limits (tt; ss_cold: ss, 3.0 V, -40 C; ss_hot: ss,
 3.0 V, 85 C; ff_hot: ff, 3.6 V, 85 C). Every row is judged on transistors,
 with transconductor_p3 and transconductor_n3 as their extracted layout
-(capacitance only) and every other cell as schematic with junction areas and
-estimated wire loads. model_gain compares the model with those transistors.
-Each value is the worst over the corners or samples listed, bandwidth rows
+(capacitance only, parallel fingers merged by make layout) and every other
+cell as schematic with junction areas and estimated wire loads. model_gain
+compares the model with those transistors. Each value is the worst over the corners or samples listed, bandwidth rows
 after the trim search at each corner. The table is printed by
 doc/characteristics.py from that run.
 
 | Row | Figure | Limit | Worst | At | Corners | Netlist |
 |---|---|---|---|---|---|---|
-| gain_error | gain.error_max_db | at most 1.5 dB | 0.0777 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| gain_max | gain.max_db | at least 32 dB | 33.77 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| fine_step | steps.fine_step_min_db | at least 1 dB | 1.982 dB | tt sample 24 | tt, 30 samples | schematic, fine networks extracted |
-| bw_min | trim.bw_min_mhz | at least 10 MHz | 22.39 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| bw_ratio | trim.bw_ratio | at most 1.5 | 1.088 | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| bw_stretch | trim.bw_min_mhz | at least 20 MHz (stretch) | 22.39 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| im3 | im3.im3_dbc | at most -35 dBc | -57.83 dBc | tt | tt | schematic, fine networks extracted |
-| noise | noise.input_pa_rthz | at most 5 pA/rtHz (stretch) | 6.083 pA/rtHz | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| wakeup | wakeup.settle_us | at most 1 us | 0.5 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| active_power | power.active_mw | at most 4 mW | 2.156 mW | tt | tt | schematic, fine networks extracted |
-| pd_current | power.pd_current_ua | at most 1 uA | 0.02087 uA | ff_hot | ff_hot | schematic, fine networks extracted |
-| function_sweep | sweep.gain_error_max_db | at most 1.5 dB | 0.0664 dB | tt | tt | schematic, fine networks extracted |
-| fine_clamp | sweep.clamp_error_db | at most 0.2 dB | 0 dB | tt | tt | schematic, fine networks extracted |
-| function_tone | tone.gain_error_max_db | at most 1.5 dB | 0.0372 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| output_cm | tone.out_cm_ua | at most 5 uA | 0.5284 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| loop_pm | stability.loop_pm_deg | at least 45 deg | 70.69 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| cmfb_pm | stability.cmfb_pm_deg | at least 45 deg | 91.17 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| startup | startup.settle_us | at most 5 us | 0.1 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
+| gain_error | gain.error_max_db | at most 1.5 dB | 0.0778 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| gain_max | gain.max_db | at least 32 dB | 33.77 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| fine_step | steps.fine_step_min_db | at least 1 dB | 2.013 dB | tt sample 14 | tt, 30 samples | schematic, fine networks extracted with fingers merged |
+| bw_min | trim.bw_min_mhz | at least 10 MHz | 22.38 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| bw_ratio | trim.bw_ratio | at most 1.5 | 1.088 | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| bw_stretch | trim.bw_min_mhz | at least 20 MHz (stretch) | 22.38 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| im3 | im3.im3_dbc | at most -35 dBc | -57.82 dBc | tt | tt | schematic, fine networks extracted with fingers merged |
+| noise | noise.input_pa_rthz | at most 5 pA/rtHz (stretch) | 6.084 pA/rtHz | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| wakeup | wakeup.settle_us | at most 1 us | 0.5 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| active_power | power.active_mw | at most 4 mW | 2.156 mW | tt | tt | schematic, fine networks extracted with fingers merged |
+| pd_current | power.pd_current_ua | at most 1 uA | 0.02087 uA | ff_hot | ff_hot | schematic, fine networks extracted with fingers merged |
+| function_sweep | sweep.gain_error_max_db | at most 1.5 dB | 0.0664 dB | tt | tt | schematic, fine networks extracted with fingers merged |
+| fine_clamp | sweep.clamp_error_db | at most 0.2 dB | 0 dB | tt | tt | schematic, fine networks extracted with fingers merged |
+| function_tone | tone.gain_error_max_db | at most 1.5 dB | 0.0373 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| output_cm | tone.out_cm_ua | at most 5 uA | 0.5284 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| loop_pm | stability.loop_pm_deg | at least 45 deg | 70.69 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cmfb_pm | stability.cmfb_pm_deg | at least 45 deg | 91.17 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| startup | startup.settle_us | at most 5 us | 0.1 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | model_gain | model.gain_error_max_db | at most 0.5 dB | 0.0375 dB | tt | tt | model against transistors |
-| iq_servo | power.iq_error_pct | at most 20 % | 8.921 % | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| csc_saturation | transconductor.sat_margin_min_mv | at least 50 mV | 69.34 mV | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| cm_loop_gain | stability.cm_gain_min_db | at least 40 dB | 52.99 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| cm_loop_gain_trim0 | stability_trim0.cm_gain_min_db | at least 40 dB | 58.37 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| cm_injection | tone.cm_inject_out_ua | at most 5 uA | 0.5284 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| loop_pm_trim0 | stability_trim0.loop_pm_deg | at least 45 deg | 76.33 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| cmfb_pm_trim0 | stability_trim0.cmfb_pm_deg | at least 45 deg | 75.13 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| servo_pm | stability.servo_pm_deg | at least 45 deg | 82.6 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| servo_pm_trim0 | stability_trim0.servo_pm_deg | at least 45 deg | 82.33 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| follower_cm_pm | stability.follower_cm_pm_deg | at least 45 deg | 67.96 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| follower_cm_pm_trim0 | stability_trim0.follower_cm_pm_deg | at least 45 deg | 78.94 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| cmstep_peak | cmstep.peak_ua | at most 100 uA | 59.88 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| cmstep_lobes | cmstep.lobes | at most 2 | 2 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| model_bandwidth | model.bw_error_pct | at most 5 % | 2.961 % | tt | tt | model against transistors |
-| supply_step_peak | supply.peak_ua | at most 100 uA | 86.89 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| supply_step_lobes | supply.lobes | at most 2 | 2 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| wakeup_compliance | wakeup.outside_compliance_us | at most 0 us | 0 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| wakeup_trims | wakeup.settle_us | at most 1 us | 0.5 us | ss_hot history=0 trim=8 | tt, ss_cold, ss_hot, ff_hot; history 0; trim 8, 15 | schematic, fine networks extracted |
-| wakeup_compliance_trims | wakeup.outside_compliance_us | at most 0 us | 0 us | tt history=0 trim=8 | tt, ss_cold, ss_hot, ff_hot; history 0; trim 8, 15 | schematic, fine networks extracted |
-| wakeup_tone | wakeup.settle_us | at most 1 us | 0.5 us | tt history=1 trim=0 | tt, ss_cold, ss_hot, ff_hot; history 1; trim 0, 8, 15 | schematic, fine networks extracted |
-| wakeup_compliance_tone | wakeup.outside_compliance_us | at most 0 us | 0 us | tt history=1 trim=0 | tt, ss_cold, ss_hot, ff_hot; history 1; trim 0, 8, 15 | schematic, fine networks extracted |
-| fine_step_corners | gain.fine_step_min_db | at least 1 dB (stretch) | 2.155 dB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| im3_corners | im3.im3_dbc | at most -35 dBc (stretch) | -56.52 dBc | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| function_sweep_corners | sweep.gain_error_max_db | at most 1.5 dB (stretch) | 0.0813 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| active_power_corners | power.active_mw | at most 4 mW (stretch) | 2.627 mW | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted |
-| gain_error_mismatch | steps.error_max_db | at most 1.5 dB | 0.9948 dB | tt sample 28 | tt, 30 samples | schematic, fine networks extracted |
+| iq_servo | power.iq_error_pct | at most 20 % | 8.921 % | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| csc_saturation | transconductor.sat_margin_min_mv | at least 50 mV | 69.34 mV | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cm_loop_gain | stability.cm_gain_min_db | at least 40 dB | 52.99 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cm_loop_gain_trim0 | stability_trim0.cm_gain_min_db | at least 40 dB | 58.37 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cm_injection | tone.cm_inject_out_ua | at most 5 uA | 0.5284 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| loop_pm_trim0 | stability_trim0.loop_pm_deg | at least 45 deg | 76.41 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cmfb_pm_trim0 | stability_trim0.cmfb_pm_deg | at least 45 deg | 75.13 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| servo_pm | stability.servo_pm_deg | at least 45 deg | 82.6 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| servo_pm_trim0 | stability_trim0.servo_pm_deg | at least 45 deg | 82.33 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| follower_cm_pm | stability.follower_cm_pm_deg | at least 45 deg | 67.96 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| follower_cm_pm_trim0 | stability_trim0.follower_cm_pm_deg | at least 45 deg | 79.08 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cmstep_peak | cmstep.peak_ua | at most 100 uA | 59.84 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cmstep_lobes | cmstep.lobes | at most 2 | 2 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| model_bandwidth | model.bw_error_pct | at most 5 % | 2.973 % | tt | tt | model against transistors |
+| supply_step_peak | supply.peak_ua | at most 100 uA | 86.81 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| supply_step_lobes | supply.lobes | at most 2 | 2 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| wakeup_compliance | wakeup.outside_compliance_us | at most 0 us | 0 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| convergence | convergence.failures | at most 0 | 0 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| wakeup_trims | wakeup.settle_us | at most 1 us | 0.5 us | ss_hot history=0 trim=8 | tt, ss_cold, ss_hot, ff_hot; history 0; trim 8, 15 | schematic, fine networks extracted with fingers merged |
+| wakeup_compliance_trims | wakeup.outside_compliance_us | at most 0 us | 0 us | tt history=0 trim=8 | tt, ss_cold, ss_hot, ff_hot; history 0; trim 8, 15 | schematic, fine networks extracted with fingers merged |
+| wakeup_tone | wakeup.settle_us | at most 1 us | 0.5 us | tt history=1 trim=0 | tt, ss_cold, ss_hot, ff_hot; history 1; trim 0, 8, 15 | schematic, fine networks extracted with fingers merged |
+| wakeup_compliance_tone | wakeup.outside_compliance_us | at most 0 us | 0 us | tt history=1 trim=0 | tt, ss_cold, ss_hot, ff_hot; history 1; trim 0, 8, 15 | schematic, fine networks extracted with fingers merged |
+| fine_step_corners | gain.fine_step_min_db | at least 1 dB (stretch) | 2.155 dB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| im3_corners | im3.im3_dbc | at most -35 dBc (stretch) | -56.51 dBc | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| function_sweep_corners | sweep.gain_error_max_db | at most 1.5 dB (stretch) | 0.0813 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| active_power_corners | power.active_mw | at most 4 mW (stretch) | 2.627 mW | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| gain_error_mismatch | steps.error_max_db | at most 1.5 dB | 1.141 dB | tt sample 20 | tt, 30 samples | schematic, fine networks extracted with fingers merged |
 
-The stretch row noise is missed, and stands in signoff/pending with its four
-recorded attempts (design notes, sections 20 and 25). It gates nothing. The
+The stretch row noise is missed, and stands in signoff/pending with its seven
+recorded attempts (design notes, sections 20, 25 and 29). It gates nothing. The
 two drawn networks pass their own configurations (signoff/transconductor_p3.toml
 and _n3.toml: DRC, LVS and a division error of 0.028 and 0.079 dB at most),
 and signoff/crossings.toml holds the saturation margin at two crossing
@@ -180,12 +181,11 @@ of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failure on the pending list (signoff/pending).
 
 On a clean clone with an empty HOME and 8 cores, the run of this revision
-took 25.6 minutes of wall time and 165 minutes of CPU time, of which the
-sign-off of signoff/ascrel.toml took 24.6 and 161 minutes. That is above the
-aim of 150 CPU minutes (a 2-core machine would need about 85 minutes). The
-30 mismatch samples of the steps bench take 46 CPU minutes, the wake-up runs
-at three trim codes and two histories 20, and the two stability benches 36
-(design notes, section 27).
+took 12.3 minutes of wall time and 61 minutes of CPU time (60.4 user and
+0.4 system), of which the sign-off of signoff/ascrel.toml took 9.8 and 56
+minutes. A 2-core machine would need about 31 minutes. The run before the
+operating-point start took 163 to 193 CPU minutes (design notes,
+section 30).
 
 ## 6. Stage models
 
@@ -258,7 +258,7 @@ The sources are laid out as follows.
 ## 9. Known weaknesses
 
 The output offset at maximum gain is set by the division mismatch of the
-stages. Its sigma over 30 samples at tt is 48.2 uA, several times the
+stages. Its sigma over 30 samples at tt is 45.1 uA, several times the
 signal of a 0.5 uA input, so the next stage must tolerate it or remove it. A
 word change injects up to 129 fC of common-mode charge at ss_cold
 (wordchange bench on the schematic, not run in the sign-off), mostly the
@@ -267,7 +267,7 @@ the compensation arrays float, which is why node A is clamped to VSS in
 power-down (design notes, section 18).
 
 The Verilog-A stage models match the gain of every word within 0.04 dB and
-the bandwidth at maximum gain within 3 % at tt (23.93 against 24.66 MHz in
+the bandwidth at maximum gain within 3 % at tt (23.90 against 24.63 MHz in
 the sign-off of this revision), and the IM3 of the transistors within 3 dB.
 Their DC transfer expands slightly where the transistors' is straight, and
 the coarse change from 0/3 to 1/3 injects no common-mode charge where the
@@ -276,10 +276,10 @@ transistors give about 43 fC (Ascrel records on the stage models, sections
 and ff_hot were made before the two-pole fit and have not been made again.
 
 The noise stretch row is missed (5.51 to 6.08 pA/rtHz against 5). The
-quieter input branch meets it at 3.71 to 4.30 pA/rtHz, but in seven
-recorded attempts it either lost the operating point in some of the 30
-mismatch samples or missed a row at ff_hot (design notes, sections 20, 25
-and 29). Every operating point of the macro benches starts from the
+quieter input branch meets it at 3.71 to 4.30 pA/rtHz, but each of its
+seven recorded attempts missed another row or lost the operating point at
+a corner or in some of the 30 mismatch samples (design notes, sections 20,
+25 and 29). Every operating point of the macro benches starts from the
 nodesets of benches/nodesets.sp, from which Newton converges at every
 corner without stepping (row convergence, design notes, section 28). A
 bench that starts in power-down, and the transconductor and model stage
