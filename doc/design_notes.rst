@@ -1198,7 +1198,9 @@ does not hold, and fall back to dynamic gmin stepping, and the
 transconductor and model benches build their own levels without the
 start. The four configurations of today therefore cost about
 61 CPU minutes, under the 100 that leave room for the three-stage macro
-and the detector within 200.
+and the detector within 200. On a fresh clone with an empty HOME, make sim
+took 1.3 minutes and make test 1.7 minutes on 8 cores, each exiting 0 and
+leaving the committed nodeset files unchanged.
 
 A sign-off of signoff/ascrel.toml on Magic's extraction with every finger
 and the start took 121.5 CPU minutes, and the same on the merged fingers
