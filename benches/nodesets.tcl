@@ -16,8 +16,8 @@
 # that at every other corner the mirrors and pairs start harder on than
 # they settle. Started from the typical values, the cmfb tails, the replica
 # node and the N CSC lines began in weak inversion at ss_cold and Newton
-# did not converge. Nodes that the pins set through logic get no start,
-# since a start against a driven gate held it at the wrong level.
+# did not converge. Nodes that the word and trim pins set through logic get
+# no start, since a start against a driven gate held it at the wrong level.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl trim_search.tcl]
