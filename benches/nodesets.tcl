@@ -40,20 +40,13 @@ foreach supply $supplies {
 # still find no solution.
 proc reference {run name start} {
     global control
-    set deck [trim::macro_deck "Ascrel operating-point reference" [join $control \n] {} $start]
-    set path [file join $run reference_$name.sp]
-    set channel [open $path w]
-    puts $channel $deck
-    close $channel
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b $path > [file join $run reference_$name.log] 2>@1}]
-    cd $here
+    set message [trim::run_deck $run reference_$name [trim::macro_deck \
+        "Ascrel operating-point reference" [join $control \n] {} $start]]
     set channel [open [file join $run reference_$name.log] r]
     set log [read $channel]
     close $channel
     set missing [regexp -all -inline {Nodeset on non-existent node - (\S+),} $log]
-    set solved [expr {!$failed && ![regexp {Transient op|[Ee]rror} $log]}]
+    set solved [expr {$message eq "" && ![regexp {Transient op|[Ee]rror} $log]}]
     list $solved [lmap {match node} $missing {set node}]
 }
 

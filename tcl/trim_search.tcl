@@ -134,8 +134,9 @@ proc trim::ac_lines {code coarse fine file {sweep "dec 40 1e5 1e9"}} {
 # Simulation
 # ---------------------------------------------------------------------------
 
-# Writes run/name.sp and runs it; a failed run ends the bench.
-proc trim::simulate {run name text} {
+# Writes run/name.sp and runs it into run/name.log. Returns the error
+# message of a failed run, or an empty string.
+proc trim::run_deck {run name text} {
     set path [file join $run $name.sp]
     set channel [open $path w]
     puts $channel $text
@@ -145,7 +146,16 @@ proc trim::simulate {run name text} {
     set failed [catch {exec ngspice -b $path > [file join $run $name.log] 2>@1} message]
     cd $here
     if {$failed} {
-        puts stderr "[Caller]: ngspice failed on $name: $message"
+        return "ngspice failed on $name: $message"
+    }
+    return ""
+}
+
+# As run_deck; a failed run ends the bench.
+proc trim::simulate {run name text} {
+    set message [run_deck $run $name $text]
+    if {$message ne ""} {
+        puts stderr "[Caller]: $message"
         exit 1
     }
 }
