@@ -1172,10 +1172,12 @@ operating point of the gain deck at tt takes about 0.3 s, and the benches
 spend their time in transients. The clean-clone run of .ci/run on 8 cores
 with an empty HOME took 12.3 minutes of wall time and 61 CPU minutes, 56 of
 them in the sign-off of signoff/ascrel.toml, against 163 to 193 CPU minutes
-for the run of note 27. A second clean-clone run of the same circuit and
-benches gave the same figures in 14.5 minutes and 73 CPU minutes (67 in
-signoff/ascrel.toml), so the CPU time varies by about a sixth from run to
-run. The elapsed time of its runs, each holding one
+for the run of note 27. Two more clean-clone runs of the same circuit and
+benches gave the same figures in 14.5 and 19.8 minutes and 73 and 98 CPU
+minutes (67 and 90 in signoff/ascrel.toml). The small configurations
+slowed down in the same proportion (transconductor_n3 from 82 to 124 CPU
+seconds), so the spread comes from the machine, not from the operating
+points. The elapsed time of its runs, each holding one
 core, is given by bench in the following table, from the time stamps of
 its run folders.
 
@@ -1200,7 +1202,7 @@ The wakeup runs of history 0 start in power-down, where the active start
 does not hold, and fall back to dynamic gmin stepping, and the
 transconductor and model benches build their own levels without the
 start. The four configurations of today therefore cost 61 to
-73 CPU minutes, under the 100 that leave room for the three-stage macro
+98 CPU minutes, under the 100 that leave room for the three-stage macro
 and the detector within 200. On a fresh clone with an empty HOME, make sim
 took 1.3 minutes and make test 1.7 minutes on 8 cores, each exiting 0 and
 leaving the committed nodeset files unchanged.

@@ -180,12 +180,14 @@ wall time and the CPU time of the whole run (bash's times). Only a last line
 of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failure on the pending list (signoff/pending).
 
-On a clean clone with an empty HOME and 8 cores, two runs of this revision
-took 12.3 and 14.5 minutes of wall time and 61 and 73 minutes of CPU time,
-of which the sign-off of signoff/ascrel.toml took 9.8 and 11.8 minutes and
-56 and 67 CPU minutes. Their figures are the same. A 2-core machine would
-need about 37 minutes. The runs before the operating-point start took 163
-to 193 CPU minutes (design notes, section 30).
+On a clean clone with an empty HOME and 8 cores, three runs of this
+circuit and these benches took 12.3, 14.5 and 19.8 minutes of wall time and
+61, 73 and 98 minutes of CPU time, of which the sign-off of
+signoff/ascrel.toml took 56, 67 and 90 CPU minutes. Their figures are the
+same, and the small configurations slowed down in the same proportion, so
+the spread is the machine's. A 2-core machine would need about 50 minutes
+at the slowest. The runs before the operating-point start took 163 to 193
+CPU minutes (design notes, section 30).
 
 ## 6. Stage models
 
