@@ -7,8 +7,8 @@
 * common-mode loops (cmo against cmi) and the class-AB servo (servo_out
 * against servo_in). Each probe is a 0 V source from the driving port (+) to
 * the driven port (-) and a current source into the driving port, so the
-* operating point is that of the closed circuit. Each loop is run over the
-* words that act on it, at the trim code that the including deck sets through
+* operating point is that of the closed circuit. Each loop is run over all
+* 14 gain words, at the trim code that the including deck sets through
 * trim_level (stability.sp at trim 15, stability_trim0.sp at trim 0), and
 * written for stability.tcl.
 
@@ -100,6 +100,8 @@ end
 * ---------------------------------------------------------------------------
 * Tian double injection over every loop and word
 * ---------------------------------------------------------------------------
+* Every loop is run at all 14 gain words, with the other stage's word swept
+* too, because a stage's load is the next stage's input and moves its loops.
 * Groups 1 and 2 are the coarse and fine follower loops, probed in both halves
 * at once with opposite signs, so only the differential mode is excited and
 * the common-mode loop does not hold node A. Groups 3 and 4 are the coarse
@@ -107,100 +109,93 @@ end
 * is nL. Groups 6 and 7 probe the same follower loops in phase, the common
 * mode of the followers with the cmfb loop closed, and write their files as
 * loop pccm and pfcm.
-foreach group 1 2 3 4 5 6 7
-  if $group = 1
-    set loop = pc
-    set tag = pc
-    set words = ( 0 1 )
-  end
-  if $group = 2
-    set loop = pf
-    set tag = pf
-    set words = ( 0 1 2 3 4 5 6 )
-  end
-  if $group = 3
-    set loop = pcc
-    set tag = pcc
-    set words = ( 0 1 )
-  end
-  if $group = 4
-    set loop = pfc
-    set tag = pfc
-    set words = ( 0 1 2 3 4 5 6 )
-  end
-  if $group = 5
-    set loop = ps
-    set tag = ps
-    set words = ( 0 )
-  end
-  if $group = 6
-    set loop = pc
-    set tag = pccm
-    set words = ( 0 1 )
-  end
-  if $group = 7
-    set loop = pf
-    set tag = pfcm
-    set words = ( 0 1 2 3 4 5 6 )
-  end
-  foreach word $words
-    let coarse_bit = ($group = 1 | $group = 3 | $group = 6) * $word
-    let fine_word  = ($group = 2 | $group = 4 | $group = 7) * $word
-    let bit0 = fine_word % 2
-    let bit1 = floor(fine_word / 2) % 2
-    let bit2 = floor(fine_word / 4) % 2
-    alterparam coarse_level = $&coarse_bit
+foreach coarse 0 1
+  foreach fine 0 1 2 3 4 5 6
+    let bit0 = $fine % 2
+    let bit1 = floor($fine / 2) % 2
+    let bit2 = floor($fine / 4) % 2
+    alterparam coarse_level = $coarse
     alterparam fine0_level  = $&bit0
     alterparam fine1_level  = $&bit1
     alterparam fine2_level  = $&bit2
     reset
-    foreach run 1 2
-      let vac = ($run = 1)
-      let iac = ($run = 2)
-      if $group < 3
-        alter @v{$loop}p[acmag] = $&vac
-        alter @i{$loop}p[acmag] = $&iac
-        alter @v{$loop}n[acmag] = $&vac
-        alter @i{$loop}n[acmag] = $&iac
-        alter @v{$loop}n[acphase] = 180
-        alter @i{$loop}n[acphase] = 180
-        ac dec 20 10 3e9
-        let node  = (v(n{$loop}p) - v(n{$loop}n)) / 2
-        let probe = (i(v{$loop}p) - i(v{$loop}n)) / 2
+    foreach group 1 2 3 4 5 6 7
+      if $group = 1
+        set loop = pc
+        set tag = pc
       end
-      if $group > 5
-        alter @v{$loop}p[acmag] = $&vac
-        alter @i{$loop}p[acmag] = $&iac
-        alter @v{$loop}n[acmag] = $&vac
-        alter @i{$loop}n[acmag] = $&iac
-        alter @v{$loop}n[acphase] = 0
-        alter @i{$loop}n[acphase] = 0
-        ac dec 20 10 3e9
-        let node  = (v(n{$loop}p) + v(n{$loop}n)) / 2
-        let probe = (i(v{$loop}p) + i(v{$loop}n)) / 2
+      if $group = 2
+        set loop = pf
+        set tag = pf
       end
-      if $group > 2 & $group < 6
-        alter @v{$loop}[acmag] = $&vac
-        alter @i{$loop}[acmag] = $&iac
-        ac dec 20 10 3e9
-        let node  = v(n{$loop})
-        let probe = i(v{$loop})
+      if $group = 3
+        set loop = pcc
+        set tag = pcc
       end
-      let vx_re = real(node)
-      let vx_im = imag(node)
-      let ip_re = real(probe)
-      let ip_im = imag(probe)
-      wrdata loop_{$tag}_w{$word}_t{$trim}_r{$run}.txt vx_re vx_im ip_re ip_im
-      destroy
-    end
-    if $group < 3 | $group > 5
-      alter @v{$loop}p[acmag] = 0
-      alter @i{$loop}p[acmag] = 0
-      alter @v{$loop}n[acmag] = 0
-      alter @i{$loop}n[acmag] = 0
-    else
-      alter @v{$loop}[acmag] = 0
-      alter @i{$loop}[acmag] = 0
+      if $group = 4
+        set loop = pfc
+        set tag = pfc
+      end
+      if $group = 5
+        set loop = ps
+        set tag = ps
+      end
+      if $group = 6
+        set loop = pc
+        set tag = pccm
+      end
+      if $group = 7
+        set loop = pf
+        set tag = pfcm
+      end
+      foreach run 1 2
+        let vac = ($run = 1)
+        let iac = ($run = 2)
+        if $group < 3
+          alter @v{$loop}p[acmag] = $&vac
+          alter @i{$loop}p[acmag] = $&iac
+          alter @v{$loop}n[acmag] = $&vac
+          alter @i{$loop}n[acmag] = $&iac
+          alter @v{$loop}n[acphase] = 180
+          alter @i{$loop}n[acphase] = 180
+          ac dec 20 10 3e9
+          let node  = (v(n{$loop}p) - v(n{$loop}n)) / 2
+          let probe = (i(v{$loop}p) - i(v{$loop}n)) / 2
+        end
+        if $group > 5
+          alter @v{$loop}p[acmag] = $&vac
+          alter @i{$loop}p[acmag] = $&iac
+          alter @v{$loop}n[acmag] = $&vac
+          alter @i{$loop}n[acmag] = $&iac
+          alter @v{$loop}n[acphase] = 0
+          alter @i{$loop}n[acphase] = 0
+          ac dec 20 10 3e9
+          let node  = (v(n{$loop}p) + v(n{$loop}n)) / 2
+          let probe = (i(v{$loop}p) + i(v{$loop}n)) / 2
+        end
+        if $group > 2 & $group < 6
+          alter @v{$loop}[acmag] = $&vac
+          alter @i{$loop}[acmag] = $&iac
+          ac dec 20 10 3e9
+          let node  = v(n{$loop})
+          let probe = i(v{$loop})
+        end
+        let vx_re = real(node)
+        let vx_im = imag(node)
+        let ip_re = real(probe)
+        let ip_im = imag(probe)
+        wrdata loop_{$tag}_c{$coarse}_f{$fine}_t{$trim}_r{$run}.txt vx_re vx_im ip_re ip_im
+        destroy
+      end
+      if $group < 3 | $group > 5
+        alter @v{$loop}p[acmag] = 0
+        alter @i{$loop}p[acmag] = 0
+        alter @v{$loop}n[acmag] = 0
+        alter @i{$loop}n[acmag] = 0
+      else
+        alter @v{$loop}[acmag] = 0
+        alter @i{$loop}[acmag] = 0
+      end
     end
   end
 end
