@@ -1219,3 +1219,68 @@ width, which keeps the sigma, and a 30-sample estimate of a sigma spreads
 by about 13 %, so the difference is within that spread. It was not checked
 further. The coarse networks were not changed, and their sigma is
 0.216 dB against 0.226 dB in the review's run.
+
+31. Common mode of the coarse follower at fine code 6
+=====================================================
+
+The stability bench ran the coarse loops with the fine word at 0 and the
+fine loops with the coarse bit at 0, and loop_pm_deg left out the common
+mode of the follower loops. benches/stability_loops.sp now runs every loop
+at all 14 gain words, and loop_pm_deg takes the worst of both modes of the
+follower loops of both stages. Run so at ff_hot and trim 15, the coarse
+follower loop in common mode fell to 41.8 deg at 67.5 MHz at COARSE 1,
+FINE 6, against 68.0 deg at 49.8 MHz at FINE 0, so loop_pm and
+follower_cm_pm failed there.
+
+The path was found on that one loop and word at ff_hot and trim 15, each
+run decoupling one bias line with an ideal 1 nF, at 40 points a decade.
+The margins of those runs are given in the following table.
+
+=================================================  ==========  ===========
+Change                                             Margin      Crossing
+=================================================  ==========  ===========
+none                                               41.3 deg    67.7 MHz
+vbp1                                               81.0 deg    49.4 MHz
+vbp2                                               62.3 deg    54.3 MHz
+vcg                                                57.6 deg    66.2 MHz
+vbn1                                               50.6 deg    66.7 MHz
+ar                                                 49.8 deg    60.9 MHz
+vbn2, vbp3, vls, vbn3, vbn, vbp, vbpc              39.4 to 46.4 deg
+10 mS common-mode load on midp and midn, AC only   69.3 deg    41.9 MHz
+=================================================  ==========  ===========
+
+The loop runs from the coarse outputs through the fine stage and back along
+vbp1. In common mode the sources of the level below the driven pair move
+together in all four P networks and pull vbp1 through their gate
+capacitance, and vbp1, a 1.6/0.4 diode at 20 uA, carried no capacitance of
+its own, so it returned that signal into the coarse networks. At FINE 6 the
+fine stage's input moves most, since its feedback path carries the smallest
+share of the class-AB current, and the return is largest.
+
+vbp1 now carries a 1 pF cap_cmim to VDD in the bias generator. On the same
+single-word run, 1, 2, 5 and 10 pF gave 75.9, 78.5, 80.0 and 80.5 deg.
+Decoupling vbp2 as well lowered the margin (71.9 deg with 1 pF on each), so
+vbp2 is left as it was. The whole stability bench with the 1 pF, one corner
+a run, gave the figures in the following table.
+
+=====================  ===============  ===================  ===========
+Corner and trim        loop_pm          follower_cm_pm       cmfb_pm
+=====================  ===============  ===================  ===========
+ff_hot, trim 15        70.33 deg        70.33 deg            91.17 deg
+tt, trim 15            71.31 deg        72.11 deg            92.33 deg
+ss_cold, trim 15       71.96 deg        73.53 deg            93.36 deg
+ss_hot, trim 15        71.23 deg        72.30 deg            92.35 deg
+ff_hot, trim 0         75.97 deg        79.77 deg            75.11 deg
+ss_cold, trim 0        76.92 deg        84.05 deg            90.51 deg
+=====================  ===============  ===================  ===========
+
+The worst follower margin at ff_hot and trim 15 is now the fine stage's
+common mode at COARSE 1, FINE 0. The capacitor leaves the noise figure at
+ff_hot at 6.084 pA/rtHz, and lowers the supply-step peak at ff_hot from
+86.8 to 81.3 uA. Wake-up at tt, ss_cold and ff_hot still settles in 0.4 to
+0.5 us with the pins inside compliance, start-up at ss_cold in 0.1 us, and
+the common-mode step keeps two lobes with peaks of 57.6 uA (ff_hot) and
+48.6 uA (ss_cold). These are schematic runs with the fine networks
+extracted, made with `signoff sim signoff/ascrel.toml BENCH --corner C`.
+The bench now takes 2.5 minutes a corner and trim code at ff_hot, against
+0.9 minutes before.

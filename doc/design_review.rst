@@ -434,3 +434,25 @@ the following table with the repair that was made.
        changed.
      - steps.coarse_error_db and steps.fine_error_db over the 30 samples
        at tt (datasheet, section on mismatch).
+
+6. Finding of the review of the stability bench
+===============================================
+
+A review of the stability bench found the case R36, listed in the following
+table with its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - Coarse follower common mode at 41.8 deg (ff_hot, trim 15, maximum
+       gain), unseen because no loop ran with the other stage's word set.
+     - high
+     - 1 pF from vbp1 to VDD (design notes, section 31).
+     - loop_pm and follower_cm_pm at all 14 words.
