@@ -214,7 +214,9 @@ trim search picks, is plotted below.
 
 The trim search measures the bandwidth at maximum gain and takes the lowest
 trim code that gives at least 24 MHz, or code 15 when none does. Every
-bandwidth row is judged after trim. The spread before trim (code 8) and
+bandwidth row is judged after trim. The search is run at each corner's own
+supply and temperature. A code found at 3.3 V and 27 C and held to 85 C
+misses the 20 MHz stretch row at ff_hot. The spread before trim (code 8) and
 after trim is given by corner in the following table, from the trim bench
 of that sign-off.
 
@@ -278,6 +280,9 @@ pins stay between 1.64 and 1.90 V. The wake-up at tt and maximum gain with
 a 10 MHz, 0.5 uA tone is plotted below.
 
 .. image:: wakeup.png
+
+The start-up row is measured after a 1 us supply ramp. After a faster ramp
+the gain settles when the wake-up hold ends.
 
 A supply step of 100 mV with 10 ns edges, towards the middle of the supply
 range and back 0.5 us later, under a 1 MHz tone at maximum gain, drives the

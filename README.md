@@ -47,7 +47,8 @@ with transconductor_p3 and transconductor_n3 as their extracted layout
 (capacitance only, parallel fingers merged by make layout) and every other
 cell as schematic with junction areas and estimated wire loads. model_gain
 compares the model with those transistors. Each value is the worst over the corners or samples listed, bandwidth rows
-after the trim search at each corner. The table is printed by
+after the trim search at each corner, run at that corner's own supply and
+temperature (datasheet, section 6). The table is printed by
 doc/characteristics.py from that run.
 
 | Row | Figure | Limit | Worst | At | Corners | Netlist |
