@@ -27,8 +27,8 @@
    * - fine_step
      - steps.fine_step_min_db
      - at least 1 dB
-     - 2.013 dB
-     - tt sample 14
+     - 1.926 dB
+     - tt sample 28
      - tt, 30 samples
      - schematic, fine networks extracted with fingers merged
    * - bw_min
@@ -83,7 +83,7 @@
    * - pd_current
      - power.pd_current_ua
      - at most 1 uA
-     - 0.02087 uA
+     - 0.02018 uA
      - ff_hot
      - ff_hot
      - schematic, fine networks extracted with fingers merged
@@ -118,7 +118,7 @@
    * - loop_pm
      - stability.loop_pm_deg
      - at least 45 deg
-     - 70.69 deg
+     - 70.33 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
@@ -160,14 +160,14 @@
    * - cm_loop_gain
      - stability.cm_gain_min_db
      - at least 40 dB
-     - 52.99 dB
+     - 52.87 dB
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
    * - cm_loop_gain_trim0
      - stability_trim0.cm_gain_min_db
      - at least 40 dB
-     - 58.37 dB
+     - 58.3 dB
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
@@ -181,49 +181,49 @@
    * - loop_pm_trim0
      - stability_trim0.loop_pm_deg
      - at least 45 deg
-     - 76.41 deg
+     - 75.44 deg
      - tt
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
    * - cmfb_pm_trim0
      - stability_trim0.cmfb_pm_deg
      - at least 45 deg
-     - 75.13 deg
+     - 75.11 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
    * - servo_pm
      - stability.servo_pm_deg
      - at least 45 deg
-     - 82.6 deg
+     - 82.73 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
    * - servo_pm_trim0
      - stability_trim0.servo_pm_deg
      - at least 45 deg
-     - 82.33 deg
+     - 81.78 deg
      - tt
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
    * - follower_cm_pm
      - stability.follower_cm_pm_deg
      - at least 45 deg
-     - 67.96 deg
+     - 70.33 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
    * - follower_cm_pm_trim0
      - stability_trim0.follower_cm_pm_deg
      - at least 45 deg
-     - 79.08 deg
+     - 79.77 deg
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
    * - cmstep_peak
      - cmstep.peak_ua
      - at most 100 uA
-     - 59.84 uA
+     - 57.64 uA
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
@@ -244,7 +244,7 @@
    * - supply_step_peak
      - supply.peak_ua
      - at most 100 uA
-     - 86.81 uA
+     - 81.3 uA
      - ff_hot
      - tt, ss_cold, ss_hot, ff_hot
      - schematic, fine networks extracted with fingers merged
@@ -328,7 +328,7 @@
    * - gain_error_mismatch
      - steps.error_max_db
      - at most 1.5 dB
-     - 1.141 dB
-     - tt sample 20
+     - 0.8813 dB
+     - tt sample 13
      - tt, 30 samples
      - schematic, fine networks extracted with fingers merged

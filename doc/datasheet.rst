@@ -274,9 +274,9 @@ at trim 0, 8 and 15, from a power-down operating point (rows
 wakeup_compliance and wakeup_compliance_trims) and from a power-down entered
 during a tone (row wakeup_compliance_tone). The gain is within 0.5 dB of its
 settled value after the time of rows wakeup, wakeup_trims and wakeup_tone.
-The output common-mode current after release peaks at 45 to 87 uA at tt and
-at up to 144 uA at ff_hot and trim 15, a spike of a few ns in which the
-pins stay between 1.64 and 1.90 V. The wake-up at tt and maximum gain with
+The output common-mode current after release peaks at 56 to 85 uA at tt and
+at up to 143 uA at ff_hot and trim 15, a spike of a few ns in which the
+pins stay between 1.65 and 1.88 V. The wake-up at tt and maximum gain with
 a 10 MHz, 0.5 uA tone is plotted below.
 
 .. image:: wakeup.png
@@ -300,19 +300,19 @@ supply_step_peak and supply_step_lobes).
      - Lobes
    * - tt
      - 5
-     - 82.8
+     - 77.9
      - 2
    * - ss_cold
      - 5
-     - 72.5
+     - 68.0
      - 2
    * - ss_hot
      - 8
-     - 76.6
+     - 72.6
      - 2
    * - ff_hot
      - 6
-     - 86.8
+     - 81.3
      - 2
 
 8. Output offset over mismatch
@@ -321,13 +321,14 @@ supply_step_peak and supply_step_lobes).
 The output offset at maximum gain is set by the mismatch of the division
 networks and of the coarse input branch. Over 30 fixed seeds at tt (steps
 bench of the same sign-off, fine networks as their merged extraction) it
-had a mean of -5.5 uA and a standard deviation of 45.1 uA, from -90.9 to
-85.3 uA. It is several times the output signal of a 0.5 uA input, so the
+had a mean of 9.8 uA and a standard deviation of 60.4 uA, from -139.1 to
+121.0 uA. It is several times the output signal of a 0.5 uA input, so the
 next stage must tolerate it or remove it. The degenerated input branch
 that would lower the input noise was tried three more times on the
 operating-point start and not kept (design notes, section 29). Over the
 samples where it converged, its offset had a standard deviation of 33.6
-to 46.8 uA, against 45.1 uA for the kept branch.
+to 46.8 uA, against 45.1 uA for the kept branch on the seeds' draws of
+that time.
 
 The same samples split the gain law error by stage, as given in the
 following table. The coarse error is the step from word 0 to word 8 less
@@ -341,13 +342,13 @@ following table. The coarse error is the step from word 0 to word 8 less
      - Standard deviation (dB)
      - Range (dB)
    * - Coarse
-     - -0.058
-     - 0.216
-     - -0.494 to 0.397
+     - -0.029
+     - 0.296
+     - -0.537 to 0.567
    * - Fine
-     - -0.071
-     - 0.260
-     - -0.644 to 0.490
+     - 0.044
+     - 0.227
+     - -0.399 to 0.466
 
 9. Layout
 =========
@@ -403,15 +404,18 @@ model is compared with the transistors in the following table.
 
 The values come from the model bench of the same sign-off (rows model_gain
 and model_bandwidth). The stage models carry two poles a word and the
-input impedance of each stage (design notes, section 23). The model bench
-at ss_cold, ss_hot and ff_hot, which `make records` runs, was not run with
-them, so those corners are not given. At tt the model's IM3 with two
+input impedance of each stage (design notes, section 23). `make records`
+runs the model bench at the other corners as well, where the bandwidth of
+the model is 2.2 to 3.3 % below that of the transistors (records, section
+5). At tt the model's IM3 with two
 0.25 uA tones at 5 and 6 MHz is -73.4 dBc against -70.7 dBc in
 transistors. The model of a coarse word change leaves out the common-mode
 charge that reaches the output through the fine stage.
 
 The long records of doc/records/records.rst were made on the models with
 `make records`. THD at 10 MHz and maximum gain against the input amplitude
-is plotted below.
+is plotted below. Trim 15 has no curve, because the model bench's
+two-pole fit of a follower loop gives complex poles at tt and trim 15
+(records, section 6).
 
 .. image:: thd_amplitude.png

@@ -1284,3 +1284,20 @@ the common-mode step keeps two lobes with peaks of 57.6 uA (ff_hot) and
 extracted, made with `signoff sim signoff/ascrel.toml BENCH --corner C`.
 The bench now takes 2.5 minutes a corner and trim code at ff_hot, against
 0.9 minutes before.
+
+The capacitor is a cap_cmim device, which takes a mismatch draw of its
+own, so the 30 fixed seeds now draw other values for the devices after it.
+On the steps bench at tt, samples 1 and 2 give output offsets of -72.3 and
+37.4 uA, against -42.4 and 9.4 uA before, while an ideal 1 pF in its place
+left them at -42.4 and 9.4 uA. The mismatch figures of the datasheet
+therefore come from other draws than before. Over the 30 samples the
+offset at maximum gain has a sigma of 60.4 uA against 45.1 uA, the worst
+gain law error is 0.881 dB against 1.141 dB and the smallest fine step
+1.926 dB against 2.013 dB.
+
+The clean-clone run of .ci/run on this circuit (8 cores, empty HOME) gave
+SIGNOFF PASS on every configuration in 13.1 minutes of wall time and 69.4
+CPU minutes, 64.8 of them in the sign-off of signoff/ascrel.toml. Its
+stability rows are loop_pm 70.33 deg and follower_cm_pm 70.33 deg (ff_hot),
+loop_pm_trim0 75.44 deg (tt) and cmfb_pm_trim0 75.11 deg (ff_hot), and the
+README results and the characteristics table are printed from it.

@@ -55,7 +55,7 @@ doc/characteristics.py from that run.
 |---|---|---|---|---|---|---|
 | gain_error | gain.error_max_db | at most 1.5 dB | 0.0778 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | gain_max | gain.max_db | at least 32 dB | 33.77 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| fine_step | steps.fine_step_min_db | at least 1 dB | 2.013 dB | tt sample 14 | tt, 30 samples | schematic, fine networks extracted with fingers merged |
+| fine_step | steps.fine_step_min_db | at least 1 dB | 1.926 dB | tt sample 28 | tt, 30 samples | schematic, fine networks extracted with fingers merged |
 | bw_min | trim.bw_min_mhz | at least 10 MHz | 22.38 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | bw_ratio | trim.bw_ratio | at most 1.5 | 1.088 | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | bw_stretch | trim.bw_min_mhz | at least 20 MHz (stretch) | 22.38 MHz | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
@@ -63,30 +63,30 @@ doc/characteristics.py from that run.
 | noise | noise.input_pa_rthz | at most 5 pA/rtHz (stretch) | 6.084 pA/rtHz | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | wakeup | wakeup.settle_us | at most 1 us | 0.5 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | active_power | power.active_mw | at most 4 mW | 2.156 mW | tt | tt | schematic, fine networks extracted with fingers merged |
-| pd_current | power.pd_current_ua | at most 1 uA | 0.02087 uA | ff_hot | ff_hot | schematic, fine networks extracted with fingers merged |
+| pd_current | power.pd_current_ua | at most 1 uA | 0.02018 uA | ff_hot | ff_hot | schematic, fine networks extracted with fingers merged |
 | function_sweep | sweep.gain_error_max_db | at most 1.5 dB | 0.0664 dB | tt | tt | schematic, fine networks extracted with fingers merged |
 | fine_clamp | sweep.clamp_error_db | at most 0.2 dB | 0 dB | tt | tt | schematic, fine networks extracted with fingers merged |
 | function_tone | tone.gain_error_max_db | at most 1.5 dB | 0.0373 dB | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | output_cm | tone.out_cm_ua | at most 5 uA | 0.5284 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| loop_pm | stability.loop_pm_deg | at least 45 deg | 70.69 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| loop_pm | stability.loop_pm_deg | at least 45 deg | 70.33 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | cmfb_pm | stability.cmfb_pm_deg | at least 45 deg | 91.17 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | startup | startup.settle_us | at most 5 us | 0.1 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | model_gain | model.gain_error_max_db | at most 0.5 dB | 0.0375 dB | tt | tt | model against transistors |
 | iq_servo | power.iq_error_pct | at most 20 % | 8.921 % | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | csc_saturation | transconductor.sat_margin_min_mv | at least 50 mV | 69.34 mV | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| cm_loop_gain | stability.cm_gain_min_db | at least 40 dB | 52.99 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| cm_loop_gain_trim0 | stability_trim0.cm_gain_min_db | at least 40 dB | 58.37 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cm_loop_gain | stability.cm_gain_min_db | at least 40 dB | 52.87 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cm_loop_gain_trim0 | stability_trim0.cm_gain_min_db | at least 40 dB | 58.3 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | cm_injection | tone.cm_inject_out_ua | at most 5 uA | 0.5284 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| loop_pm_trim0 | stability_trim0.loop_pm_deg | at least 45 deg | 76.41 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| cmfb_pm_trim0 | stability_trim0.cmfb_pm_deg | at least 45 deg | 75.13 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| servo_pm | stability.servo_pm_deg | at least 45 deg | 82.6 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| servo_pm_trim0 | stability_trim0.servo_pm_deg | at least 45 deg | 82.33 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| follower_cm_pm | stability.follower_cm_pm_deg | at least 45 deg | 67.96 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| follower_cm_pm_trim0 | stability_trim0.follower_cm_pm_deg | at least 45 deg | 79.08 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| cmstep_peak | cmstep.peak_ua | at most 100 uA | 59.84 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| loop_pm_trim0 | stability_trim0.loop_pm_deg | at least 45 deg | 75.44 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cmfb_pm_trim0 | stability_trim0.cmfb_pm_deg | at least 45 deg | 75.11 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| servo_pm | stability.servo_pm_deg | at least 45 deg | 82.73 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| servo_pm_trim0 | stability_trim0.servo_pm_deg | at least 45 deg | 81.78 deg | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| follower_cm_pm | stability.follower_cm_pm_deg | at least 45 deg | 70.33 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| follower_cm_pm_trim0 | stability_trim0.follower_cm_pm_deg | at least 45 deg | 79.77 deg | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| cmstep_peak | cmstep.peak_ua | at most 100 uA | 57.64 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | cmstep_lobes | cmstep.lobes | at most 2 | 2 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | model_bandwidth | model.bw_error_pct | at most 5 % | 2.973 % | tt | tt | model against transistors |
-| supply_step_peak | supply.peak_ua | at most 100 uA | 86.81 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
+| supply_step_peak | supply.peak_ua | at most 100 uA | 81.3 uA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | supply_step_lobes | supply.lobes | at most 2 | 2 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | wakeup_compliance | wakeup.outside_compliance_us | at most 0 us | 0 us | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | convergence | convergence.failures | at most 0 | 0 | tt | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
@@ -98,7 +98,7 @@ doc/characteristics.py from that run.
 | im3_corners | im3.im3_dbc | at most -35 dBc (stretch) | -56.51 dBc | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | function_sweep_corners | sweep.gain_error_max_db | at most 1.5 dB (stretch) | 0.0813 dB | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
 | active_power_corners | power.active_mw | at most 4 mW (stretch) | 2.627 mW | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic, fine networks extracted with fingers merged |
-| gain_error_mismatch | steps.error_max_db | at most 1.5 dB | 1.141 dB | tt sample 20 | tt, 30 samples | schematic, fine networks extracted with fingers merged |
+| gain_error_mismatch | steps.error_max_db | at most 1.5 dB | 0.8813 dB | tt sample 13 | tt, 30 samples | schematic, fine networks extracted with fingers merged |
 
 The stretch row noise is missed, and stands in signoff/pending with its seven
 recorded attempts (design notes, sections 20, 25 and 29). It gates nothing. The
@@ -181,14 +181,13 @@ wall time and the CPU time of the whole run (bash's times). Only a last line
 of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failure on the pending list (signoff/pending).
 
-On a clean clone with an empty HOME and 8 cores, three runs of this
-circuit and these benches took 12.3, 14.5 and 19.8 minutes of wall time and
-61, 73 and 98 minutes of CPU time, of which the sign-off of
-signoff/ascrel.toml took 56, 67 and 90 CPU minutes. Their figures are the
-same, and the small configurations slowed down in the same proportion, so
-the spread is the machine's. A 2-core machine would need about 50 minutes
-at the slowest. The runs before the operating-point start took 163 to 193
-CPU minutes (design notes, section 30).
+On a clean clone with an empty HOME and 8 cores, the run of this revision
+took 13.1 minutes of wall time and 69.4 minutes of CPU time, of which the
+sign-off of signoff/ascrel.toml took 10.7 minutes of wall time and 64.8 CPU
+minutes. Three runs of the circuit before the stability bench ran every
+word took 61 to 98 CPU minutes with the same figures, a spread that is the
+machine's. A 2-core machine would need about 50 minutes at the slowest
+(design notes, sections 30 and 31).
 
 ## 6. Stage models
 
@@ -261,7 +260,7 @@ The sources are laid out as follows.
 ## 9. Known weaknesses
 
 The output offset at maximum gain is set by the division mismatch of the
-stages. Its sigma over 30 samples at tt is 45.1 uA, several times the
+stages. Its sigma over 30 samples at tt is 60.4 uA, several times the
 signal of a 0.5 uA input, so the next stage must tolerate it or remove it. A
 word change injects up to 129 fC of common-mode charge at ss_cold
 (wordchange bench on the schematic, not run in the sign-off), mostly the
