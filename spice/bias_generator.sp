@@ -56,10 +56,10 @@ xup3  vbp3 pdb  vdd  vdd  sg13_hv_pmos w=0.5u l=1u      $ power-down pull-up
 
 * vbp1 gates the level below the driven pair in all four P networks, whose
 * sources move together in common mode and pull the line through their
-* gate capacitance. The line then returns that signal into
-* every network, which closes a second path around the coarse follower's
-* common mode through the fine stage. Decouple the line to VDD, so that
-* it holds each P level's gate-source voltage.
+* gate capacitance. The line then returns that signal into every network,
+* which closes a second path around the coarse follower's common mode
+* through the fine stage. Decouple the line to VDD, so that it holds each
+* P level's gate-source voltage.
 xcp1  vbp1 vdd  cap_cmim w=25.8u l=25.8u                $ 1 pF; 2 pF adds under 1 deg of margin at ff_hot
 
 * ---------------------------------------------------------------------------

@@ -9,6 +9,7 @@ configure {*}$argv
 set testDir [file dirname [file normalize [info script]]]
 set caseDir [file join $testDir cases]
 source [file join [file dirname $testDir] tcl measure.tcl]
+source [file join $testDir loop_runs.tcl]
 
 set pi [expr {acos(-1.0)}]
 
@@ -27,15 +28,6 @@ proc WithinRelative {value expected relative} {
     Within $value $expected [expr {abs($relative * $expected)}]
 }
 
-proc LogGrid {start stop perDecade} {
-    set freqs {}
-    set count [expr {int(round(log10($stop / $start) * $perDecade))}]
-    for {set k 0} {$k <= $count} {incr k} {
-        lappend freqs [expr {$start * 10.0 ** (double($k) / $perDecade)}]
-    }
-    return $freqs
-}
-
 proc LinearGrid {start stop step} {
     set times {}
     set count [expr {int(round(($stop - $start) / $step))}]
@@ -43,19 +35,6 @@ proc LinearGrid {start stop step} {
         lappend times [expr {$start + $k * $step}]
     }
     return $times
-}
-
-proc CMul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-
-proc CDiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br*$br + $bi*$bi}]
-    list [expr {($ar*$br + $ai*$bi) / $norm}] [expr {($ai*$br - $ar*$bi) / $norm}]
 }
 
 # Band-pass loop k (j f/zero) / product of (1 + j f/pole), below 1 at low
@@ -96,34 +75,9 @@ proc BandGains {k zero poles freqs} {
     lmap freq $freqs {BandLoop $k $zero $poles $freq}
 }
 
-# Probe readings of a loop carried by y21 between two real loads, so that
-# T = y21 / (y11 + y22)
+# Probe readings of the band-pass loop
 proc WriteBandRuns {k zero poles freqs run1 run2} {
-    set y11 1e-3
-    set y22 5e-4
-    set first  [open $run1 w]
-    set second [open $run2 w]
-    foreach freq $freqs {
-        lassign [CMul [BandLoop $k $zero $poles $freq] [list [expr {$y11 + $y22}] 0.0]] \
-            yr yi
-        set sum [list [expr {$y11 + $yr + $y22}] $yi]
-        set vx1 [CDiv [list $y22 0.0] $sum]
-        set ip1 [CDiv [list [expr {-$y11 * $y22}] 0.0] $sum]
-        set vx2 [CDiv {1.0 0.0} $sum]
-        set ip2 [CDiv [list [expr {$yr + $y22}] $yi] $sum]
-        set row1 {}
-        set row2 {}
-        foreach value [concat $vx1 $ip1] {
-            append row1 [format " %.9e %.9e" $freq $value]
-        }
-        foreach value [concat $vx2 $ip2] {
-            append row2 [format " %.9e %.9e" $freq $value]
-        }
-        puts $first $row1
-        puts $second $row2
-    }
-    close $first
-    close $second
+    WriteLoopRuns [BandGains $k $zero $poles $freqs] $freqs $run1 $run2
 }
 
 # Damped sine a exp(-t/tau) sin(2 pi f t) after t_step on a constant base.
